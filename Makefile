@@ -1,0 +1,44 @@
+CONFIG := signoff/ullage_gate.toml
+SIM := signoff sim $(CONFIG)
+PYTHON ?= python3
+
+OPEN ?= 10
+CLOSE ?= 16
+PHOTON ?= 1.2n
+
+.PHONY: all rtl logic typ corners mc cal layout extract model datasheet test
+
+all: rtl
+
+rtl:
+	$(MAKE) -C rtl
+
+logic: rtl
+	$(MAKE) -C rtl reset-test
+
+typ: rtl
+	$(SIM) top --corner tt --at open_tap=$(OPEN) --at close_tap=$(CLOSE) --at photon_time=$(PHOTON) | tee build/typ.log
+	@grep -h "photon_counted\|photon_from_origin_ns\|function_ok" build/signoff/ullage_gate.sim.top/spec/top/*/run.log
+
+corners: rtl
+	$(SIM) dac_range photon top
+
+mc:
+	$(SIM) line_dnl
+
+cal: rtl
+	$(SIM) cal --corner tt
+
+layout extract model:
+	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+
+datasheet:
+	$(PYTHON) -m ullage.datasheet
+
+test: rtl
+	$(PYTHON) -m pytest -q tests/python
+	$(MAKE) -C rtl reset-test
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done

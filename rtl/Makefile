@@ -1,0 +1,39 @@
+ROOT  := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+BUILD := $(ROOT)/build/rtl
+
+IVERILOG := iverilog
+VVP      := vvp
+VERILATOR := verilator
+
+DESIGN := ullage_logic.sv ullage_sar.sv
+COSIM  := $(BUILD)/ullage_cosim.vvp
+RESET_TB := $(BUILD)/reset_tb.vvp
+
+.PHONY: all cosim reset-test smoke lint clean
+
+all: cosim
+
+cosim: $(COSIM)
+
+# the wrapper goes first so that its timescale covers the design files
+$(COSIM): ullage_cosim.sv $(DESIGN) | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s ullage_cosim -o $@ ullage_cosim.sv $(DESIGN)
+
+$(RESET_TB): $(ROOT)/tests/logic/reset_tb.sv $(DESIGN) | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s reset_tb -o $@ $(ROOT)/tests/logic/reset_tb.sv $(DESIGN)
+
+reset-test: $(RESET_TB)
+	$(VVP) -n $(RESET_TB)
+
+# the deck names the model relative to the project root
+smoke: $(COSIM)
+	cd $(ROOT) && ngspice -b tests/cases/cosim_smoke.sp
+
+lint:
+	$(VERILATOR) --lint-only -Wall --top-module ullage_logic $(DESIGN)
+
+$(BUILD):
+	mkdir -p $@
+
+clean:
+	rm -rf $(BUILD)

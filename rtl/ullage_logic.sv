@@ -1,0 +1,116 @@
+module ullage_logic (
+  input  logic       ref_clk,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic       early,
+  output logic [6:0] code,
+  output logic       done,
+  output logic       arm,
+  output logic       disarm,
+  output logic       op,
+  output logic       en,
+  output logic       clear
+);
+
+  typedef enum logic [1:0] {IDLE, SETTLE, SEARCH, OPERATE} state_t;
+
+  // Every flop is clocked on the falling reference edge, so that the outputs
+  // move half a period away from the rising edges that they gate.
+
+  logic [1:0] reset_sync;
+  logic       reset_n;
+  logic [1:0] start_sync;
+  state_t     state;
+  logic [2:0] count;
+  logic       decide;
+  logic       finished;
+
+  // reset synchroniser
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n)
+      reset_sync <= 2'b00;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // start synchroniser
+  always_ff @(negedge ref_clk or negedge reset_n)
+    if (!reset_n)
+      start_sync <= 2'b00;
+    else
+      start_sync <= {start_sync[0], start};
+
+  // successive approximation register
+  assign decide = state == SEARCH && count[1:0] == 2'd2;
+
+  ullage_sar sar (
+    .ref_clk  (ref_clk),
+    .reset_n  (reset_n),
+    .decide   (decide),
+    .early    (early),
+    .code     (code),
+    .finished (finished)
+  );
+
+  // sequencer
+  always_ff @(negedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
+      state  <= IDLE;
+      count  <= 3'd0;
+      done   <= 1'b0;
+      arm    <= 1'b0;
+      disarm <= 1'b1;
+      op     <= 1'b0;
+      en     <= 1'b0;
+      clear  <= 1'b1;
+    end else begin
+      case (state)
+        IDLE:
+          if (start_sync[1]) begin
+            state <= SETTLE;
+            count <= 3'd0;
+          end
+
+        SETTLE: begin
+          count <= count + 3'd1;
+          if (count == 3'd7) begin
+            state  <= SEARCH;
+            count  <= 3'd0;
+            arm    <= 1'b1;
+            disarm <= 1'b0;
+            clear  <= 1'b0;
+          end
+        end
+
+        // one slot of four periods a decision
+        SEARCH: begin
+          count <= {1'b0, count[1:0] + 2'd1};
+          case (count[1:0])
+            2'd0: begin
+              arm    <= 1'b0;
+              disarm <= 1'b1;
+              en     <= 1'b1;
+            end
+            2'd1:
+              en <= 1'b0;
+            2'd2:
+              clear <= 1'b1;
+            2'd3: begin
+              clear  <= 1'b0;
+              disarm <= 1'b0;
+              arm    <= 1'b1;
+              if (finished) begin
+                state <= OPERATE;
+                done  <= 1'b1;
+                op    <= 1'b1;
+              end
+            end
+          endcase
+        end
+
+        OPERATE: ;
+      endcase
+    end
+
+endmodule

@@ -1,0 +1,142 @@
+`timescale 1ns / 1ps
+
+module reset_tb;
+
+  localparam real PERIOD = 3.2;
+  localparam int  CYCLE_LIMIT = 100;
+
+  logic       ref_clk = 1'b0;
+  logic       rst_n = 1'b1;
+  logic       start = 1'b0;
+  logic       early;
+  logic [6:0] code;
+  logic       done, arm, disarm, op, en, clear;
+  logic [6:0] target;
+  int         errors = 0;
+  int         unknown = 0;
+  bit         checking = 1'b0;
+
+  wire [12:0] outputs = {clear, en, op, disarm, arm, done, code};
+
+  ullage_logic dut (.*);
+
+  always #(PERIOD / 2) ref_clk = ~ref_clk;
+
+  // detector stand-in: the line is shorter than a period above the target code
+  assign early = code > target;
+
+  task automatic fail(input string message);
+    errors++;
+    $display("FAIL at %0.2f ns: %s (outputs %b)", $realtime, message, outputs);
+  endtask
+
+  task automatic check_reset_values(input string when);
+    if (outputs !== {1'b1, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 7'd64})
+      fail({"reset values ", when});
+    if (disarm !== 1'b1)
+      fail({"disarm not high ", when});
+    if (clear !== 1'b1)
+      fail({"clear not high ", when});
+  endtask
+
+  // no unknown output from the first reset on
+  always @(ref_clk or outputs)
+    if (checking && $isunknown(outputs)) begin
+      unknown++;
+      fail("unknown output");
+    end
+
+  // outputs move only on the falling edge, or asynchronously in reset
+  always @(outputs)
+    if (checking && rst_n && ref_clk !== 1'b0)
+      fail("output changed while ref_clk is high");
+
+  task automatic calibrate(input logic [6:0] goal);
+    realtime started;
+    real     cycles;
+
+    target = goal;
+    #(2.3 * PERIOD) rst_n = 1'b1;
+
+    repeat (6) begin
+      @(ref_clk);
+      check_reset_values("after release, before start");
+    end
+
+    #(0.7 * PERIOD) start = 1'b1;
+    started = $realtime;
+    repeat (7) begin
+      @(ref_clk);
+      if (disarm !== 1'b1 || clear !== 1'b1 || arm !== 1'b0)
+        fail("launch latch or detector released during settling");
+    end
+
+    fork
+      @(posedge done);
+      #(CYCLE_LIMIT * PERIOD);
+    join_any
+    disable fork;
+    cycles = ($realtime - started) / PERIOD;
+
+    if (done !== 1'b1)
+      fail($sformatf("no done within %0d cycles", CYCLE_LIMIT));
+    if (code !== goal)
+      fail($sformatf("code %0d, expected %0d", code, goal));
+    $display("target %0d: code %0d, done %0.2f cycles after start", goal, code, cycles);
+
+    repeat (8) @(ref_clk);
+    if ({op, arm, disarm, en, clear, done} !== 6'b110001)
+      fail("operation outputs");
+    if (code !== goal)
+      fail("code moved after done");
+
+    // asynchronous reset half-way through a phase
+    #(0.3 * PERIOD) rst_n = 1'b0;
+    start = 1'b0;
+    #0.01;
+    check_reset_values("right after assertion");
+    repeat (6) begin
+      @(ref_clk);
+      check_reset_values("in reset");
+    end
+  endtask
+
+  initial begin
+    // the power-up state is unknown until the first reset
+    target = 7'd0;
+    #0.5 rst_n = 1'b0;
+    checking = 1'b1;
+    #0.01;
+    check_reset_values("right after power-up");
+    repeat (8) begin
+      @(ref_clk);
+      check_reset_values("in reset");
+    end
+
+    calibrate(7'd90);
+    calibrate(7'd13);
+    calibrate(7'd0);
+    calibrate(7'd127);
+    calibrate(7'd64);
+
+    // reset during the search, then a full calibration
+    target = 7'd40;
+    #(1.1 * PERIOD) rst_n = 1'b1;
+    repeat (3) @(negedge ref_clk);
+    start = 1'b1;
+    repeat (20) @(negedge ref_clk);
+    #(0.4 * PERIOD) rst_n = 1'b0;
+    start = 1'b0;
+    #0.01;
+    check_reset_values("after reset in the search");
+    calibrate(7'd40);
+
+    $display("unknown_outputs = %0d", unknown);
+    $display("reset_failures = %0d", errors);
+    if (errors != 0)
+      $fatal(1, "reset test failed with %0d errors", errors);
+    $display("reset test passed");
+    $finish;
+  end
+
+endmodule

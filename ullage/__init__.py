@@ -1,0 +1,1 @@
+"""Timing measurement and trim search for the ullage-gate benches."""

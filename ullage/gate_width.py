@@ -1,0 +1,35 @@
+import os
+import sys
+from pathlib import Path
+
+from . import fixture, ngspice, timing, trim
+from .line_dnl import operate_edges
+
+OPEN, CLOSE = 10, 16
+EXCESS_HALF = 1.25
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    code, spans = trim.nearest_code(lambda code: (lambda e: e[-1] - e[0])(operate_edges(code, folder, f"code{code}")),
+                                    fixture.PERIOD)
+    deck = "\n".join([ngspice.signoff_includes(), fixture.line_and_dac(code, True, "operate", loaded=[32]),
+                      fixture.gate_chain(OPEN, CLOSE)])
+    start = fixture.rise(2)
+    waves = ngspice.transient(deck, ["tap0", f"tap{OPEN}", "gate", "spad"], f"{(start + 1.5 * fixture.PERIOD) * 1e9:.3f}n",
+                              folder, "chain")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    time = waves["time"]
+    tap0 = timing.first_crossing(time, waves["tap0"], vdd / 2, "rise", start)
+    opening = timing.first_crossing(time, waves["spad"], EXCESS_HALF, "fall", tap0)
+    closing = timing.first_crossing(time, waves["spad"], EXCESS_HALF, "rise", opening)
+    tap_open = timing.first_crossing(time, waves[f"tap{OPEN}"], vdd / 2, "rise" if OPEN % 2 == 0 else "fall", tap0)
+    print(f"trim_code = {code}")
+    print(f"span_ns = {spans[code] * 1e9:.4f}")
+    print(f"tap_to_opening_ns = {(opening - tap_open) * 1e9:.4f}")
+    print(f"width_ns = {(closing - opening) * 1e9:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

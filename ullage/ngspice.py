@@ -1,0 +1,50 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .waveform import read_wrdata
+
+ERRORS = re.compile(r"(?m)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"
+                    r"no such vector|unable to open|too (few|many) parameters|undefined parameter", re.I)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def signoff_includes():
+    """The corner's models and the circuit under test, as handed over by the sign-off command."""
+    lines = []
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(name)
+        if not path or not Path(path).is_file():
+            raise SimulationError(f"${name} is not set to a file: run this bench through signoff")
+        lines.append(f'.include "{path}"')
+    return "\n".join(lines)
+
+
+def run(deck, folder, name):
+    """Run one deck in batch mode; return its log, or raise on any simulator error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or ERRORS.search(log):
+        found = ERRORS.search(log)
+        raise SimulationError(f"{path}: ngspice failed ({found[0] if found else f'exit {done.returncode}'})")
+    return log
+
+
+def transient(deck_body, nodes, stop, folder, name, step="10p"):
+    """Run a transient and return the saved node voltages by name."""
+    data = f"{name}.dat"
+    control = "\n".join([
+        ".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(f'v({node})' for node in nodes)}",
+        f"tran {step} {stop}", f"wrdata {data} {' '.join(f'v({node})' for node in nodes)}", ".endc"])
+    run(f"* {name}\n{deck_body}\n{control}\n.end\n", folder, name)
+    columns = read_wrdata(Path(folder) / data)
+    return {key.removeprefix("v(").removesuffix(")"): value for key, value in columns.items()}

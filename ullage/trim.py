@@ -1,0 +1,87 @@
+BITS = 7
+
+
+def sar_search(line_is_short):
+    """The successive-approximation search of the logic: a short line clears the trial bit."""
+    code = 0
+    for bit in reversed(range(BITS)):
+        trial = code | (1 << bit)
+        if not line_is_short(trial):
+            code = trial
+    return code
+
+
+def best_code(spans, period):
+    """The code whose span lies nearest the period; spans maps code to span."""
+    if not spans:
+        raise ValueError("no spans to choose from")
+    return min(sorted(spans), key=lambda code: abs(spans[code] - period))
+
+
+def nearest_by_bisection(span_of, period):
+    """Code nearest the period on a monotonic line: the SAR result and its upper neighbour."""
+    spans = {}
+
+    def short(code):
+        spans[code] = span_of(code)
+        return spans[code] < period
+
+    low = sar_search(short)
+    for code in (low, min(low + 1, 2**BITS - 1)):
+        if code not in spans:
+            spans[code] = span_of(code)
+    return best_code({code: spans[code] for code in (low, min(low + 1, 2**BITS - 1))}, period), spans
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+def nearest_code(span_of, period, guesses=(40, 88), limit=12):
+    """Code whose span lies nearest the period, on a line that gets shorter as the code rises.
+
+    Secant steps from two guesses, then a walk to an adjacent pair of codes that brackets the
+    period. Returns the code and every span simulated on the way.
+    """
+    top = 2**BITS - 1
+    spans = {}
+
+    def span(code):
+        code = max(0, min(top, code))
+        if code not in spans:
+            if len(spans) >= limit:
+                raise TrimError(f"no bracket of the period within {limit} simulations: {spans}")
+            spans[code] = span_of(code)
+        return spans[code]
+
+    for code in guesses:
+        span(code)
+    while True:
+        long = [code for code in spans if spans[code] >= period]
+        short = [code for code in spans if spans[code] < period]
+        if long and max(long) == top:
+            return top, spans
+        if short and min(short) == 0:
+            return 0, spans
+        if long and short and min(short) - max(long) == 1:
+            low, high = max(long), min(short)
+            return best_code({low: spans[low], high: spans[high]}, period), spans
+        if long and short:
+            low, high = max(long), min(short)
+        else:
+            ordered = sorted(spans)
+            low, high = ordered[0], ordered[-1]
+        slope = (spans[high] - spans[low]) / (high - low) if high != low else 0.0
+        if slope >= 0:
+            raise TrimError(f"span does not fall as the code rises: {spans}")
+        target = low + (period - spans[low]) / slope
+        if long and short:
+            target = min(max(target, low + 1), high - 1)
+            nxt = int(round(target))
+            if nxt in spans:
+                nxt = low + 1 if low + 1 not in spans else high - 1
+        else:
+            nxt = int(round(target))
+            if nxt in spans:
+                nxt += 1 if not short else -1
+        span(nxt)
