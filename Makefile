@@ -16,9 +16,11 @@ rtl:
 logic: rtl
 	$(MAKE) -C rtl reset-test
 
+TYP_OUT := build/signoff/typ_$(OPEN)_$(CLOSE)_$(PHOTON)
+
 typ: rtl
-	$(SIM) top --corner tt --at open_tap=$(OPEN) --at close_tap=$(CLOSE) --at photon_time=$(PHOTON) | tee build/typ.log
-	@grep -h "photon_counted\|photon_from_origin_ns\|function_ok" build/signoff/ullage_gate.sim.top/spec/top/*/run.log
+	$(SIM) top --corner tt --out $(TYP_OUT) --at open_tap=$(OPEN) --at close_tap=$(CLOSE) --at photon_time=$(PHOTON)
+	@grep -h "^photon_counted\|^photon_from_origin_ns\|^code_value" $(TYP_OUT)/spec/top/*/run.log
 
 corners: rtl
 	$(SIM) dac_range photon top

@@ -42,7 +42,7 @@ module ullage_logic (
       start_sync <= {start_sync[0], start};
 
   // successive approximation register
-  assign decide = state == SEARCH && count[1:0] == 2'd2;
+  assign decide = state == SEARCH && count == 3'd2;
 
   ullage_sar sar (
     .ref_clk  (ref_clk),
@@ -83,21 +83,24 @@ module ullage_logic (
           end
         end
 
-        // one slot of four periods a decision
+        // one slot of five periods a decision: the code moves at the third falling edge,
+        // two and a half periods ahead of the next launch, so the bias can settle after a
+        // major carry
         SEARCH: begin
-          count <= {1'b0, count[1:0] + 2'd1};
-          case (count[1:0])
-            2'd0: begin
+          count <= count == 3'd4 ? 3'd0 : count + 3'd1;
+          case (count)
+            3'd0: begin
               arm    <= 1'b0;
               disarm <= 1'b1;
               en     <= 1'b1;
             end
-            2'd1:
+            3'd1:
               en <= 1'b0;
-            2'd2:
+            3'd2:
               clear <= 1'b1;
-            2'd3: begin
-              clear  <= 1'b0;
+            3'd3:
+              clear <= 1'b0;
+            3'd4: begin
               disarm <= 1'b0;
               arm    <= 1'b1;
               if (finished) begin
@@ -106,6 +109,7 @@ module ullage_logic (
                 op    <= 1'b1;
               end
             end
+            default: ;
           endcase
         end
 

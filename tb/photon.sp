@@ -107,6 +107,8 @@ set sense_max_v = "$&sense_max"
 set core_power_uw = "$&core_power_uw"
 set open_rel = "$&open_rel"
 set close_rel = "$&close_rel"
+let gate_ps = (t_close - t_open)*1e12
+set gate_ps = "$&gate_ps"
 
 * the last photon must set the latch before the sample, the first must follow the clear
 if close_rel + 600e-12 > t_sample or open_rel - 400e-12 < 0.6e-9 - t_first
@@ -123,8 +125,11 @@ if $failed = 0
   let t_stop = t_first + periods*period
   tran 2p $&t_stop
   let vdd_level = v(vdd_core)[0]
+  let gate_w = $gate_ps
   let false_count = 0
   let missed_count = 0
+  let inside_open = 0
+  let inside_close = 0
   let k = 1
   while k < periods
     let t_at = t_first + k*period + t_sample
@@ -143,12 +148,14 @@ if $failed = 0
     end
     if k >= open_start and k < open_start + 17
       let offset = (k - open_start)*50 - 400
+      let inner = gate_w - offset
       if offset le -200
         echo "opening edge, photon $&offset ps: count $&bit (outside)"
         let false_count = false_count + bit
       else
-        if offset ge 200
+        if offset ge 200 and inner ge 200
           echo "opening edge, photon $&offset ps: count $&bit (inside)"
+          let inside_open = inside_open + 1
           let missed_count = missed_count + 1 - bit
         else
           echo "opening edge, photon $&offset ps: count $&bit"
@@ -157,12 +164,14 @@ if $failed = 0
     end
     if k >= close_start and k < close_start + 17
       let offset = 400 - (k - close_start)*50
+      let inner = gate_w + offset
       if offset ge 200
         echo "closing edge, photon $&offset ps: count $&bit (outside)"
         let false_count = false_count + bit
       else
-        if offset le -200
+        if offset le -200 and inner ge 200
           echo "closing edge, photon $&offset ps: count $&bit (inside)"
+          let inside_close = inside_close + 1
           let missed_count = missed_count + 1 - bit
         else
           echo "closing edge, photon $&offset ps: count $&bit"
@@ -170,6 +179,12 @@ if $failed = 0
       end
     end
     let k = k + 1
+  end
+
+  * a gate too narrow to hold a photon 200 ps inside both edges has nothing to judge
+  if inside_open = 0 or inside_close = 0
+    echo "error: no photon position lies 200 ps inside both edges of the gate"
+    set failed = 1
   end
 end
 

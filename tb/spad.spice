@@ -4,15 +4,16 @@
 * junction
 c_j cathode anode {c_j}
 
-* avalanche branch
-v_bd cathode breakdown dc {v_bd}
-r_av breakdown avalanche {r_av}
-s_av avalanche current_sense trigger vss spad_model_switch
-v_sense current_sense anode dc 0
+* avalanche state on a capacitor, 0 idle and 1 avalanching. A photon sets it only while the excess
+* bias is positive; the avalanche holds itself while its current exceeds the latching current and
+* dies below it. Smooth steps stand in for a switch with hysteresis, whose jumps stall the solver.
+c_state state vss 1p
+r_state state vss 1g
+b_state vss state i = 0.1*(1 - v(state))*(v(photon)*0.5*(1 + tanh((v(cathode,anode) - v_bd)/0.02))
++ + 0.5*(1 + tanh((v(state)*v(excess)/r_av - i_latch)/(0.1*i_latch))))
++ - 0.01*v(state)*0.5*(1 + tanh((i_latch - v(state)*v(excess)/r_av)/(0.1*i_latch)))
 
-* trigger: a photon turns the branch on only while the excess bias is positive, and the branch
-* turns itself off once its current falls below the latching current
-h_hold trigger photon_kick v_sense {1/i_latch}
-b_kick photon_kick vss v = 10*v(photon)*u(v(cathode,anode)-v_bd)
-.model spad_model_switch sw vt=3 vh=2 ron=1 roff=1e12
+* avalanche current through the avalanche resistance, from the positive part of the excess bias
+b_excess excess vss v = 0.5*(v(cathode,anode) - v_bd + sqrt((v(cathode,anode) - v_bd)**2 + 1e-4))
+b_avalanche cathode anode i = v(state)*v(excess)/r_av
 .ends spad_model

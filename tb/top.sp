@@ -7,8 +7,8 @@ ullage-gate whole circuit: calibration with the logic, then operation with two p
 .param open_tap=10 close_tap=16 photon_time=1.2n
 .param period=3.2n step={period/32} v_bd=20 v_ex=2.5
 
-* schedule: reset, start, then operation from t_run on; done is due near 129 ns
-.param t_start=6n t_run=140.2n
+* schedule: reset, start, then operation from t_run on; done is due near 151 ns
+.param t_start=6n t_run=157.2n
 .param t_power={t_run + 2*period} t_span={t_run + 3*period}
 .param t_inside={t_run + 7*period} t_outside={t_run + 9*period}
 .param t_stop={t_run + 10*period + 1.5n}
@@ -71,24 +71,35 @@ xcount count_out count vdd 0 sg13g2_buf_1
 
 * photons, timed from the spad-node opening one period earlier: the origin lies open_tap
 * steps ahead of the opening, so a photon at origin + t lags that opening by
-* period - open_tap*step + t
-bopened opened 0 v = v(spad) < 1.25 ? 1 : 0
-ropened opened opened_r 50
-tdelay opened_r 0 late 0 z0=50 td={period - open_tap*step + photon_time}
-rlate late 0 50
-tdelayo opened_r 0 late_out 0 z0=50 td={period - open_tap*step + open_tap*step - 200p}
-rlateo late_out 0 50
-tdelay2 late 0 later 0 z0=50 td=20p
-rlater later 0 50
-tdelayo2 late_out 0 later_out 0 z0=50 td=20p
-rlatero later_out 0 50
+* period - open_tap*step + t. The timing is digital, since analog delay lines stall the solver.
+aspadlevel [spad] [spad_high] spad_level
+.model spad_level adc_bridge in_low=1.25 in_high=1.25 rise_delay=1p fall_delay=1p
+aopened spad_high opened open_inverter
+.model open_inverter d_inverter rise_delay=1p fall_delay=1p
+alate opened late delay_inside
+.model delay_inside d_buffer rise_delay={period-open_tap*step+photon_time} fall_delay={period-open_tap*step+photon_time}
+alateout opened late_out delay_outside
+.model delay_outside d_buffer rise_delay={period-200p} fall_delay={period-200p}
+alater late later delay_width
+alaterout late_out later_out delay_width
+.model delay_width d_inverter rise_delay=20p fall_delay=20p
 vwindow_in window_in 0 pwl(0 0 {t_inside - period} 0 {t_inside - period + 10p} 1 {t_inside} 1 {t_inside + 10p} 0)
 vwindow_out window_out 0 pwl(0 0 {t_outside - period} 0 {t_outside - period + 10p} 1 {t_outside} 1 {t_outside + 10p} 0)
-bphoton photon 0 v = (v(window_in) > 0.5 && v(late) > 0.25 && v(later) < 0.25) || (v(window_out) > 0.5 && v(late_out) > 0.25 && v(later_out) < 0.25) ? 1 : 0
+awindows [window_in window_out] [window_in_d window_out_d] window_level
+.model window_level adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
+ainside [late later window_in_d] photon_inside photon_and
+aoutside [late_out later_out window_out_d] photon_outside photon_and
+.model photon_and d_and rise_delay=1p fall_delay=1p
+aphoton [photon_inside photon_outside] photon_d photon_or
+.model photon_or d_or rise_delay=1p fall_delay=1p
+aphotonout [photon_d] [photon] photon_out
+.model photon_out dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
+rphoton photon 0 1k
 
-.tran 10p {t_stop}
+.tran 50p {t_stop}
 
 * calibration
+.meas tran vdd_level avg v(vdd) from=1n to=2n
 .meas tran t_started when v(start)={vdd/2} rise=1
 .meas tran t_done when v(done)={vdd/2} rise=1
 .meas tran cal_cycles param='(t_done - t_started)/period'
@@ -123,17 +134,17 @@ bphoton photon 0 v = (v(window_in) > 0.5 && v(late) > 0.25 && v(later) < 0.25) |
 
 .control
 set num_threads=1
-save ref_clk start done early clr count spad photon xdut.tap0 xdut.tap32 i(vdd) code6 code5 code4 code3 code2 code1 code0 opened late later late_out later_out window_in window_out
+save ref_clk start done early clr count spad photon xdut.tap0 xdut.tap32 i(vdd) code6 code5 code4 code3 code2 code1 code0
 run
 let code_value = 0
 let weight = 1
 foreach name code0 code1 code2 code3 code4 code5 code6
-  let code_value = code_value + (v($name)[length(time) - 1] gt vdd/2) * weight
+  let code_value = code_value + (v($name)[length(time) - 1] gt vdd_level/2) * weight
   let weight = weight * 2
 end
-let photon_counted = count_inside gt vdd/2
-let idle_counted = count_idle gt vdd/2
-let outside_counted = count_outside gt vdd/2
+let photon_counted = count_inside gt vdd_level/2
+let idle_counted = count_idle gt vdd_level/2
+let outside_counted = count_outside gt vdd_level/2
 let lead = photon_from_origin_ns - open_tap*0.1
 let lag = close_tap*0.1 - photon_from_origin_ns
 let expected = (lead ge 0.2) and (lag ge 0.2)

@@ -4,34 +4,32 @@ from pathlib import Path
 
 from . import fixture, ngspice, timing, trim
 
-SEARCH_STOP = "135n"
+SEARCH_STOP = "160n"
 
 
-def searched_code(folder, latch_set):
-    deck = [ngspice.signoff_includes(), fixture.calibration_loop()]
-    if latch_set:
-        deck.append(latch_set)
+def searched_code(folder):
+    """Code left by the logic's search; the launch latch starts set, as it may at power-up."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    deck = [ngspice.signoff_includes(), fixture.calibration_loop(), f".ic v(xline.q)={vdd} v(xline.qb)=0"]
     nodes = ["done"] + [f"code{bit}" for bit in range(7)]
     waves = ngspice.transient("\n".join(deck), nodes, SEARCH_STOP, folder, "search")
-    vdd = float(os.environ["SIGNOFF_VDD"])
     done = timing.first_crossing(waves["time"], waves["done"], vdd / 2, "rise")
-    cycles = (done - fixture.rise(0)) / fixture.PERIOD
+    cycles = (done - fixture.LOGIC_START) / fixture.PERIOD
     code = sum(int(waves[f"code{bit}"][-1] > vdd / 2) << bit for bit in range(7))
     return code, cycles
 
 
 def launch_span(code, folder):
-    deck = "\n".join([ngspice.signoff_includes(), fixture.line_and_dac(code, False, "launch")])
-    start = fixture.rise(1)
-    waves = ngspice.transient(deck, ["tap0", "tap32"], f"{(start + 9e-9) * 1e9:.3f}n", folder, f"sweep{code}")
+    """Tap 0 to tap 32 on the first launched edge, the run ending once tap 32 is high."""
+    deck = "\n".join([ngspice.signoff_includes(), fixture.line_and_dac(code, False, "first")])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    return timing.delay(waves["time"], waves["tap0"], waves["tap32"], vdd / 2, "rise", "rise", start)
+    waves = ngspice.transient(deck, ["tap0", "tap32"], "10n", folder, f"sweep{code}", until=f"v(tap32) > {0.9 * vdd}")
+    return timing.delay(waves["time"], waves["tap0"], waves["tap32"], vdd / 2, "rise", "rise", 0.0)
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    latch = os.environ.get("ULLAGE_LATCH_IC", "")
-    code, cycles = searched_code(folder, latch)
+    code, cycles = searched_code(folder)
     spans = {value: launch_span(value, folder) for value in range(128)}
     best = trim.best_code(spans, fixture.PERIOD)
     for value in range(128):

@@ -32,18 +32,24 @@ def controls(mode):
     """arm, disarm and op as the logic drives them, changing on falling reference edges.
 
     launch: held in reset for one period, armed for the launch at the second rising edge.
+    first: latch cleared by .ic and armed from the start, so the first rising edge launches.
     operate: armed with op high, so the line carries the reference.
     """
-    fall = lambda number: f"{(FIRST_RISE + 1.6e-9 + number * PERIOD) * 1e9:.4f}n"
+    def fall(number, late=0.0):
+        return f"{(FIRST_RISE + 1.6e-9 + number * PERIOD + late) * 1e9:.4f}n"
+
+    edge = 80e-12
     if mode == "launch":
-        arm = f"pwl(0 0 {fall(0)} 0 {fall(0)}+80p {{vdd}} {fall(1)} {{vdd}} {fall(1)}+80p 0)"
-        disarm = f"pwl(0 {{vdd}} {fall(0)} {{vdd}} {fall(0)}+80p 0 {fall(1)} 0 {fall(1)}+80p {{vdd}})"
+        arm = f"pwl(0 0 {fall(0)} 0 {fall(0, edge)} {{vdd}} {fall(1)} {{vdd}} {fall(1, edge)} 0)"
+        disarm = f"pwl(0 {{vdd}} {fall(0)} {{vdd}} {fall(0, edge)} 0 {fall(1)} 0 {fall(1, edge)} {{vdd}})"
         op = "dc 0"
+    elif mode == "first":
+        arm, disarm, op = "dc {vdd}", "dc 0", "dc 0"
     elif mode == "operate":
-        arm, disarm, op = "dc {vdd}", f"pwl(0 {{vdd}} {fall(0)} {{vdd}} {fall(0)}+80p 0)", "dc {vdd}"
+        arm, disarm, op = "dc {vdd}", f"pwl(0 {{vdd}} {fall(0)} {{vdd}} {fall(0, edge)} 0)", "dc {vdd}"
     else:
-        raise ValueError(f"mode is launch or operate, not {mode!r}")
-    lines = []
+        raise ValueError(f"mode is launch, first or operate, not {mode!r}")
+    lines = [".ic v(xline.q)=0"] if mode == "first" else []
     for name, wave in (("arm", arm), ("disarm", disarm), ("op", op)):
         lines += [f"v{name} {name}_s 0 {wave}", f"r{name} {name}_s {name} 200"]
     return lines
@@ -78,11 +84,14 @@ def gate_chain(open_tap, close_tap):
     return "\n".join(lines)
 
 
-def logic(start="6n"):
+LOGIC_START = 6e-9
+
+
+def logic(start=LOGIC_START):
     """The calibration logic in Icarus; its outputs drive the core through 200 ohm."""
     codes = " ".join(f"code{bit}" for bit in reversed(range(7)))
     digital = " ".join(f"d_code{bit}" for bit in reversed(range(7)))
-    lines = ["vrst rst_s 0 pwl(0 0 5n 0 5.1n {vdd})", f"vstart start 0 pwl(0 0 {start} 0 {start}+100p {{vdd}})",
+    lines = ["vrst rst_s 0 pwl(0 0 5n 0 5.1n {vdd})", f"vstart start 0 pwl(0 0 {start * 1e9:g}n 0 {start * 1e9 + 0.1:g}n {{vdd}})",
              "aadc [ref rst_s start early] [d_ref d_rst d_start d_early] logic_in",
              ".model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
              f"alogic [d_early d_start d_rst d_ref] [d_clear d_en d_op d_disarm d_arm d_done {digital}] ullage",

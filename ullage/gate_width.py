@@ -2,8 +2,8 @@ import os
 import sys
 from pathlib import Path
 
-from . import fixture, ngspice, timing, trim
-from .line_dnl import operate_edges
+from . import fixture, ngspice, timing
+from .line_dnl import trimmed_line
 
 OPEN, CLOSE = 10, 16
 EXCESS_HALF = 1.25
@@ -11,8 +11,7 @@ EXCESS_HALF = 1.25
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    code, spans = trim.nearest_code(lambda code: (lambda e: e[-1] - e[0])(operate_edges(code, folder, f"code{code}")),
-                                    fixture.PERIOD)
+    code, spans, _ = trimmed_line(folder)
     deck = "\n".join([ngspice.signoff_includes(), fixture.line_and_dac(code, True, "operate", loaded=[32]),
                       fixture.gate_chain(OPEN, CLOSE)])
     start = fixture.rise(2)

@@ -17,8 +17,8 @@ def operate_edges(code, folder, name):
     return timing.tap_edges(waves["time"], [waves[node] for node in nodes], vdd / 2, start)
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def trimmed_line(folder):
+    """Trim search on the line in operation: the code, the spans tried and the tap events of each."""
     edges = {}
 
     def span(code):
@@ -26,6 +26,12 @@ def main():
         return edges[code][-1] - edges[code][0]
 
     code, spans = trim.nearest_code(span, fixture.PERIOD)
+    return code, spans, edges
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    code, spans, edges = trimmed_line(folder)
     error = timing.dnl(edges[code])
     for number, value in enumerate(error):
         print(f"step {number:2d} to {number + 1:2d}: {value:+.3f}")

@@ -39,12 +39,15 @@ def run(deck, folder, name):
     return log
 
 
-def transient(deck_body, nodes, stop, folder, name, step="10p"):
-    """Run a transient and return the saved node voltages by name."""
+def transient(deck_body, nodes, stop, folder, name, step="10p", until=""):
+    """Run a transient and return the saved node voltages by name.
+
+    until is a condition such as 'v(tap32) > 1' that ends the run early.
+    """
     data = f"{name}.dat"
     control = "\n".join([
         ".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(f'v({node})' for node in nodes)}",
-        f"tran {step} {stop}", f"wrdata {data} {' '.join(f'v({node})' for node in nodes)}", ".endc"])
+        *([f"stop when {until}"] if until else []), f"tran {step} {stop}", f"wrdata {data} {' '.join(f'v({node})' for node in nodes)}", ".endc"])
     run(f"* {name}\n{deck_body}\n{control}\n.end\n", folder, name)
     columns = read_wrdata(Path(folder) / data)
     return {key.removeprefix("v(").removesuffix(")"): value for key, value in columns.items()}

@@ -37,11 +37,12 @@ class TrimError(RuntimeError):
     pass
 
 
-def nearest_code(span_of, period, guesses=(40, 88), limit=12):
+def nearest_code(span_of, period, guesses=(16, 48), limit=12, offset=20.0):
     """Code whose span lies nearest the period, on a line that gets shorter as the code rises.
 
-    Secant steps from two guesses, then a walk to an adjacent pair of codes that brackets the
-    period. Returns the code and every span simulated on the way.
+    The span of a starved line is near a + b/(code + offset), so secant steps are taken in
+    1/(code + offset) from two guesses, then the walk ends on an adjacent pair of codes that
+    brackets the period. Returns the code and every span simulated on the way.
     """
     top = 2**BITS - 1
     spans = {}
@@ -53,6 +54,9 @@ def nearest_code(span_of, period, guesses=(40, 88), limit=12):
                 raise TrimError(f"no bracket of the period within {limit} simulations: {spans}")
             spans[code] = span_of(code)
         return spans[code]
+
+    def inverse(code):
+        return 1.0 / (code + offset)
 
     for code in guesses:
         span(code)
@@ -69,19 +73,16 @@ def nearest_code(span_of, period, guesses=(40, 88), limit=12):
         if long and short:
             low, high = max(long), min(short)
         else:
-            ordered = sorted(spans)
-            low, high = ordered[0], ordered[-1]
-        slope = (spans[high] - spans[low]) / (high - low) if high != low else 0.0
-        if slope >= 0:
+            ordered = sorted(spans, key=lambda code: abs(spans[code] - period))
+            low, high = sorted(ordered[:2])
+        slope = (spans[high] - spans[low]) / (inverse(high) - inverse(low))
+        if slope <= 0:
             raise TrimError(f"span does not fall as the code rises: {spans}")
-        target = low + (period - spans[low]) / slope
+        reach = inverse(low) + (period - spans[low]) / slope
+        target = 1.0 / reach - offset if reach > 0 else float(top)
+        nxt = int(round(min(max(target, 0.0), float(top))))
         if long and short:
-            target = min(max(target, low + 1), high - 1)
-            nxt = int(round(target))
-            if nxt in spans:
-                nxt = low + 1 if low + 1 not in spans else high - 1
-        else:
-            nxt = int(round(target))
-            if nxt in spans:
-                nxt += 1 if not short else -1
+            nxt = min(max(nxt, low + 1), high - 1)
+        if nxt in spans:
+            nxt = max(long) + 1 if long else min(short) - 1
         span(nxt)

@@ -1,0 +1,165 @@
+.subckt phase_detector_inv a y vdd vss wn=0.74u wp=1.12u
+xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1
+xn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
+.ends phase_detector_inv
+
+* input a sits next to the output, as in the line
+.subckt phase_detector_nand2 a b y vdd vss
+xpa y a vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
+xpb y b vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
+xna y a stack vss sg13_lv_nmos w=0.74u l=0.13u ng=1
+xnb stack b vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1
+.ends phase_detector_nand2
+
+.subckt phase_detector_enable a en y vdd vss
+xpa y a vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
+xpb y en vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
+xna y a stack vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+xnb stack en vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+.ends phase_detector_enable
+
+.subckt phase_detector_aoi22 a1 a2 b1 b2 y vdd vss
+xpa1 pull a1 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
+xpa2 pull a2 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
+xpb1 y b1 pull vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
+xpb2 y b2 pull vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
+xna1 y a1 stack_a vss sg13_lv_nmos w=0.74u l=0.13u ng=1
+xna2 stack_a a2 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1
+xnb1 y b1 stack_b vss sg13_lv_nmos w=0.74u l=0.13u ng=1
+xnb2 stack_b b2 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1
+.ends phase_detector_aoi22
+
+.subckt phase_detector_nor2 a b y vdd vss
+xpa mid a vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xpb y b mid vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends phase_detector_nor2
+
+.subckt phase_detector_nor3 a b c y vdd vss
+xpa upper a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xpb lower b upper vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xpc y c lower vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnc y c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends phase_detector_nor3
+
+* starved stage and tap buffer of the line
+.subckt phase_detector_stage in out vbn vbp vdd vss
+xstarve_p source_p vbp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xswitch_p out in source_p vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
+xswitch_n out in source_n vss sg13_lv_nmos w=1u l=0.13u ng=1
+xstarve_n source_n vbn vss vss sg13_lv_nmos w=4u l=0.26u ng=4
+xwire_out out vss cparasitic c=0.5f
+xwire_p source_p vss cparasitic c=0.5f
+xwire_n source_n vss cparasitic c=0.5f
+.ends phase_detector_stage
+
+.subckt phase_detector_buffer in out vdd vss
+xp out in vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
+xn out in vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
+xwire out vss cparasitic c=1f
+.ends phase_detector_buffer
+
+* one mux leaf, switched off
+.subckt phase_detector_leaf tap vdd vss
+xn tap vss far vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xp tap vdd far vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xwire far vss cparasitic c=2f
+.ends phase_detector_leaf
+
+* strongarm, outa falls when inp wins
+.subckt phase_detector_strongarm clk inp inn outa outb vdd vss
+xtail tail clk vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+xm1 p inp tail vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xm2 q inn tail vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xn1 outa outb p vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xn2 outb outa q vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xp1 outa outb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xp2 outb outa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xra outa clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xrb outb clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xrp p clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xrq q clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xwa outa vss cparasitic c=0.5f
+xwb outb vss cparasitic c=0.5f
+.ends phase_detector_strongarm
+
+* gate load of a strongarm clock pin
+.subckt phase_detector_clock_load clk vdd vss
+xtail vss clk vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+xra vdd clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xrb vdd clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xrp vdd clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xrq vdd clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+.ends phase_detector_clock_load
+
+* load on each strongarm output, the same on the copy and the amplifier
+.subckt phase_detector_side_load a y vdd vss
+xinv a y vdd vss phase_detector_inv wn=0.2u wp=0.4u
+xpass_n a vdd far vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xpass_p a vss far vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xfar far far_n vdd vss phase_detector_inv wn=0.3u wp=0.6u
+.ends phase_detector_side_load
+
+.subckt phase_detector ref tap32 en clear vbn vbp early vdd vss
+
+* clock gate
+xgate ref en gate_n vdd vss phase_detector_nand2
+xgate_inv gate_n gated vdd vss phase_detector_inv
+
+* launch latch set path, with the loads it has in the line
+xset gated vdd set_n vdd vss phase_detector_nand2
+xreset_load gated vss vss vss reset_idle vdd vss phase_detector_aoi22
+xlatch set_n vdd launch vdd vss phase_detector_nand2
+xlatch_load vdd launch launch_idle vdd vss phase_detector_nand2
+xwire_launch launch vss cparasitic c=1f
+
+* lead-in stage, loaded by the next stage
+xlead launch lead vbn vbp vdd vss phase_detector_stage
+xnext lead next vbn vbp vdd vss phase_detector_stage
+xnext_buffer next next_tap vdd vss phase_detector_buffer
+
+* tap buffer and tap load; the wire is shortened by the input of the clock driver on it
+xtap lead rclk vdd vss phase_detector_buffer
+xopen_leaf rclk vdd vss phase_detector_leaf
+xclose_leaf rclk vdd vss phase_detector_leaf
+xwire_rclk rclk vss cparasitic c=2.9f
+
+* clock driver, then the two gates that match the data split
+xck1 rclk en ck1_n vdd vss phase_detector_enable
+xck2 ck1_n ck vdd vss phase_detector_inv wn=0.8u wp=1.6u
+xck_load ck vdd vss phase_detector_clock_load
+xck3 ck ck3_n vdd vss phase_detector_inv wn=0.2u wp=0.4u
+xck4 ck3_n clk vdd vss phase_detector_inv wn=0.37u wp=0.74u
+xck_input vss clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+
+* data driver, a copy of the clock driver; en stops it once calibration is done
+xdt1 tap32 en dt1_n vdd vss phase_detector_enable
+xdt2 dt1_n dt vdd vss phase_detector_inv wn=0.8u wp=1.6u
+xdt_load dt dt3_n vdd vss phase_detector_inv wn=0.2u wp=0.4u
+
+* sampling delay copy, a strongarm clocked by the data edge with a fixed decision
+xcopy dt vdd vss copy_a copy_b vdd vss phase_detector_strongarm
+xcopy_b_load copy_b copy_b_n vdd vss phase_detector_side_load
+
+* complement and true from the copy, two gates each
+xcomp1 copy_a comp_n vdd vss phase_detector_inv wn=0.2u wp=0.4u
+xcomp2 comp_n data_n vdd vss phase_detector_inv wn=0.4u wp=0.8u
+xpass_n copy_a vdd pass vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xpass_p copy_a vss pass vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xtrue pass data vdd vss phase_detector_inv wn=0.4u wp=0.8u
+xdata_load data vdd vss phase_detector_clock_load
+xdata_n_load data_n vdd vss phase_detector_clock_load
+
+* sense amplifier
+xsa clk data data_n sa_a sa_b vdd vss phase_detector_strongarm
+xsa_a sa_a set vdd vss phase_detector_side_load
+xsa_b sa_b reset vdd vss phase_detector_side_load
+
+* output latch, cleared by clear
+xhold_n set early_int hold_n vdd vss phase_detector_nor2
+xhold reset clear hold_n early_int vdd vss phase_detector_nor3
+xout hold_n early vdd vss phase_detector_inv wn=0.5u wp=1u
+.ends phase_detector

@@ -1,0 +1,79 @@
+.subckt starve_dac iref code0 code1 code2 code3 code4 code5 code6 done vbn vbp vdd vss
+
+* input diode, 90 units
+* cascodes run at four times the mirror current density to keep the switched nodes small
+* the resistor sets the mirror drains near 0.1 V, so the branches keep their compliance down to vbp of about 0.27 V
+xbias_r iref gate vss rppd w=0.5u l=14.4u b=0
+xinput_c gate iref input_d vss sg13_lv_nmos w=11.25u l=0.5u ng=6
+xinput_m input_d gate vss vss sg13_lv_nmos w=45u l=3u ng=90
+
+* base branch, 37 units
+xbase_m base_d gate vss vss sg13_lv_nmos w=18.5u l=3u ng=37
+xbase_c vbp iref base_d vss sg13_lv_nmos w=4.625u l=0.5u ng=3
+
+* half-lsb branch, 1 unit
+* a switched branch steers its current to vdd when off, so its mirror and cascode never
+* stop and a code step leaves no slow tail on vbp
+xhalf_m half_d gate vss vss sg13_lv_nmos w=0.5u l=3u ng=1
+xhalf_c half_top iref half_d vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xhalf_on vbp done half_top vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xhalf_off vdd done_b half_top vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xhalf_inv done_b done vdd vss starve_dac_inv
+
+* binary branches, 2 units per lsb
+xbit0_m bit0_d gate vss vss sg13_lv_nmos w=1u l=3u ng=2
+xbit0_c bit0_top iref bit0_d vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xbit0_on vbp code0 bit0_top vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xbit0_off vdd code0_b bit0_top vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xbit0_inv code0_b code0 vdd vss starve_dac_inv
+
+xbit1_m bit1_d gate vss vss sg13_lv_nmos w=2u l=3u ng=4
+xbit1_c bit1_top iref bit1_d vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xbit1_on vbp code1 bit1_top vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xbit1_off vdd code1_b bit1_top vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xbit1_inv code1_b code1 vdd vss starve_dac_inv
+
+xbit2_m bit2_d gate vss vss sg13_lv_nmos w=4u l=3u ng=8
+xbit2_c bit2_top iref bit2_d vss sg13_lv_nmos w=1u l=0.5u ng=1
+xbit2_on vbp code2 bit2_top vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xbit2_off vdd code2_b bit2_top vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xbit2_inv code2_b code2 vdd vss starve_dac_inv
+
+xbit3_m bit3_d gate vss vss sg13_lv_nmos w=8u l=3u ng=16
+xbit3_c bit3_top iref bit3_d vss sg13_lv_nmos w=2u l=0.5u ng=1
+xbit3_on vbp code3 bit3_top vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xbit3_off vdd code3_b bit3_top vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xbit3_inv code3_b code3 vdd vss starve_dac_inv
+
+xbit4_m bit4_d gate vss vss sg13_lv_nmos w=16u l=3u ng=32
+xbit4_c bit4_top iref bit4_d vss sg13_lv_nmos w=4u l=0.5u ng=2
+xbit4_on vbp code4 bit4_top vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xbit4_off vdd code4_b bit4_top vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xbit4_inv code4_b code4 vdd vss starve_dac_inv
+
+xbit5_m bit5_d gate vss vss sg13_lv_nmos w=32u l=3u ng=64
+xbit5_c bit5_top iref bit5_d vss sg13_lv_nmos w=8u l=0.5u ng=4
+xbit5_on vbp code5 bit5_top vss sg13_lv_nmos w=1u l=0.13u ng=1
+xbit5_off vdd code5_b bit5_top vss sg13_lv_nmos w=1u l=0.13u ng=1
+xbit5_inv code5_b code5 vdd vss starve_dac_inv
+
+xbit6_m bit6_d gate vss vss sg13_lv_nmos w=64u l=3u ng=128
+xbit6_c bit6_top iref bit6_d vss sg13_lv_nmos w=16u l=0.5u ng=8
+xbit6_on vbp code6 bit6_top vss sg13_lv_nmos w=2u l=0.13u ng=1
+xbit6_off vdd code6_b bit6_top vss sg13_lv_nmos w=2u l=0.13u ng=1
+xbit6_inv code6_b code6 vdd vss starve_dac_inv
+
+* output diodes
+* the nmos side runs at twice the summed current to keep the vbn time constant near 1 ns
+xdiode_p vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xcopy_p vbn vbp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xdiode_n vbn vbn vss vss sg13_lv_nmos w=2u l=0.26u ng=2
+
+xwire_p vbp vss cparasitic c=10f
+xwire_n vbn vss cparasitic c=10f
+.ends
+
+.subckt starve_dac_inv y a vdd vss
+xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+.ends

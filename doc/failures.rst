@@ -1,0 +1,178 @@
+Design failures
+===============
+
+Each entry gives the symptom, its cause and the fix. Entries are grouped by block, in the order met.
+
+SPAD front end
+--------------
+
+Recharge never pulled the anode down
+   A NOR3 latch with weak series PMOS, an overloaded pulse chain and pulses too short to swing their
+   loads. The disarm gate became a ratioed latch (strong NMOS set, strong PMOS clear) driven by
+   active-low NAND pulses.
+
+Level shifter slow side took about 600 ps at tt
+   The one-shot and the latch loads sat on the shifter node. The node was buffered by its own
+   inverter and the shifter widened (NMOS 10u, PMOS 1u). This was still too slow at the slow
+   corners (see below).
+
+Recharge ran 216 to 276 ps past the opening
+   The one-shot delay was three inverters, about 300 ps. A single unloaded inverter then gave
+   triangular pulses, a half-released disarm gate and a false count. One inverter with a 4 fF wire
+   load gives 131 ps at tt.
+
+Every photon after the recharge was missed
+   The pass gate was biased from two diodes to ground (1.59 V), so the read node followed the anode
+   only to about 0.65 V. The bias became one HV diode above vdd (about 2.04 V at tt) with a small
+   sink on the read node.
+
+Listen latch reset before the SPAD-node closing
+   Its hold used the slow side of the closing level shifter, about 200 ps early. It is held by the
+   inverse of the disarm gate instead.
+
+Photons at close minus 250 ps were lost
+   A reset one gate ahead of the disarm gate lands about 90 ps before the closing, while the read
+   takes about 100 ps. The reset moved to one gate after the disarm gate, and the read inverters and
+   the count stack were made faster.
+
+Photon bench passed on a gate too narrow to judge
+   Photons were classed against one edge only, so on a 0.3 ns gate no position lay 200 ps inside
+   both edges and the bench printed no misses. A photon now counts as inside only when it is 200 ps
+   inside both edges, and the run fails when no position qualifies.
+
+Front end failed at ss_cold and ss_hot
+   The level shifters' NMOS are driven at 1.08 V against an HV threshold near 0.75 V. The closing
+   shifter's slow side did not recover within the 600 ps gate, so the closing pulse never fired and
+   the disarm PMOS fought the recharge NMOS. Each edge now reaches its shifter as a short LV pulse,
+   once a period, through an LV input NMOS under an HV cascode biased from the pass-gate bias.
+
+Static cross reset of the shifters too slow
+   A reset PMOS gated by the other shifter's output fought the firing, and the output node took
+   about 400 ps to recover at ss_hot. It was replaced by the LV edge pulses.
+
+Disarm PMOS left half on
+   With weak cross-coupled PMOS the shifter's level output was too slow for the disarm holders, and
+   the disarm gate stuck near 1.15 V during the gate. A small separate shifter of ``gate`` drives
+   the holders.
+
+Recharge ended 225 to 280 ps after the opening
+   A 4u NAND pull-up made the end of the one-shot slow. The NAND is 10u/10u.
+
+Disarm release failed at ss_hot
+   The pulse lifted the disarm gate only about 1.4 V against the Miller charge of the falling anode.
+   The latch inverter is skewed (NMOS 3u, PMOS 1u) and the release PMOS is 16u.
+
+Count set every period after the skew
+   The slower ``disarm_keep`` left the count window open into the disarm ramp, giving 14 false
+   counts at tt and ff_cold. A high-threshold inverter of the disarm gate ends the window.
+
+Closing photons missed at the slow corners
+   Two LV gates of read delay at 1.08 V missed photons at close minus 200 ps. The count latch is set
+   straight from the read node.
+
+Cascoded LV drains floated to 1.6 V
+   Leakage charged the off drains, and a sink gate tied to a ``vdd`` that was not a port of the edge
+   subcircuit floated. Weak sinks hold the drains and ``vdd`` is a port.
+
+Wrong start state at ff_cold with vddh 2.97 V
+   The operating point chose the armed state, because a 1u holder lost to a 4u keeper. Holder and
+   keeper are both 2u.
+
+Disarm gate sagged at ss_hot
+   The stronger holder fought the keeper before the HV closing edge, the anode crept to 0.1 V and
+   the disarm ramp read 150 ps. The holder's level rises slowly through a weak PMOS.
+
+Closing pulse 500 ps late
+   A 6-stage edge delay with 0.5u channels was longer than the gate. It has 4 stages with 0.2u
+   channels.
+
+Bench SPAD model stalled the whole-circuit run
+   The switch with hysteresis and its current-controlled control loop stopped the top run at the
+   first gates with "timestep too small". The model holds its avalanche state on a capacitor with
+   smooth set and reset terms.
+
+Delay line and starve DAC
+-------------------------
+
+Stage too slow at the slow corners
+   The first sizing (0.4/0.8u switches, small starve devices, a 0.3/0.6u tap buffer and 2 fF of
+   wire) took about 130 ps a stage at ss_hot at full current, so code 127 could not reach 2.6 ns.
+   The switches limited the stage at 1.08 V. The starve devices and switches were enlarged, and the
+   tap buffer (0.2/0.4u) and the wire (0.5 fF) reduced, for a floor near 55 ps a stage at ss.
+
+No base current met both code-0 rows with margin
+   With a 12u PMOS starve device ss_cold was 1.65 times slower than ff_cold at equal current, so
+   no base current met 3.8 ns at ff_cold (iref 1.1) and 8 ns at ss_cold (iref 0.9) with 5 percent
+   margin. An 8u PMOS starve device brought the ratio to 1.53.
+
+Operating point failed at ss_cold
+   The DC solution failed with gmin and source stepping. The benches give ``.nodeset`` values for
+   the DAC's input, mirror gate, ``vbn`` and ``vbp``.
+
+Slow tail after a major-carry code step
+   With series switches a branch that was switched off kept drawing subthreshold current from
+   ``vbp`` through its cascode, so code 63 to 64 left 4.4 LSB after 6.4 ns. Each branch now steers
+   its current either to ``vbp`` or to ``vdd``.
+
+Steering alone still missed the settling budget
+   The bit-6 cascode drain moved about 0.19 V between the dump level and ``vbp``, and the ``vbn``
+   time constant was about 2 ns, leaving 0.52 LSB at 6.4 ns. The cascodes run at four times the
+   mirror's current density and the NMOS output side at twice the summed current, leaving 0.09 LSB.
+
+Phase detector
+--------------
+
+Offset search stuck at its range end
+   The flip lay outside a fixed search range of plus and minus 300 ps and the bench printed +76 ps.
+   The range is centred on the measured replica delay, and a search that never flips prints 9999.
+
+Slow decisions read as late
+   At ss_cold the decision was read at 5.1 ns before it settled. It is read at 6.3 ns, after the
+   clock falls, from the output latch.
+
+Bench tap 32 edge too fast
+   A source-driven inverter gave tap 32 a 35 ps rise against 103 ps on the replica clock, a 27 ps
+   error. The bench drives tap 32 through a line stage and a tap buffer.
+
+Data path far too slow
+   The sampling delay copy plus an unmatched split left the data about 105 ps late. Copies of the
+   split gates now sit in the clock path.
+
+Skewed sense gates failed at ss_cold
+   High-threshold inverters centred tt but gave -117 ps at ss_cold, because the clock-side copies
+   switch the opposite edge. Balanced gates are used.
+
+Sampling delay tracked the corners poorly
+   The amplifier's sampling delay grows about 1.3 times from tt to ss_cold, its copy with the split
+   gates about 1.6 times. Halving the output and split loads and weakening the last clock gate
+   brought the spread over the corners to 14 ps.
+
+Detector power over budget with the clock gated
+   The data path ran from tap 32 in operation and drew 24 uA. An ``en`` NAND stops it.
+
+Whole circuit
+-------------
+
+Top run stalled at the first gates
+   Lossless transmission lines that delayed the photon trigger from the SPAD-node opening stopped
+   ngspice with "timestep too small" near the first gate. The trigger is delayed in the digital
+   domain by XSPICE buffers, whose delays do not constrain the analog time step.
+
+Search one code low at typical
+   At iref 1.0 the search ended at code 15 while the largest code not shorter than a period was 16.
+   With the code held the detector judged code 16 correctly, but after the step from code 32 the
+   span was still 45 ps short 4.8 ns after the code moved, so the decision saw an unsettled bias.
+   A decision slot is five periods, so the code moves two and a half periods ahead of the next
+   launch. Calibration takes 45 cycles in place of 38.
+
+Calibration logic
+-----------------
+
+Reset test saw unknown outputs at power-up
+   A testbench variable that is set low where it is declared makes no event at time 0, so the
+   asynchronous reset never fired. The test now starts ``rst_n`` high and takes it low at 0.5 ns.
+   The design was unchanged.
+
+Stray file in the project root after a control script
+   In an ngspice control block ``>`` redirects output, so ``let x = (a > 0.6)`` wrote a file named
+   ``0.6)``. Control scripts compare with ``gt``.

@@ -1,0 +1,136 @@
+detector bench: phase detector alone, tap-32 edge swept against the replica clock
+
+.include ../circuit/phase_detector.spice
+.include ../circuit/starve_dac.spice
+
+.param period=3.2n t_ref=0.5n
+.param td=0 en_start=2.1n en_width=3.1n
+
+* supplies, the detector on its own source to read its current
+v_det vdd_det 0 dc {vdd}
+v_bench vdd_bench 0 dc {vdd}
+v_high vddh_spare 0 dc {vddh}
+r_high vddh_spare 0 1meg
+
+* starve bias from the dac at mid code
+i_ref vdd_bench iref {20u*iref_scale}
+r_ref_shunt vdd_bench iref 100meg
+v_bias_sense vdd_dac vdd_bench dc 0
+x_code0 code0 0 vdd_bench 0 sg13g2_buf_1
+x_code1 code1 0 vdd_bench 0 sg13g2_buf_1
+x_code2 code2 0 vdd_bench 0 sg13g2_buf_1
+x_code3 code3 0 vdd_bench 0 sg13g2_buf_1
+x_code4 code4 0 vdd_bench 0 sg13g2_buf_1
+x_code5 code5 0 vdd_bench 0 sg13g2_buf_1
+x_code6 code6 vdd_bench vdd_bench 0 sg13g2_buf_1
+x_done done 0 vdd_bench 0 sg13g2_buf_1
+xdac iref code0 code1 code2 code3 code4 code5 code6 done vbn vbp vdd_dac 0 starve_dac
+xwvbn vbn 0 cparasitic c=20f
+xwvbp vbp 0 cparasitic c=20f
+
+* reference, 50 ohm and 100 ps edges, rising at t_ref + k period
+v_ref ref_source 0 pulse(0 {vdd} {t_ref} 100p 100p {period/2 - 100p} {period})
+r_ref ref_source ref 50
+
+* en and clear change on falling reference edges
+v_en en_source 0 pulse(0 {vdd} {en_start} 100p 100p {en_width} 100n)
+r_en en_source en 1k
+v_clear clear_source 0 pulse({vdd} 0 {t_ref + period/2} 100p 100p 100n 200n)
+r_clear clear_source clear 1k
+
+* tap 32 from a line stage and tap buffer, the stage input rising td after the second reference edge
+v_tap tap_source 0 pulse(0 {vdd} {t_ref + period + td} 100p 100p {period - 100p} 100n)
+r_tap tap_source tap_in 50
+xstage tap_in stage vbn vbp vdd_bench 0 phase_detector_stage
+xstage_next stage stage_next vbn vbp vdd_bench 0 phase_detector_stage
+xtap_buffer stage tap32 vdd_bench 0 phase_detector_buffer
+xwtap tap32 0 cparasitic c=4f
+
+* device under test, early into a logic input
+xdet ref tap32 en clear vbn vbp early vdd_det 0 phase_detector
+x_early_load early_in early vdd_bench 0 sg13g2_buf_1
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save ref tap32 early xdet.rclk xdet.clk xdet.data xdet.data_n vdd_det i(v_bias_sense)
+
+let lo = 0
+let hi = 0
+let lo_start = 0
+let hi_start = 0
+let mid = 0
+let n = 0
+let offset = 0
+let sampling = 0
+let early_td = 0
+let clk_to_early = 0
+let dac_ua = 0
+
+* replica clock delay, with tap 32 far behind
+tran 5p 6.4n
+let vdd_half = v(vdd_det)[0]/2
+meas tran t_ref1 when v(ref)=$&vdd_half rise=2
+meas tran t_rclk when v(xdet.rclk)=$&vdd_half rise=1 from=3.4n
+let const.lo = t_rclk - t_ref1 - 512e-12
+let const.hi = t_rclk - t_ref1 + 512e-12
+let const.lo_start = const.lo
+let const.hi_start = const.hi
+
+* bisection on the tap-32 delay, early when tap 32 is ahead
+while n < 10
+  let const.mid = (const.lo + const.hi)/2
+  alterparam td = $&mid
+  reset
+  tran 5p 6.4n
+  let vdd_half = v(vdd_det)[0]/2
+  meas tran early_end find v(early) at=6.3n
+  if early_end > vdd_half
+    let const.lo = const.mid
+  else
+    let const.hi = const.mid
+  end
+  let const.n = const.n + 1
+end
+
+* edge times at the flip
+let const.mid = (const.lo + const.hi)/2
+alterparam td = $&mid
+reset
+tran 5p 6.4n
+let vdd_half = v(vdd_det)[0]/2
+meas tran t_tap32 when v(tap32)=$&vdd_half rise=1 from=3.4n
+meas tran t_rclk when v(xdet.rclk)=$&vdd_half rise=1 from=3.4n
+meas tran t_data when v(xdet.data)=v(xdet.data_n) cross=1 from=3.4n
+meas tran t_clk when v(xdet.clk)=$&vdd_half rise=1 from=3.4n
+let const.offset = (t_tap32 - t_rclk)*1e12
+let const.sampling = (t_data - t_clk)*1e12
+
+* a flip that never happened leaves the search at an end of its range
+if const.lo = const.lo_start
+  echo bisection never read late
+  let const.offset = 9999
+end
+if const.hi = const.hi_start
+  echo bisection never read early
+  let const.offset = 9999
+end
+
+* clock to early with tap 32 200 ps ahead of the flip
+let const.early_td = const.mid - 200e-12
+alterparam td = $&early_td
+reset
+tran 5p 6.4n
+let vdd_half = v(vdd_det)[0]/2
+meas tran t_ref1 when v(ref)=$&vdd_half rise=2
+meas tran t_early when v(early)=$&vdd_half rise=1
+meas tran dac_current avg i(v_bias_sense) from=1n to=5n
+let const.clk_to_early = (t_early - t_ref1)*1e12
+let const.dac_ua = -dac_current*1e6
+
+echo offset_ps = $&offset
+echo clk_to_early_ps = $&clk_to_early
+echo sampling_delay_ps = $&sampling
+echo dac_current_ua = $&dac_ua
+.endc
+.end
