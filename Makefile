@@ -23,10 +23,10 @@ typ: rtl
 	@grep -h "^photon_counted\|^photon_from_origin_ns\|^code_value" $(TYP_OUT)/spec/top/*/run.log
 
 corners: rtl
-	$(SIM) dac_range photon top
+	for bench in dac_range photon gate detector top; do $(SIM) $$bench --out build/signoff/corners_$$bench || exit 1; done
 
 mc:
-	$(SIM) line_dnl
+	$(SIM) line_dnl --corner tt --samples 20 --out build/signoff/mc
 
 cal: rtl
 	$(SIM) cal --corner tt

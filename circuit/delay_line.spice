@@ -90,22 +90,32 @@ xwire_dummy tap_dummy vss cparasitic c=4f
 .ends
 
 .subckt delay_line_stage in out vbn vbp vdd vss
-xstarve_p source_p vbp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+* starve PMOS: mirrors the DAC's 2u PMOS diode at 4.3 times the summed current; 8.6u against the
+* 3.7u NMOS makes the rising and the falling stage delays equal at tt (8u left odd steps 0.13
+* step long)
+xstarve_p source_p vbp vdd vdd sg13_lv_pmos w=8.6u l=0.13u ng=4
+* switches well above the starve current, so the starve devices alone set the delay
 xswitch_p out in source_p vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
 xswitch_n out in source_n vss sg13_lv_nmos w=1u l=0.13u ng=1
-xstarve_n source_n vbn vss vss sg13_lv_nmos w=4u l=0.26u ng=4
+* starve NMOS: mirrors the DAC's 2u/0.26u NMOS diode, which carries twice the summed current, at
+* 3.7 times the summed current; twice the minimum length for output
+* resistance and matching
+xstarve_n source_n vbn vss vss sg13_lv_nmos w=3.7u l=0.26u ng=4
+* estimated wire loads of a drawn stage
 xwire_out out vss cparasitic c=0.5f
 xwire_p source_p vss cparasitic c=0.5f
 xwire_n source_n vss cparasitic c=0.5f
 .ends
 
 .subckt delay_line_buffer in out vdd vss
+* small tap buffer: isolates the stage node from the mux load at little added gate load
 xp out in vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
 xn out in vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
 xwire out vss cparasitic c=1f
 .ends
 
 .subckt delay_line_inv y a vdd vss
+* unit logic gates of the clock gate and the launch latch, about the kit's X1 drive
 xp y a vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 xn y a vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1
 .ends

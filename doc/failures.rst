@@ -150,6 +150,14 @@ Sampling delay tracked the corners poorly
 Detector power over budget with the clock gated
    The data path ran from tap 32 in operation and drew 24 uA. An ``en`` NAND stops it.
 
+Odd steps 0.13 step long after trimming
+   With starve devices of 8u (PMOS) and 4u (NMOS) the rising stage output was slower than the
+   falling one, so calibrated steps alternated by plus and minus 0.13 step at tt (``line_dnl``,
+   schematic, nominal devices) and 12 of 20 mismatch samples exceeded 0.3 step (worst 0.43). The
+   PMOS was widened to 8.6u and the NMOS narrowed to 3.7u, which moves the range ends by under 2
+   percent and leaves under 0.02 step of alternation (0.07 at the last step). The worst of 20 samples is then
+   0.293 step, a thin margin; ``dac_range`` was run again at all corners and all three rows stay met.
+
 Whole circuit
 -------------
 
@@ -164,6 +172,22 @@ Search one code low at typical
    span was still 45 ps short 4.8 ns after the code moved, so the decision saw an unsettled bias.
    A decision slot is five periods, so the code moves two and a half periods ahead of the next
    launch. Calibration takes 45 cycles in place of 38.
+
+Top bench ran the circuit twice
+   In batch mode ngspice runs a deck's ``.tran`` line after its control block, so the whole circuit
+   ran twice (42 minutes) and the second run found the co-simulated logic already spent. Control
+   statements also cannot read ``.meas`` results in batch mode. The analysis and every measurement
+   moved into the control block; the selected taps reach it as source voltages.
+
+Gate chain had no operating point at ss_cold
+   The direct Newton start of the operating point failed on the line, DAC, gate former and front end
+   together ("timestep too small", node ``iref``). The command benches start the operating point
+   with gmin stepping (``option noopiter``).
+
+Gate bench timed the opening from the wrong tap edge
+   At ss_hot the insertion delay exceeds the time from tap 0 to the OPEN tap, so the first opening
+   after tap 0 belonged to the previous period and tap to opening read -0.86 ns. The opening is now
+   found after its own tap edge.
 
 Calibration logic
 -----------------

@@ -7,11 +7,10 @@ ullage-gate whole circuit: calibration with the logic, then operation with two p
 .param open_tap=10 close_tap=16 photon_time=1.2n
 .param period=3.2n step={period/32} v_bd=20 v_ex=2.5
 
-* schedule: reset, start, then operation from t_run on; done is due near 151 ns
+* schedule: reset, start, then operation from t_run on; done comes 46.75 periods after start,
+* near 155.6 ns, whatever the corner, since the logic counts reference cycles
 .param t_start=6n t_run=157.2n
-.param t_power={t_run + 2*period} t_span={t_run + 3*period}
 .param t_inside={t_run + 7*period} t_outside={t_run + 9*period}
-.param t_stop={t_run + 10*period + 1.5n}
 
 * supplies and the reference
 vdd vdd 0 {vdd}
@@ -96,61 +95,110 @@ aphotonout [photon_d] [photon] photon_out
 .model photon_out dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
 rphoton photon 0 1k
 
-.tran 50p {t_stop}
+* the selected taps as node voltages, for the control block, which cannot read .param values
+vopen_tap open_tap_value 0 {open_tap}
+vclose_tap close_tap_value 0 {close_tap}
 
-* calibration
-.meas tran vdd_level avg v(vdd) from=1n to=2n
-.meas tran t_started when v(start)={vdd/2} rise=1
-.meas tran t_done when v(done)={vdd/2} rise=1
-.meas tran cal_cycles param='(t_done - t_started)/period'
-
-* span before calibration, on the first launch at code 64, and after it, in operation
-.meas tran t_tap0_first when v(xdut.tap0)={vdd/2} rise=1
-.meas tran t_tap32_first when v(xdut.tap32)={vdd/2} rise=1
-.meas tran span_error_before_ps param='(t_tap32_first - t_tap0_first - period)*1e12'
-.meas tran t_tap0 when v(xdut.tap0)={vdd/2} rise=1 td={t_span}
-.meas tran t_tap32 when v(xdut.tap32)={vdd/2} rise=1 td={t_span + period/2}
-.meas tran span_error_ps param='(t_tap32 - t_tap0 - period)*1e12'
-
-* window origin and insertion delay from the reference edge that launched the tap 0 edge
-.meas tran t_ref when v(ref_clk)={vdd/2} rise=1 td={t_span - period}
-.meas tran t_opening when v(spad)={v_ex/2} fall=1 td={t_span + open_tap*step}
-.meas tran t_closing when v(spad)={v_ex/2} rise=1 td={t_span + open_tap*step}
-.meas tran spad_gate_ns param='(t_closing - t_opening)*1e9'
-.meas tran insertion_delay_ns param='(t_opening - open_tap*(t_tap32 - t_tap0)/32 - t_ref)*1e9'
-
-* power over four idle periods
-.meas tran core_current avg i(vdd) from={t_power} to={t_power + 4*period}
-.meas tran core_power_uw param='-core_current*vdd*1e6'
-
-* photons: one at photon_time from the origin, then one 200 ps ahead of the opening
-.meas tran t_photon_in when v(photon)=0.5 rise=1 td={t_inside - period}
-.meas tran t_photon_out when v(photon)=0.5 rise=1 td={t_outside - period}
-.meas tran photon_lag param='t_photon_in - t_opening + open_tap*(t_tap32 - t_tap0)/32'
-.meas tran photon_from_origin_ns param='(photon_lag - period*floor(photon_lag/period))*1e9'
-.meas tran count_idle max v(count) from={t_run + 200p} to={t_inside - 2*period}
-.meas tran count_inside find v(count) at={t_inside + period/2}
-.meas tran count_outside find v(count) at={t_outside + period/2}
-
+* The analysis and the measurements are in the control block, which reads the schedule below in
+* step with the .param lines above. A .tran line as well would run the circuit a second time in
+* batch mode.
 .control
 set num_threads=1
-save ref_clk start done early clr count spad photon xdut.tap0 xdut.tap32 i(vdd) code6 code5 code4 code3 code2 code1 code0
-run
+save vdd ref_clk start done early clr count spad photon xdut.tap0 xdut.tap32 i(vdd)
++ code6 code5 code4 code3 code2 code1 code0 open_tap_value close_tap_value
+let period = 3.2e-9
+let t_run = 157.2e-9
+let t_stop = t_run + 10*period + 1.5e-9
+tran 50p $&t_stop
+
+let vdd_level = v(vdd)[0]
+let half = vdd_level/2
+let open_tap = v(open_tap_value)[0]
+let close_tap = v(close_tap_value)[0]
+let t_power = t_run + 2*period
+let t_power_end = t_power + 4*period
+let t_span = t_run + 3*period
+let t_span_late = t_span + period/2
+let t_ref_from = t_span - period
+let t_open_from = t_span + open_tap*period/32
+let t_inside = t_run + 7*period
+let t_outside = t_run + 9*period
+let t_in_from = t_inside - period
+let t_out_from = t_outside - period
+let t_idle_from = t_run + 200e-12
+let t_idle_to = t_inside - 2*period
+let t_in_read = t_inside + period/2
+let t_out_read = t_outside + period/2
+
+* calibration
+meas tran t_started when v(start)=$&half rise=1
+meas tran t_done when v(done)=$&half rise=1
+let cal_cycles = (t_done - t_started)/period
+
+* span before calibration, on the first launch at code 64, and after it, in operation
+meas tran t_tap0_first when v(xdut.tap0)=$&half rise=1
+meas tran t_tap32_first when v(xdut.tap32)=$&half rise=1
+let span_error_before_ps = (t_tap32_first - t_tap0_first - period)*1e12
+meas tran t_tap0 when v(xdut.tap0)=$&half rise=1 td=$&t_span
+meas tran t_tap32 when v(xdut.tap32)=$&half rise=1 td=$&t_span_late
+let span_error_ps = (t_tap32 - t_tap0 - period)*1e12
+
+* window origin and insertion delay from the reference edge that launched the tap 0 edge
+meas tran t_ref when v(ref_clk)=$&half rise=1 td=$&t_ref_from
+* the spad node crosses half the excess bias, v_ex/2
+meas tran t_opening when v(spad)=1.25 fall=1 td=$&t_open_from
+meas tran t_closing when v(spad)=1.25 rise=1 td=$&t_opening
+let spad_gate_ns = (t_closing - t_opening)*1e9
+let insertion_delay_ns = (t_opening - open_tap*(t_tap32 - t_tap0)/32 - t_ref)*1e9
+
+* core power over four idle periods
+meas tran core_current avg i(vdd) from=$&t_power to=$&t_power_end
+let core_power_uw = -core_current*vdd_level*1e6
+
+* photons: one at photon_time from the origin, then one 200 ps ahead of the opening
+meas tran t_photon_in when v(photon)=0.5 rise=1 td=$&t_in_from
+meas tran t_photon_out when v(photon)=0.5 rise=1 td=$&t_out_from
+let photon_lag = t_photon_in - t_opening + open_tap*(t_tap32 - t_tap0)/32
+let photon_from_origin_ns = (photon_lag - period*floor(photon_lag/period))*1e9
+meas tran count_idle max v(count) from=$&t_idle_from to=$&t_idle_to
+meas tran count_inside find v(count) at=$&t_in_read
+meas tran count_outside find v(count) at=$&t_out_read
+
 let code_value = 0
 let weight = 1
 foreach name code0 code1 code2 code3 code4 code5 code6
-  let code_value = code_value + (v($name)[length(time) - 1] gt vdd_level/2) * weight
+  let code_value = code_value + (v($name)[length(time) - 1] gt half) * weight
   let weight = weight * 2
 end
-let photon_counted = count_inside gt vdd_level/2
-let idle_counted = count_idle gt vdd_level/2
-let outside_counted = count_outside gt vdd_level/2
-let lead = photon_from_origin_ns - open_tap*0.1
-let lag = close_tap*0.1 - photon_from_origin_ns
-let expected = (lead ge 0.2) and (lag ge 0.2)
-let decided = (lead ge 0.2 and lag ge 0.2) or (lead le -0.2) or (lag le -0.2)
+let photon_counted = count_inside gt half
+let idle_counted = count_idle gt half
+let outside_counted = count_outside gt half
+* the inside photon against the measured gate edges at the spad node, taken modulo the period
+* since the gate repeats every period; lead is the time from the opening (negative ahead of it),
+* lag the time to the closing (negative after it). A photon 200 ps inside both edges must count and
+* one 200 ps outside must not. The bench places photons to within 10 ps (its digital timing and the
+* period-to-period movement of the gate), so a photon set on the 200 ps line is judged against 190 ps.
+let width = t_closing - t_opening
+let offset = (t_photon_in - t_opening) - period*floor((t_photon_in - t_opening)/period)
+let in_gate = offset lt width
+let lead = (offset - period*(1 - in_gate))*1e9
+let lag = (width - offset)*1e9
+let expected = (lead ge 0.19) and (lag ge 0.19)
+let decided = expected or ((lead le -0.19) and (lag le -0.19))
 let function_ok = (t_done lt t_run) and decided and (photon_counted eq expected) and not idle_counted and not outside_counted
-print code_value photon_counted idle_counted outside_counted
+print cal_cycles
+print span_error_before_ps
+print span_error_ps
+print spad_gate_ns
+print insertion_delay_ns
+print core_power_uw
+print photon_from_origin_ns
+print lead
+print lag
+print code_value
+print photon_counted
+print idle_counted
+print outside_counted
 print function_ok
 .endc
 .end

@@ -1,10 +1,13 @@
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import fixture, ngspice, timing, trim
 
 SEARCH_STOP = "160n"
+# sweep runs at once, each its own ngspice process on one thread and its own files
+SWEEP_WORKERS = 3
 
 
 def searched_code(folder):
@@ -29,8 +32,10 @@ def launch_span(code, folder):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    code, cycles = searched_code(folder)
-    spans = {value: launch_span(value, folder) for value in range(128)}
+    with ThreadPoolExecutor(SWEEP_WORKERS) as pool:
+        search = pool.submit(searched_code, folder)
+        spans = dict(zip(range(128), pool.map(lambda value: launch_span(value, folder), range(128))))
+        code, cycles = search.result()
     best = trim.best_code(spans, fixture.PERIOD)
     for value in range(128):
         print(f"code {value:3d}: span {spans[value] * 1e9:.4f} ns")

@@ -15,14 +15,16 @@ def main():
     deck = "\n".join([ngspice.signoff_includes(), fixture.line_and_dac(code, True, "operate", loaded=[32]),
                       fixture.gate_chain(OPEN, CLOSE)])
     start = fixture.rise(2)
-    waves = ngspice.transient(deck, ["tap0", f"tap{OPEN}", "gate", "spad"], f"{(start + 1.5 * fixture.PERIOD) * 1e9:.3f}n",
+    waves = ngspice.transient(deck, ["tap0", f"tap{OPEN}", "gate", "spad"], f"{(start + 2 * fixture.PERIOD) * 1e9:.3f}n",
                               folder, "chain")
     vdd = float(os.environ["SIGNOFF_VDD"])
     time = waves["time"]
+    # the tap edge that opens the gate, then the opening it causes: the insertion delay may
+    # exceed the OPEN steps, so the opening is found after its own tap edge
     tap0 = timing.first_crossing(time, waves["tap0"], vdd / 2, "rise", start)
-    opening = timing.first_crossing(time, waves["spad"], EXCESS_HALF, "fall", tap0)
-    closing = timing.first_crossing(time, waves["spad"], EXCESS_HALF, "rise", opening)
     tap_open = timing.first_crossing(time, waves[f"tap{OPEN}"], vdd / 2, "rise" if OPEN % 2 == 0 else "fall", tap0)
+    opening = timing.first_crossing(time, waves["spad"], EXCESS_HALF, "fall", tap_open)
+    closing = timing.first_crossing(time, waves["spad"], EXCESS_HALF, "rise", opening)
     print(f"trim_code = {code}")
     print(f"span_ns = {spans[code] * 1e9:.4f}")
     print(f"tap_to_opening_ns = {(opening - tap_open) * 1e9:.4f}")

@@ -46,7 +46,9 @@ def transient(deck_body, nodes, stop, folder, name, step="10p", until=""):
     """
     data = f"{name}.dat"
     control = "\n".join([
-        ".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(f'v({node})' for node in nodes)}",
+        # noopiter: the operating point goes straight to gmin stepping, since the direct Newton
+        # start left the whole gate chain without a solution at ss_cold
+        ".control", "option noopiter", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(f'v({node})' for node in nodes)}",
         *([f"stop when {until}"] if until else []), f"tran {step} {stop}", f"wrdata {data} {' '.join(f'v({node})' for node in nodes)}", ".endc"])
     run(f"* {name}\n{deck_body}\n{control}\n.end\n", folder, name)
     columns = read_wrdata(Path(folder) / data)
