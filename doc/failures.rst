@@ -158,6 +158,12 @@ Odd steps 0.13 step long after trimming
    percent and leaves under 0.02 step of alternation (0.07 at the last step). The worst of 20 samples is then
    0.293 step, a thin margin; ``dac_range`` was run again at all corners and all three rows stay met.
 
+Replica stage left at the old sizes
+   The detector's replica of the lead-in stage is a copy of the line's stage, and the resize above
+   changed only the line, so the replica ran ahead of tap 0 by part of a stage. The replica took the
+   new sizes, and a pytest case now compares the replica's stage and buffer with the line's, device
+   for device.
+
 Whole circuit
 -------------
 
@@ -188,6 +194,21 @@ Gate bench timed the opening from the wrong tap edge
    At ss_hot the insertion delay exceeds the time from tap 0 to the OPEN tap, so the first opening
    after tap 0 belonged to the previous period and tap to opening read -0.86 ns. The opening is now
    found after its own tap edge.
+
+Span error outside 50 ps at three corners (open)
+   ``signoff sim ... top`` at four corners, schematic, on the line before the odd/even balance:
+   span error -17.5 ps at tt, -70.7 ps at ss_hot, -70.1 ps at ss_cold and +52.2 ps at ff_cold. At
+   ff_cold the search ends at code 9, where one LSB moves the span by about 115 ps, so even a
+   perfect search with the half-LSB branch leaves up to 58 ps: the span against code goes as
+   1/(code + 18.5) and the calibrated codes sit at the coarse end. At both ss corners the whole
+   circuit gives a shorter span at a given code than the ``line_dnl`` fixture (first launch at code
+   64, ss_cold: -489 ps against -407 ps). Adding the top's 20 fF on ``vbn`` and ``vbp`` to the fixture
+   changed nothing (-408 ps); the fixture loads tap 32 like every tap, while in the whole circuit tap
+   32 drives only the detector, and the minimum tap buffer's delay moves with its load by tens of
+   picoseconds at 1.08 V. The search still ends on the code that the fixture's sweep would choose,
+   so against the replica of tap 0 the detector reads about one LSB late at ss. Not yet isolated
+   between the tap 0 load, the tap 32 load and the replica's load. Open: the row
+   stays in the list of open items with these figures.
 
 Calibration logic
 -----------------

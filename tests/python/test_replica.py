@@ -1,0 +1,26 @@
+"""The detector's replica of the lead-in must stay device for device the line's own stage and buffer."""
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def devices(path, name):
+    text = (ROOT / "circuit" / path).read_text()
+    body = re.search(rf"^\.subckt {name}\b.*?^\.ends", text, re.S | re.M)
+    assert body, f"{name} not found in {path}"
+    return [line.split() for line in body.group(0).splitlines() if line.startswith("x")]
+
+
+def test_replica_stage_is_the_line_stage():
+    assert devices("phase_detector.spice", "phase_detector_stage") == devices("delay_line.spice", "delay_line_stage")
+
+
+def test_replica_buffer_is_the_tap_buffer():
+    assert devices("phase_detector.spice", "phase_detector_buffer") == devices("delay_line.spice", "delay_line_buffer")
+
+
+def test_a_changed_size_is_seen(tmp_path):
+    line = devices("delay_line.spice", "delay_line_stage")
+    changed = [[field.replace("w=3.7u", "w=4u") for field in device] for device in line]
+    assert changed != line
