@@ -34,8 +34,11 @@ cal: rtl
 layout extract model:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
+# RUNS: a whole signoff run, then any later runs whose rows replace its own
+RUNS ?= build/signoff/ullage_gate
+
 datasheet:
-	$(PYTHON) -m ullage.datasheet
+	$(PYTHON) -m ullage.datasheet $(RUNS)
 
 test: rtl
 	$(PYTHON) -m pytest -q tests/python

@@ -36,7 +36,8 @@ in ``signoff/pending`` and does not yet bind.
        exceeds 50 ps.
      - serious
      - A half-LSB branch, switched on by ``done``, centres the error. The 55 ps step of the plan is
-       not reached: at ff_cold the step at the calibrated code is near 87 ps (model estimate).
+       not reached: at ff_cold the search ends near code 9, where one LSB is about 115 ps (``top``,
+       schematic), so the row is still open there.
      - ``top`` row ``span_error`` at every corner; ``cal`` row ``cal_code_error``
    * - R4
      - A count latch window set by the SPAD-node gate alone either counted the disarm ramp or missed
@@ -71,7 +72,10 @@ in ``signoff/pending`` and does not yet bind.
        row, because ``gate`` and ``top`` use one tap pair and the origin moves with the error.
      - serious
      - A row on the SPAD-node opening error, with OPEN stepped through 0 to 31 and CLOSE six taps
-       later, including the wrap, against the origin measured once at OPEN = 0.
+       later, including the wrap, against the origin measured once at OPEN = 0. A probe run found
+       one such error already: a mux leaf turned on loads every tap of its parity, which at ss_cold
+       delays those taps by about 80 ps (see the design failures, span error). Per-tap receivers at
+       the mux inputs are the planned fix.
      - pending (``opening_error``), not built yet
    * - R9
      - Tap DNL judged on the schematic misses an extra wire delay that the drawn line adds to one

@@ -196,19 +196,22 @@ Gate bench timed the opening from the wrong tap edge
    found after its own tap edge.
 
 Span error outside 50 ps at three corners (open)
-   ``signoff sim ... top`` at four corners, schematic, on the line before the odd/even balance:
-   span error -17.5 ps at tt, -70.7 ps at ss_hot, -70.1 ps at ss_cold and +52.2 ps at ff_cold. At
+   ``signoff sim ... top`` at four corners, schematic: span error -1.4 ps at tt, -70.9 ps at
+   ss_hot, -94.5 ps at ss_cold and +51.6 ps at ff_cold (before the odd/even balance: -17.5, -70.7,
+   -70.1 and +52.2 ps). At
    ff_cold the search ends at code 9, where one LSB moves the span by about 115 ps, so even a
    perfect search with the half-LSB branch leaves up to 58 ps: the span against code goes as
-   1/(code + 18.5) and the calibrated codes sit at the coarse end. At both ss corners the whole
-   circuit gives a shorter span at a given code than the ``line_dnl`` fixture (first launch at code
-   64, ss_cold: -489 ps against -407 ps). Adding the top's 20 fF on ``vbn`` and ``vbp`` to the fixture
-   changed nothing (-408 ps); the fixture loads tap 32 like every tap, while in the whole circuit tap
-   32 drives only the detector, and the minimum tap buffer's delay moves with its load by tens of
-   picoseconds at 1.08 V. The search still ends on the code that the fixture's sweep would choose,
-   so against the replica of tap 0 the detector reads about one LSB late at ss. Not yet isolated
-   between the tap 0 load, the tap 32 load and the replica's load. Open: the row
-   stays in the list of open items with these figures.
+   1/(code + 18.5) and the calibrated codes sit at the coarse end; the DAC needs finer steps at
+   low codes. At both ss corners the cause is the tap load: the first-level transmission gate of
+   each mux that OPEN or CLOSE turns on adds its far node to every tap of that parity, and the
+   minimum tap buffer slows by tens of picoseconds under it at 1.08 V, while the replica of tap 0
+   in the detector sees switched-off leaves. Line, DAC and gate former at ss_cold, code 42, first
+   launch (a probe run with ``signoff sim`` on a scratch bench, schematic): reference to tap 0 629 ps
+   with OPEN 10 and CLOSE 16, 547 ps with 11 and 17; span error -66 ps and +18 ps. The same parity
+   effect moves every even or odd tap, so it also shifts the gate position with the parity of OPEN.
+   Planned fix: a receiver inverter for each tap at each mux input, so that a tap's load no longer
+   depends on the selects, and the replica loaded by the same receivers. Open: the row stays in
+   the list of open items with these figures.
 
 Calibration logic
 -----------------

@@ -109,6 +109,9 @@ save vdd ref_clk start done early clr count spad photon xdut.tap0 xdut.tap32 i(v
 let period = 3.2e-9
 let t_run = 157.2e-9
 let t_stop = t_run + 10*period + 1.5e-9
+* the operating point goes straight to gmin stepping: the direct Newton start found no
+* solution for the whole circuit at ss_cold
+option noopiter
 tran 50p $&t_stop
 
 let vdd_level = v(vdd)[0]
