@@ -80,8 +80,10 @@ The runs behind the table, all on the schematic:
   with PHOTON=0.6n (0.61 ns from the origin) and PHOTON=1.8n (1.81 ns) no count is set. Span error at
   tt is -1.4 ps, the calibrated code 16, the insertion delay from the reference edge to the window
   origin 2.01 ns (3.13 ns at ss_hot, 1.40 ns at ff_cold).
-- The whole `.ci/run` is this `signoff run` plus the pip install, pytest and the Icarus reset test,
-  which take about a minute together.
+- The whole `.ci/run`, in a fresh clone with an empty HOME on 8 cores, 2026-12-21, on the commit
+  before the one that added this line (which changes only this README): 47.5 minutes of wall time
+  and 287 CPU minutes (user time); it ended `SIGNOFF OPEN`, every failed item on the list of open
+  items, with the same figures as the table.
 
 The rows still missed or not built are listed with their reasons in `signoff/pending`: chiefly the
 span error at ss_hot, ss_cold and ff_cold, the behavioural model, the self-checking logic bench, the
