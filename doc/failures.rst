@@ -190,6 +190,17 @@ Gate chain had no operating point at ss_cold
    together ("timestep too small", node ``iref``). The command benches start the operating point
    with gmin stepping (``option noopiter``).
 
+Whole circuit had no operating point at ss_cold
+   After the stage resize the ``top`` run at ss_cold stopped the same way, so the whole ``signoff
+   run`` of that commit measured no span, cycles or function there. The ``top`` deck also starts its
+   operating point with gmin stepping; the rerun at all four corners solved.
+
+Photon on the 200 ps line judged as undecided
+   The ``top`` bench placed the inside photon OPEN nominal steps after the opening and judged it
+   against nominal steps, so at ss, where the calibrated step is shorter, the photon read 190 ps
+   inside and ``function`` read 0 although the photon counted. The photon is now judged against the
+   measured SPAD-node opening and closing of its own period, with 10 ps for the bench's placement.
+
 Gate bench timed the opening from the wrong tap edge
    At ss_hot the insertion delay exceeds the time from tap 0 to the OPEN tap, so the first opening
    after tap 0 belonged to the previous period and tap to opening read -0.86 ns. The opening is now
