@@ -90,15 +90,13 @@ xwire_dummy tap_dummy vss cparasitic c=4f
 .ends
 
 .subckt delay_line_stage in out vbn vbp vdd vss
-* starve PMOS: mirrors the DAC's 2u PMOS diode at 4.3 times the summed current; 8.6u against the
-* 3.7u NMOS makes the rising and the falling stage delays equal at tt (8u left odd steps 0.13
-* step long)
+* starve PMOS: 2.15 times the DAC's 4u PMOS diode; 8.6u against the 3.7u NMOS makes the rising
+* and the falling stage delays equal at tt (8u left odd steps 0.13 step long)
 xstarve_p source_p vbp vdd vdd sg13_lv_pmos w=8.6u l=0.13u ng=4
 * switches well above the starve current, so the starve devices alone set the delay
 xswitch_p out in source_p vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
 xswitch_n out in source_n vss sg13_lv_nmos w=1u l=0.13u ng=1
-* starve NMOS: mirrors the DAC's 2u/0.26u NMOS diode, which carries twice the summed current, at
-* 3.7 times the summed current; twice the minimum length for output
+* starve NMOS: 0.93 times the DAC's 4u/0.26u NMOS diode; twice the minimum length for output
 * resistance and matching
 xstarve_n source_n vbn vss vss sg13_lv_nmos w=3.7u l=0.26u ng=4
 * estimated wire loads of a drawn stage

@@ -5,6 +5,12 @@ xmp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1
 xmn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
 .ends gate_former_inv
 
+* tap receiver: one a tap and mux, so that no select changes the load on a tap buffer
+.subckt gate_former_receiver tap y vdd vss
+xmp y tap vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmn y tap vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+.ends gate_former_receiver
+
 * transmission gate, conducting while s is high
 .subckt gate_former_tg a s sb y vdd vss w=0.3u
 xmn a s y vss sg13_lv_nmos w={w} l=0.13u ng=1
@@ -28,10 +34,45 @@ xw2 n2 vss cparasitic c=1.5f
 xbuf n2 yb vdd vss gate_former_inv wn=0.5u wp=1u
 .ends gate_former_mux4
 
-* 32:1 mux, the same five gates on every path; y carries the tap polarity
+* 32:1 mux behind one receiver a tap, the same five gates on every path; y carries the
+* inverted tap polarity
 .subckt gate_former_mux32 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13
 + tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29
 + tap30 tap31 sel0 sel1 sel2 sel3 sel4 y vdd vss
+
+* receivers
+xrx0 tap0 leaf0 vdd vss gate_former_receiver
+xrx1 tap1 leaf1 vdd vss gate_former_receiver
+xrx2 tap2 leaf2 vdd vss gate_former_receiver
+xrx3 tap3 leaf3 vdd vss gate_former_receiver
+xrx4 tap4 leaf4 vdd vss gate_former_receiver
+xrx5 tap5 leaf5 vdd vss gate_former_receiver
+xrx6 tap6 leaf6 vdd vss gate_former_receiver
+xrx7 tap7 leaf7 vdd vss gate_former_receiver
+xrx8 tap8 leaf8 vdd vss gate_former_receiver
+xrx9 tap9 leaf9 vdd vss gate_former_receiver
+xrx10 tap10 leaf10 vdd vss gate_former_receiver
+xrx11 tap11 leaf11 vdd vss gate_former_receiver
+xrx12 tap12 leaf12 vdd vss gate_former_receiver
+xrx13 tap13 leaf13 vdd vss gate_former_receiver
+xrx14 tap14 leaf14 vdd vss gate_former_receiver
+xrx15 tap15 leaf15 vdd vss gate_former_receiver
+xrx16 tap16 leaf16 vdd vss gate_former_receiver
+xrx17 tap17 leaf17 vdd vss gate_former_receiver
+xrx18 tap18 leaf18 vdd vss gate_former_receiver
+xrx19 tap19 leaf19 vdd vss gate_former_receiver
+xrx20 tap20 leaf20 vdd vss gate_former_receiver
+xrx21 tap21 leaf21 vdd vss gate_former_receiver
+xrx22 tap22 leaf22 vdd vss gate_former_receiver
+xrx23 tap23 leaf23 vdd vss gate_former_receiver
+xrx24 tap24 leaf24 vdd vss gate_former_receiver
+xrx25 tap25 leaf25 vdd vss gate_former_receiver
+xrx26 tap26 leaf26 vdd vss gate_former_receiver
+xrx27 tap27 leaf27 vdd vss gate_former_receiver
+xrx28 tap28 leaf28 vdd vss gate_former_receiver
+xrx29 tap29 leaf29 vdd vss gate_former_receiver
+xrx30 tap30 leaf30 vdd vss gate_former_receiver
+xrx31 tap31 leaf31 vdd vss gate_former_receiver
 
 * select drivers, one per level
 xs0 sel0 s0b vdd vss gate_former_inv
@@ -46,14 +87,14 @@ xt3 s3b s3 vdd vss gate_former_inv
 xt4 s4b s4 vdd vss gate_former_inv
 
 * first two levels
-xq0 tap0 tap1 tap2 tap3 s0 s0b s1 s1b q0 vdd vss gate_former_mux4
-xq1 tap4 tap5 tap6 tap7 s0 s0b s1 s1b q1 vdd vss gate_former_mux4
-xq2 tap8 tap9 tap10 tap11 s0 s0b s1 s1b q2 vdd vss gate_former_mux4
-xq3 tap12 tap13 tap14 tap15 s0 s0b s1 s1b q3 vdd vss gate_former_mux4
-xq4 tap16 tap17 tap18 tap19 s0 s0b s1 s1b q4 vdd vss gate_former_mux4
-xq5 tap20 tap21 tap22 tap23 s0 s0b s1 s1b q5 vdd vss gate_former_mux4
-xq6 tap24 tap25 tap26 tap27 s0 s0b s1 s1b q6 vdd vss gate_former_mux4
-xq7 tap28 tap29 tap30 tap31 s0 s0b s1 s1b q7 vdd vss gate_former_mux4
+xq0 leaf0 leaf1 leaf2 leaf3 s0 s0b s1 s1b q0 vdd vss gate_former_mux4
+xq1 leaf4 leaf5 leaf6 leaf7 s0 s0b s1 s1b q1 vdd vss gate_former_mux4
+xq2 leaf8 leaf9 leaf10 leaf11 s0 s0b s1 s1b q2 vdd vss gate_former_mux4
+xq3 leaf12 leaf13 leaf14 leaf15 s0 s0b s1 s1b q3 vdd vss gate_former_mux4
+xq4 leaf16 leaf17 leaf18 leaf19 s0 s0b s1 s1b q4 vdd vss gate_former_mux4
+xq5 leaf20 leaf21 leaf22 leaf23 s0 s0b s1 s1b q5 vdd vss gate_former_mux4
+xq6 leaf24 leaf25 leaf26 leaf27 s0 s0b s1 s1b q6 vdd vss gate_former_mux4
+xq7 leaf28 leaf29 leaf30 leaf31 s0 s0b s1 s1b q7 vdd vss gate_former_mux4
 
 * last three levels, wider to keep the edge
 xr0 q0 q1 s2 s2b r0 vdd vss gate_former_mux2 w=0.6u
@@ -98,9 +139,9 @@ xmc tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 ta
 + csel0 csel1 csel2 csel3 csel4 close_mux vdd vss gate_former_mux32
 
 * the open side falls and the close side rises at its tap's event
-xcsb csel0 cflip vdd vss gate_former_inv
-xopol open_mux osel0 opened_n vdd vss gate_former_polarity
-xcpol close_mux cflip closed vdd vss gate_former_polarity
+xosb osel0 oflip vdd vss gate_former_inv
+xopol open_mux oflip opened_n vdd vss gate_former_polarity
+xcpol close_mux csel0 closed vdd vss gate_former_polarity
 
 * gate = opened and not closed, as a NOR of the two
 xnp1 pmid opened_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2

@@ -63,12 +63,14 @@ xn out in vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
 xwire out vss cparasitic c=1f
 .ends phase_detector_buffer
 
-* one mux leaf, switched off
-.subckt phase_detector_leaf tap vdd vss
-xn tap vss far vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xp tap vdd far vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+* one receiver of the gate former with its mux leaf, switched off
+.subckt phase_detector_receiver tap vdd vss
+xrx_p leaf tap vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xrx_n leaf tap vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xn leaf vss far vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xp leaf vdd far vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xwire far vss cparasitic c=2f
-.ends phase_detector_leaf
+.ends phase_detector_receiver
 
 * strongarm, outa falls when inp wins
 .subckt phase_detector_strongarm clk inp inn outa outb vdd vss
@@ -124,8 +126,8 @@ xnext_buffer next next_tap vdd vss phase_detector_buffer
 
 * tap buffer and tap load; the wire is shortened by the input of the clock driver on it
 xtap lead rclk vdd vss phase_detector_buffer
-xopen_leaf rclk vdd vss phase_detector_leaf
-xclose_leaf rclk vdd vss phase_detector_leaf
+xopen_receiver rclk vdd vss phase_detector_receiver
+xclose_receiver rclk vdd vss phase_detector_receiver
 xwire_rclk rclk vss cparasitic c=2.9f
 
 * clock driver, then the two gates that match the data split
@@ -135,6 +137,11 @@ xck_load ck vdd vss phase_detector_clock_load
 xck3 ck ck3_n vdd vss phase_detector_inv wn=0.2u wp=0.4u
 xck4 ck3_n clk vdd vss phase_detector_inv wn=0.37u wp=0.74u
 xck_input vss clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+
+* tap 32 carries the receiver pair that every other tap and the replica carry, so that
+* tap 32 and the replica clock see one load
+xdata_open_receiver tap32 vdd vss phase_detector_receiver
+xdata_close_receiver tap32 vdd vss phase_detector_receiver
 
 * data driver, a copy of the clock driver; en stops it once calibration is done
 xdt1 tap32 en dt1_n vdd vss phase_detector_enable

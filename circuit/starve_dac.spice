@@ -1,24 +1,32 @@
-.subckt starve_dac iref code0 code1 code2 code3 code4 code5 code6 done vbn vbp vdd vss
+.subckt starve_dac iref code0 code1 code2 code3 code4 code5 code6 fine done vbn vbp vdd vss
 
-* input diode, 90 units
+* input diode, 45 units, so a unit carries 0.44 uA at 20 uA
 * cascodes run at four times the mirror current density to keep the switched nodes small
 * the resistor sets the mirror drains near 0.1 V, so the branches keep their compliance down to vbp of about 0.27 V
 xbias_r iref gate vss rppd w=0.5u l=14.4u b=0
-xinput_c gate iref input_d vss sg13_lv_nmos w=11.25u l=0.5u ng=6
-xinput_m input_d gate vss vss sg13_lv_nmos w=45u l=3u ng=90
+xinput_c gate iref input_d vss sg13_lv_nmos w=5.625u l=0.5u ng=3
+xinput_m input_d gate vss vss sg13_lv_nmos w=22.5u l=3u ng=45
 
 * base branch, 37 units
 xbase_m base_d gate vss vss sg13_lv_nmos w=18.5u l=3u ng=37
 xbase_c vbp iref base_d vss sg13_lv_nmos w=4.625u l=0.5u ng=3
 
-* half-lsb branch, 1 unit
+* half-lsb branch, 1 unit, the eighth trial bit of the search
 * a switched branch steers its current to vdd when off, so its mirror and cascode never
 * stop and a code step leaves no slow tail on vbp
 xhalf_m half_d gate vss vss sg13_lv_nmos w=0.5u l=3u ng=1
 xhalf_c half_top iref half_d vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-xhalf_on vbp done half_top vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xhalf_off vdd done_b half_top vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xhalf_inv done_b done vdd vss starve_dac_inv
+xhalf_on vbp fine half_top vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xhalf_off vdd fine_b half_top vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xhalf_inv fine_b fine vdd vss starve_dac_inv
+
+* quarter-lsb branch, on with done to centre the searched code
+* a unit finger at twice the length gives half a unit without a narrow device
+xquarter_m quarter_d gate vss vss sg13_lv_nmos w=0.5u l=6u ng=1
+xquarter_c quarter_top iref quarter_d vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xquarter_on vbp done quarter_top vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xquarter_off vdd done_b quarter_top vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xquarter_inv done_b done vdd vss starve_dac_inv
 
 * binary branches, 2 units per lsb
 xbit0_m bit0_d gate vss vss sg13_lv_nmos w=1u l=3u ng=2
@@ -64,10 +72,12 @@ xbit6_off vdd code6_b bit6_top vss sg13_lv_nmos w=2u l=0.13u ng=1
 xbit6_inv code6_b code6 vdd vss starve_dac_inv
 
 * output diodes
-* the nmos side runs at twice the summed current to keep the vbn time constant near 1 ns
-xdiode_p vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xcopy_p vbn vbp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xdiode_n vbn vbn vss vss sg13_lv_nmos w=2u l=0.26u ng=2
+* both diodes run at twice the current that the line's mirror ratio alone would need, and the
+* nmos side at twice the summed current again: the bias must settle within 2.5 periods after a
+* code step at the lowest codes, where the diode transconductance is smallest
+xdiode_p vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xcopy_p vbn vbp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xdiode_n vbn vbn vss vss sg13_lv_nmos w=4u l=0.26u ng=4
 
 xwire_p vbp vss cparasitic c=10f
 xwire_n vbn vss cparasitic c=10f

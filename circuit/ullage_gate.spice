@@ -1,4 +1,4 @@
-.subckt ullage_gate ref_clk iref code0 code1 code2 code3 code4 code5 code6 done arm disarm op en clear
+.subckt ullage_gate ref_clk iref code0 code1 code2 code3 code4 code5 code6 fine done arm disarm op en clear
 + osel0 osel1 osel2 osel3 osel4 csel0 csel1 csel2 csel3 csel4 clr early count spad vdd vddh vss
 
 * reference into the core
@@ -15,6 +15,7 @@ xbcode3 code3_b code3 vdd vss sg13g2_buf_2
 xbcode4 code4_b code4 vdd vss sg13g2_buf_2
 xbcode5 code5_b code5 vdd vss sg13g2_buf_2
 xbcode6 code6_b code6 vdd vss sg13g2_buf_2
+xbfine fine_b fine vdd vss sg13g2_buf_2
 xbdone done_b done vdd vss sg13g2_buf_2
 xbarm arm_b arm vdd vss sg13g2_buf_2
 xbdisarm disarm_b disarm vdd vss sg13g2_buf_2
@@ -23,7 +24,7 @@ xben en_b en vdd vss sg13g2_buf_2
 xbclear clear_b clear vdd vss sg13g2_buf_2
 
 * bias
-xdac iref code0_b code1_b code2_b code3_b code4_b code5_b code6_b done_b vbn vbp vdd vss starve_dac
+xdac iref code0_b code1_b code2_b code3_b code4_b code5_b code6_b fine_b done_b vbn vbp vdd vss starve_dac
 xwvbn vbn vss cparasitic c=20f
 xwvbp vbp vss cparasitic c=20f
 

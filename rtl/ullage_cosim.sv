@@ -3,7 +3,7 @@
 // d_cosim maps its first listed node to the most significant bit of each vector
 module ullage_cosim (
   input  wire [3:0]  din,
-  output wire [12:0] dout
+  output wire [13:0] dout
 );
 
   ullage_logic core (
@@ -12,12 +12,13 @@ module ullage_cosim (
     .start   (din[2]),
     .early   (din[3]),
     .code    (dout[6:0]),
-    .done    (dout[7]),
-    .arm     (dout[8]),
-    .disarm  (dout[9]),
-    .op      (dout[10]),
-    .en      (dout[11]),
-    .clear   (dout[12])
+    .fine    (dout[7]),
+    .done    (dout[8]),
+    .arm     (dout[9]),
+    .disarm  (dout[10]),
+    .op      (dout[11]),
+    .en      (dout[12]),
+    .clear   (dout[13])
   );
 
 endmodule

@@ -4,6 +4,7 @@ module ullage_logic (
   input  logic       start,
   input  logic       early,
   output logic [6:0] code,
+  output logic       fine,
   output logic       done,
   output logic       arm,
   output logic       disarm,
@@ -42,7 +43,7 @@ module ullage_logic (
       start_sync <= {start_sync[0], start};
 
   // successive approximation register
-  assign decide = state == SEARCH && count == 3'd2;
+  assign decide = state == SEARCH && count == 3'd1;
 
   ullage_sar sar (
     .ref_clk  (ref_clk),
@@ -50,6 +51,7 @@ module ullage_logic (
     .decide   (decide),
     .early    (early),
     .code     (code),
+    .fine     (fine),
     .finished (finished)
   );
 
@@ -83,11 +85,12 @@ module ullage_logic (
           end
         end
 
-        // one slot of five periods a decision: the code moves at the third falling edge,
+        // one slot of four periods a decision: the launch pulse spans the first period, tap 32
+        // is sampled at the second rising edge, and the code moves at the falling edge after it,
         // two and a half periods ahead of the next launch, so the bias can settle after a
         // major carry
         SEARCH: begin
-          count <= count == 3'd4 ? 3'd0 : count + 3'd1;
+          count <= count == 3'd3 ? 3'd0 : count + 3'd1;
           case (count)
             3'd0: begin
               arm    <= 1'b0;
@@ -98,9 +101,8 @@ module ullage_logic (
               en <= 1'b0;
             3'd2:
               clear <= 1'b1;
-            3'd3:
-              clear <= 1'b0;
-            3'd4: begin
+            3'd3: begin
+              clear  <= 1'b0;
               disarm <= 1'b0;
               arm    <= 1'b1;
               if (finished) begin

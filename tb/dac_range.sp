@@ -14,10 +14,11 @@ vrefb refb_source 0 pulse(0 {vdd} 1.55n 100p 100p 1.5n 3.2n)
 rrefb refb_source refb 50
 
 * logic outputs, changing on falling reference edges
-* reset for two periods, then one launch at 9.6 ns and its reset at 12.8 ns
+* the latch starts reset, since ref and disarm are high at the operating point; one launch at
+* 3.2 ns and its reset at 6.4 ns
 vlogic vlogic 0 {vdd}
-varm arm_source 0 pwl(0 0 7.95n 0 8.05n {vdd} 11.15n {vdd} 11.25n 0)
-vdisarm disarm_source 0 pwl(0 {vdd} 7.95n {vdd} 8.05n 0 11.15n 0 11.25n {vdd})
+varm arm_source 0 pwl(0 0 1.55n 0 1.65n {vdd} 4.75n {vdd} 4.85n 0)
+vdisarm disarm_source 0 pwl(0 {vdd} 1.55n {vdd} 1.65n 0 4.75n 0 4.85n {vdd})
 xbuffer_arm arm arm_source vlogic 0 sg13g2_buf_1
 xbuffer_disarm disarm disarm_source vlogic 0 sg13g2_buf_1
 xbuffer_op op 0 vlogic 0 sg13g2_buf_1
@@ -33,8 +34,9 @@ xcode_fast3 code_fast3 vdd_fast vdd_fast 0 sg13g2_buf_1
 xcode_fast4 code_fast4 vdd_fast vdd_fast 0 sg13g2_buf_1
 xcode_fast5 code_fast5 vdd_fast vdd_fast 0 sg13g2_buf_1
 xcode_fast6 code_fast6 vdd_fast vdd_fast 0 sg13g2_buf_1
+xfine_fast fine_fast 0 vdd_fast 0 sg13g2_buf_1
 xdone_fast done_fast 0 vdd_fast 0 sg13g2_buf_1
-xdac_fast iref_fast code_fast0 code_fast1 code_fast2 code_fast3 code_fast4 code_fast5 code_fast6 done_fast vbn_fast vbp_fast vdd_fast 0 starve_dac
+xdac_fast iref_fast code_fast0 code_fast1 code_fast2 code_fast3 code_fast4 code_fast5 code_fast6 fine_fast done_fast vbn_fast vbp_fast vdd_fast 0 starve_dac
 xline_fast ref refb arm disarm op vbn_fast vbp_fast
 + fast_tap0 fast_tap1 fast_tap2 fast_tap3 fast_tap4 fast_tap5 fast_tap6 fast_tap7 fast_tap8 fast_tap9 fast_tap10 fast_tap11 fast_tap12 fast_tap13 fast_tap14 fast_tap15 fast_tap16 fast_tap17 fast_tap18 fast_tap19 fast_tap20 fast_tap21 fast_tap22 fast_tap23 fast_tap24 fast_tap25 fast_tap26 fast_tap27 fast_tap28 fast_tap29 fast_tap30 fast_tap31 fast_tap32
 + vdd_fast 0 delay_line
@@ -83,8 +85,9 @@ xcode_slow3 code_slow3 0 vdd_slow 0 sg13g2_buf_1
 xcode_slow4 code_slow4 0 vdd_slow 0 sg13g2_buf_1
 xcode_slow5 code_slow5 0 vdd_slow 0 sg13g2_buf_1
 xcode_slow6 code_slow6 0 vdd_slow 0 sg13g2_buf_1
+xfine_slow fine_slow 0 vdd_slow 0 sg13g2_buf_1
 xdone_slow done_slow 0 vdd_slow 0 sg13g2_buf_1
-xdac_slow iref_slow code_slow0 code_slow1 code_slow2 code_slow3 code_slow4 code_slow5 code_slow6 done_slow vbn_slow vbp_slow vdd_slow 0 starve_dac
+xdac_slow iref_slow code_slow0 code_slow1 code_slow2 code_slow3 code_slow4 code_slow5 code_slow6 fine_slow done_slow vbn_slow vbp_slow vdd_slow 0 starve_dac
 xline_slow ref refb arm disarm op vbn_slow vbp_slow
 + slow_tap0 slow_tap1 slow_tap2 slow_tap3 slow_tap4 slow_tap5 slow_tap6 slow_tap7 slow_tap8 slow_tap9 slow_tap10 slow_tap11 slow_tap12 slow_tap13 slow_tap14 slow_tap15 slow_tap16 slow_tap17 slow_tap18 slow_tap19 slow_tap20 slow_tap21 slow_tap22 slow_tap23 slow_tap24 slow_tap25 slow_tap26 slow_tap27 slow_tap28 slow_tap29 slow_tap30 slow_tap31 slow_tap32
 + vdd_slow 0 delay_line
@@ -126,8 +129,9 @@ xload_slow32 slow_tap32 vdd_slow 0 tap_load
 .nodeset v(iref_fast)=0.45 v(iref_slow)=0.45 v(xdac_fast.gate)=0.3 v(xdac_slow.gate)=0.3
 .nodeset v(vbp_fast)=0.4 v(vbp_slow)=0.7 v(vbn_fast)=0.7 v(vbn_slow)=0.45
 
+* the run ends 8.3 ns after the launch, so a line slower than 8 ns leaves its measure unmet
 .save v(fast_tap0) v(fast_tap32) v(slow_tap0) v(slow_tap32)
-.tran 10p 22n
+.tran 10p 11.5n
 
 * launched edge, tap 0 to tap 32
 .meas tran fast_tap0 when v(fast_tap0)={vdd/2} rise=1

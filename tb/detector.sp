@@ -3,8 +3,9 @@ detector bench: phase detector alone, tap-32 edge swept against the replica cloc
 .include ../circuit/phase_detector.spice
 .include ../circuit/starve_dac.spice
 
-.param period=3.2n t_ref=0.5n
-.param td=0 en_start=2.1n en_width=3.1n
+.param period=3.2n t_ref=1n t_read={t_ref + period/2} t_stop={t_read + 20p}
+.param td=0 en_start=0.2n
+.csparam t_ref={t_ref} t_read={t_read} t_stop={t_stop}
 
 * supplies, the detector on its own source to read its current
 v_det vdd_det 0 dc {vdd}
@@ -23,23 +24,25 @@ x_code3 code3 0 vdd_bench 0 sg13g2_buf_1
 x_code4 code4 0 vdd_bench 0 sg13g2_buf_1
 x_code5 code5 0 vdd_bench 0 sg13g2_buf_1
 x_code6 code6 vdd_bench vdd_bench 0 sg13g2_buf_1
+x_fine fine 0 vdd_bench 0 sg13g2_buf_1
 x_done done 0 vdd_bench 0 sg13g2_buf_1
-xdac iref code0 code1 code2 code3 code4 code5 code6 done vbn vbp vdd_dac 0 starve_dac
+xdac iref code0 code1 code2 code3 code4 code5 code6 fine done vbn vbp vdd_dac 0 starve_dac
 xwvbn vbn 0 cparasitic c=20f
 xwvbp vbp 0 cparasitic c=20f
 
-* reference, 50 ohm and 100 ps edges, rising at t_ref + k period
+* sampling reference edge, 50 ohm and 100 ps edges; the detector settles from its
+* operating point, so the edges ahead of it are left out
 v_ref ref_source 0 pulse(0 {vdd} {t_ref} 100p 100p {period/2 - 100p} {period})
 r_ref ref_source ref 50
 
-* en and clear change on falling reference edges
-v_en en_source 0 pulse(0 {vdd} {en_start} 100p 100p {en_width} 100n)
+* en rises and clear falls ahead of the sampling edge
+v_en en_source 0 pulse(0 {vdd} {en_start} 100p 100p 100n 200n)
 r_en en_source en 1k
-v_clear clear_source 0 pulse({vdd} 0 {t_ref + period/2} 100p 100p 100n 200n)
+v_clear clear_source 0 pulse({vdd} 0 {en_start} 100p 100p 100n 200n)
 r_clear clear_source clear 1k
 
-* tap 32 from a line stage and tap buffer, the stage input rising td after the second reference edge
-v_tap tap_source 0 pulse(0 {vdd} {t_ref + period + td} 100p 100p {period - 100p} 100n)
+* tap 32 from a line stage and tap buffer, the stage input rising td after the reference edge
+v_tap tap_source 0 pulse(0 {vdd} {t_ref + td} 100p 100p {period - 100p} 100n)
 r_tap tap_source tap_in 50
 xstage tap_in stage vbn vbp vdd_bench 0 phase_detector_stage
 xstage_next stage stage_next vbn vbp vdd_bench 0 phase_detector_stage
@@ -53,7 +56,7 @@ x_early_load early_in early vdd_bench 0 sg13g2_buf_1
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save ref tap32 early xdet.rclk xdet.clk xdet.data xdet.data_n vdd_det i(v_bias_sense)
+save ref tap32 early xdet.rclk xdet.clk xdet.data xdet.data_n vdd_det i(v_det) i(v_bias_sense)
 
 let lo = 0
 let hi = 0
@@ -63,28 +66,48 @@ let mid = 0
 let n = 0
 let offset = 0
 let sampling = 0
-let early_td = 0
 let clk_to_early = 0
 let dac_ua = 0
+let det_ua = 0
+let read_at = 0
+let tap_at = 0
 
-* replica clock delay, with tap 32 far behind
-tran 5p 6.4n
+* the tran step bounds the largest step only, edges are stepped finer by the error control
+* first run, tap 32 far ahead: replica clock and tap-32 delays, clock to early
+let td_first = -300e-12
+alterparam td = $&td_first
+reset
+tran 20p $&t_stop
 let vdd_half = v(vdd_det)[0]/2
-meas tran t_ref1 when v(ref)=$&vdd_half rise=2
-meas tran t_rclk when v(xdet.rclk)=$&vdd_half rise=1 from=3.4n
-let const.lo = t_rclk - t_ref1 - 512e-12
-let const.hi = t_rclk - t_ref1 + 512e-12
+meas tran t_ref1 when v(ref)=$&vdd_half rise=1
+meas tran t_rclk when v(xdet.rclk)=$&vdd_half rise=1
+meas tran t_tap32 when v(tap32)=$&vdd_half rise=1
+meas tran t_early when v(early)=$&vdd_half rise=1
+meas tran dac_current avg i(v_bias_sense) from=$&t_ref to=$&t_read
+meas tran det_current avg i(v_det) from=$&t_ref to=$&t_read
+let const.clk_to_early = (t_early - t_ref1)*1e12
+let const.dac_ua = -dac_current*1e6
+let const.det_ua = -det_current*1e6
+
+* bisection on the tap-32 delay from 16 ps either side of the replica clock, early when
+* tap 32 is ahead; six steps leave a 0.5 ps bracket
+let centre = td_first + t_rclk - t_tap32
+let const.lo = centre - 16e-12
+let const.hi = centre + 16e-12
 let const.lo_start = const.lo
 let const.hi_start = const.hi
-
-* bisection on the tap-32 delay, early when tap 32 is ahead
-while n < 10
+let const.read_at = t_read
+while n < 6
   let const.mid = (const.lo + const.hi)/2
   alterparam td = $&mid
   reset
-  tran 5p 6.4n
+  tran 20p $&t_stop
   let vdd_half = v(vdd_det)[0]/2
-  meas tran early_end find v(early) at=6.3n
+  meas tran early_end find v(early) at=$&read_at
+  meas tran t_tap32 when v(tap32)=$&vdd_half rise=1
+  meas tran t_rclk when v(xdet.rclk)=$&vdd_half rise=1
+  meas tran t_data when v(xdet.data)=v(xdet.data_n) cross=1
+  meas tran t_clk when v(xdet.clk)=$&vdd_half rise=1
   if early_end > vdd_half
     let const.lo = const.mid
   else
@@ -93,18 +116,10 @@ while n < 10
   let const.n = const.n + 1
 end
 
-* edge times at the flip
-let const.mid = (const.lo + const.hi)/2
-alterparam td = $&mid
-reset
-tran 5p 6.4n
-let vdd_half = v(vdd_det)[0]/2
-meas tran t_tap32 when v(tap32)=$&vdd_half rise=1 from=3.4n
-meas tran t_rclk when v(xdet.rclk)=$&vdd_half rise=1 from=3.4n
-meas tran t_data when v(xdet.data)=v(xdet.data_n) cross=1 from=3.4n
-meas tran t_clk when v(xdet.clk)=$&vdd_half rise=1 from=3.4n
-let const.offset = (t_tap32 - t_rclk)*1e12
-let const.sampling = (t_data - t_clk)*1e12
+* edge times at the flip, from the last run moved by the rest of the bracket
+let const.tap_at = t_tap32 + (const.lo + const.hi)/2 - const.mid
+let const.offset = (const.tap_at - t_rclk)*1e12
+let const.sampling = (t_data - t_clk + (const.lo + const.hi)/2 - const.mid)*1e12
 
 * a flip that never happened leaves the search at an end of its range
 if const.lo = const.lo_start
@@ -116,21 +131,10 @@ if const.hi = const.hi_start
   let const.offset = 9999
 end
 
-* clock to early with tap 32 200 ps ahead of the flip
-let const.early_td = const.mid - 200e-12
-alterparam td = $&early_td
-reset
-tran 5p 6.4n
-let vdd_half = v(vdd_det)[0]/2
-meas tran t_ref1 when v(ref)=$&vdd_half rise=2
-meas tran t_early when v(early)=$&vdd_half rise=1
-meas tran dac_current avg i(v_bias_sense) from=1n to=5n
-let const.clk_to_early = (t_early - t_ref1)*1e12
-let const.dac_ua = -dac_current*1e6
-
 echo offset_ps = $&offset
 echo clk_to_early_ps = $&clk_to_early
 echo sampling_delay_ps = $&sampling
 echo dac_current_ua = $&dac_ua
+echo detector_current_ua = $&det_ua
 .endc
 .end

@@ -17,8 +17,9 @@ vcode3 code3 0 {vdd}
 vcode4 code4 0 0
 vcode5 code5 0 0
 vcode6 code6 0 0
+vfine fine 0 0
 vdone done 0 {vdd}
-xdac iref code0 code1 code2 code3 code4 code5 code6 done vbn vbp vdd 0 starve_dac
+xdac iref code0 code1 code2 code3 code4 code5 code6 fine done vbn vbp vdd 0 starve_dac
 vref ref 0 0
 vrefb refb 0 {vdd}
 vcontrol disarm 0 {vdd}

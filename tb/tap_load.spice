@@ -1,12 +1,13 @@
-* tap load of the line: one leaf of each mux, switched off, and the tap wire
+* tap load of the line: the receiver of each mux, sized as in the gate former, with its
+* switched-off leaf as its estimated load, and the tap wire
 .subckt tap_load tap vdd vss
-xopen_n tap vss open_far vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xopen_p tap vdd open_far vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xopen_far open_far vss cparasitic c=2f
+xopen_p open_leaf tap vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xopen_n open_leaf tap vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xopen_leaf open_leaf vss cparasitic c=1f
 
-xclose_n tap vss close_far vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xclose_p tap vdd close_far vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xclose_far close_far vss cparasitic c=2f
+xclose_p close_leaf tap vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xclose_n close_leaf tap vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xclose_leaf close_leaf vss cparasitic c=1f
 
 xwire tap vss cparasitic c=4f
 .ends

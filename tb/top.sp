@@ -7,10 +7,10 @@ ullage-gate whole circuit: calibration with the logic, then operation with two p
 .param open_tap=10 close_tap=16 photon_time=1.2n
 .param period=3.2n step={period/32} v_bd=20 v_ex=2.5
 
-* schedule: reset, start, then operation from t_run on; done comes 46.75 periods after start,
-* near 155.6 ns, whatever the corner, since the logic counts reference cycles
-.param t_start=6n t_run=157.2n
-.param t_inside={t_run + 7*period} t_outside={t_run + 9*period}
+* schedule: reset, start, then operation from t_run on; done comes 43.75 periods after start,
+* near 146.0 ns, whatever the corner, since the logic counts reference cycles
+.param t_start=6n t_run=147.6n
+.param t_inside={t_run + 5*period} t_outside={t_run + 7*period}
 
 * supplies and the reference
 vdd vdd 0 {vdd}
@@ -27,10 +27,10 @@ vstart start 0 pwl(0 0 {t_start} 0 {t_start + 100p} {vdd})
 aadc [ref_clk rst_source start early] [d_ref d_rst d_start d_early] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 alogic [d_early d_start d_rst d_ref]
-+ [d_clear d_en d_op d_disarm d_arm d_done d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] ullage
++ [d_clear d_en d_op d_disarm d_arm d_done d_fine d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] ullage
 .model ullage d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ullage_cosim.vvp"] delay=100p
-adac [d_clear d_en d_op d_disarm d_arm d_done d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
-+ [clear en op disarm arm done code6 code5 code4 code3 code2 code1 code0] logic_out
+adac [d_clear d_en d_op d_disarm d_arm d_done d_fine d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
++ [clear en op disarm arm done fine code6 code5 code4 code3 code2 code1 code0] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p
 
 * tap selects, static
@@ -62,7 +62,7 @@ vclr clr_source 0 pwl(0 {vdd} {t_run} {vdd} {t_run + 100p} 0
 rclr clr_source clr 200
 
 * the macro
-xdut ref_clk iref code0 code1 code2 code3 code4 code5 code6 done arm disarm op en clear
+xdut ref_clk iref code0 code1 code2 code3 code4 code5 code6 fine done arm disarm op en clear
 + osel0 osel1 osel2 osel3 osel4 csel0 csel1 csel2 csel3 csel4 clr early count spad vdd vddh 0 ullage_gate
 xwspad spad 0 cparasitic c=10f
 xspad cathode spad photon 0 spad_model v_bd={v_bd}
@@ -104,28 +104,31 @@ vclose_tap close_tap_value 0 {close_tap}
 * batch mode.
 .control
 set num_threads=1
-save vdd ref_clk start done early clr count spad photon xdut.tap0 xdut.tap32 i(vdd)
+save vdd ref_clk start done early clr count spad photon xdut.tap0 xdut.tap32 i(vdd) fine
 + code6 code5 code4 code3 code2 code1 code0 open_tap_value close_tap_value
 let period = 3.2e-9
-let t_run = 157.2e-9
-let t_stop = t_run + 10*period + 1.5e-9
+let t_run = 147.6e-9
+let t_stop = t_run + 8*period + 1.5e-9
 * the operating point goes straight to gmin stepping: the direct Newton start found no
 * solution for the whole circuit at ss_cold
 option noopiter
+* a relative tolerance of 1e-3 halves the run: the calibration compares edges of one line and its
+* replica under the same numerical error, and the span is read as a difference of two such edges
+option reltol=1e-3
 tran 50p $&t_stop
 
 let vdd_level = v(vdd)[0]
 let half = vdd_level/2
 let open_tap = v(open_tap_value)[0]
 let close_tap = v(close_tap_value)[0]
-let t_power = t_run + 2*period
-let t_power_end = t_power + 4*period
-let t_span = t_run + 3*period
+let t_power = t_run + period
+let t_power_end = t_power + 2*period
+let t_span = t_run + 2*period
 let t_span_late = t_span + period/2
 let t_ref_from = t_span - period
 let t_open_from = t_span + open_tap*period/32
-let t_inside = t_run + 7*period
-let t_outside = t_run + 9*period
+let t_inside = t_run + 5*period
+let t_outside = t_run + 7*period
 let t_in_from = t_inside - period
 let t_out_from = t_outside - period
 let t_idle_from = t_run + 200e-12
@@ -154,7 +157,7 @@ meas tran t_closing when v(spad)=1.25 rise=1 td=$&t_opening
 let spad_gate_ns = (t_closing - t_opening)*1e9
 let insertion_delay_ns = (t_opening - open_tap*(t_tap32 - t_tap0)/32 - t_ref)*1e9
 
-* core power over four idle periods
+* core power over two idle periods
 meas tran core_current avg i(vdd) from=$&t_power to=$&t_power_end
 let core_power_uw = -core_current*vdd_level*1e6
 
@@ -167,6 +170,7 @@ meas tran count_idle max v(count) from=$&t_idle_from to=$&t_idle_to
 meas tran count_inside find v(count) at=$&t_in_read
 meas tran count_outside find v(count) at=$&t_out_read
 
+let fine_value = v(fine)[length(time) - 1] gt half
 let code_value = 0
 let weight = 1
 foreach name code0 code1 code2 code3 code4 code5 code6
@@ -199,6 +203,7 @@ print photon_from_origin_ns
 print lead
 print lag
 print code_value
+print fine_value
 print photon_counted
 print idle_counted
 print outside_counted

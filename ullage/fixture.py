@@ -15,10 +15,11 @@ def taps(count=TAPS):
     return " ".join(f"tap{k}" for k in range(count))
 
 
-def code_sources(code, done, prefix=""):
+def code_sources(code, done, prefix="", fine=False):
     lines = [f"v{prefix}code{bit} {prefix}code{bit}_s 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(7)]
     lines += [f"r{prefix}code{bit} {prefix}code{bit}_s {prefix}code{bit} 1k" for bit in range(7)]
-    lines += [f"v{prefix}done {prefix}done_s 0 {{vdd*{int(bool(done))}}}", f"r{prefix}done {prefix}done_s {prefix}done 1k"]
+    for name, level in (("fine", fine), ("done", done)):
+        lines += [f"v{prefix}{name} {prefix}{name}_s 0 {{vdd*{int(bool(level))}}}", f"r{prefix}{name} {prefix}{name}_s {prefix}{name} 1k"]
     return lines
 
 
@@ -55,12 +56,12 @@ def controls(mode):
     return lines
 
 
-def line_and_dac(code, done, mode, loaded=range(TAPS)):
+def line_and_dac(code, done, mode, loaded=range(TAPS), fine=False):
     """Bias and line at one code, with the bench tap load on the taps named in loaded."""
     lines = [f'.include "{ROOT / "tb" / "tap_load.spice"}"', "vdd vdd 0 {vdd}",
              "iref vdd iref {20u*iref_scale}", "rsource vdd iref 10meg"]
-    lines += reference() + controls(mode) + code_sources(code, done)
-    lines.append("xdac iref " + " ".join(f"code{bit}" for bit in range(7)) + " done vbn vbp vdd 0 starve_dac")
+    lines += reference() + controls(mode) + code_sources(code, done, fine=fine)
+    lines.append("xdac iref " + " ".join(f"code{bit}" for bit in range(7)) + " fine done vbn vbp vdd 0 starve_dac")
     lines.append("xline ref refb arm disarm op vbn vbp " + taps() + " vdd 0 delay_line")
     lines += [f"xload{k} tap{k} vdd 0 tap_load" for k in loaded]
     return "\n".join(lines)
@@ -94,12 +95,12 @@ def logic(start=LOGIC_START):
     lines = ["vrst rst_s 0 pwl(0 0 5n 0 5.1n {vdd})", f"vstart start 0 pwl(0 0 {start * 1e9:g}n 0 {start * 1e9 + 0.1:g}n {{vdd}})",
              "aadc [ref rst_s start early] [d_ref d_rst d_start d_early] logic_in",
              ".model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-             f"alogic [d_early d_start d_rst d_ref] [d_clear d_en d_op d_disarm d_arm d_done {digital}] ullage",
+             f"alogic [d_early d_start d_rst d_ref] [d_clear d_en d_op d_disarm d_arm d_done d_fine {digital}] ullage",
              f'.model ullage d_cosim simulation="ivlng" sim_args=["{ROOT / "build" / "rtl" / "ullage_cosim.vvp"}"] delay=100p',
-             f"adac [d_clear d_en d_op d_disarm d_arm d_done {digital}] [clear_d en_d op_d disarm_d arm_d done_d "
+             f"adac [d_clear d_en d_op d_disarm d_arm d_done d_fine {digital}] [clear_d en_d op_d disarm_d arm_d done_d fine_d "
              + " ".join(f"code{bit}_d" for bit in reversed(range(7))) + "] logic_out",
              ".model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p"]
-    for name in ["clear", "en", "op", "disarm", "arm", "done", *codes.split()]:
+    for name in ["clear", "en", "op", "disarm", "arm", "done", "fine", *codes.split()]:
         lines.append(f"r{name}_d {name}_d {name} 200")
     return lines
 
@@ -109,9 +110,40 @@ def calibration_loop():
     lines = [f'.include "{ROOT / "tb" / "tap_load.spice"}"', "vdd vdd 0 {vdd}",
              "iref vdd iref {20u*iref_scale}", "rsource vdd iref 10meg"]
     lines += reference() + logic()
-    lines.append("xdac iref " + " ".join(f"code{bit}" for bit in range(7)) + " done vbn vbp vdd 0 starve_dac")
+    lines.append("xdac iref " + " ".join(f"code{bit}" for bit in range(7)) + " fine done vbn vbp vdd 0 starve_dac")
     lines.append("xline ref refb arm disarm op vbn vbp " + taps() + " vdd 0 delay_line")
     lines.append("xdet ref tap32 en clear vbn vbp early vdd 0 phase_detector")
     lines += [f"xload{k} tap{k} vdd 0 tap_load" for k in range(TAPS - 1)]
     lines.append("xwtap32 tap32 0 cparasitic c=4f")
     return "\n".join(lines)
+
+
+SELECT_EDGE = 80e-12
+
+
+def stepped_selects(name, steps, edge=SELECT_EDGE):
+    """Select bits behind 1 kohm that step to each tap at its time; steps is [(time, tap), ...] from 0."""
+    if not steps or steps[0][0] != 0:
+        raise ValueError("the first step is the tap at time 0")
+    times = [when for when, _ in steps]
+    if any(later <= earlier + edge for earlier, later in zip(times, times[1:])):
+        raise ValueError("steps must be in time order, more than one edge apart")
+    lines = []
+    for bit in range(5):
+        levels = [(tap >> bit) & 1 for _, tap in steps]
+        points = [f"0 {{vdd*{levels[0]}}}"]
+        for (when, _), old, new in zip(steps[1:], levels, levels[1:]):
+            if new != old:
+                points += [f"{when * 1e9:.4f}n {{vdd*{old}}}", f"{(when + edge) * 1e9:.4f}n {{vdd*{new}}}"]
+        lines.append(f"v{name}{bit} {name}{bit}_s 0 pwl({' '.join(points)})\nr{name}{bit} {name}{bit}_s {name}{bit} 1k")
+    return lines
+
+
+def stepped_gate_chain(open_steps, close_steps):
+    """The gate chain of gate_chain with its OPEN and CLOSE selects stepping in time."""
+    fixed = "\n".join(selects("osel", open_steps[0][1]) + selects("csel", close_steps[0][1]))
+    stepped = "\n".join(stepped_selects("osel", open_steps) + stepped_selects("csel", close_steps))
+    chain = gate_chain(open_steps[0][1], close_steps[0][1])
+    if chain.count(fixed) != 1:
+        raise ValueError("gate_chain no longer holds its select sources as one block")
+    return chain.replace(fixed, stepped)

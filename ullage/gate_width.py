@@ -2,7 +2,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import fixture, ngspice, timing
+from . import fixture, ngspice, timing, trim
 from .line_dnl import trimmed_line
 
 OPEN, CLOSE = 10, 16
@@ -11,7 +11,7 @@ EXCESS_HALF = 1.25
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    code, spans, _ = trimmed_line(folder)
+    code, spans, edges = trimmed_line(folder)
     deck = "\n".join([ngspice.signoff_includes(), fixture.line_and_dac(code, True, "operate", loaded=[32]),
                       fixture.gate_chain(OPEN, CLOSE)])
     start = fixture.rise(2)
@@ -27,6 +27,8 @@ def main():
     closing = timing.first_crossing(time, waves["spad"], EXCESS_HALF, "rise", opening)
     print(f"trim_code = {code}")
     print(f"span_ns = {spans[code] * 1e9:.4f}")
+    print(f"step_at_code_ps = {trim.step_at(code, spans, fixture.PERIOD) * 1e12:.1f}")
+    print(f"odd_even_step = {timing.odd_even_difference(edges[code]):+.4f}")
     print(f"tap_to_opening_ns = {(opening - tap_open) * 1e9:.4f}")
     print(f"width_ns = {(closing - opening) * 1e9:.4f}")
     return 0

@@ -62,3 +62,44 @@ def worst(values):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise WaveformError("no finite values to judge")
     return float(values[np.argmax(np.abs(values))])
+
+
+def tap_event(time, tap0, tap, number, level, launch):
+    """The launched edge at tap number: the first tap 0 rise after launch, then that tap's own edge."""
+    start = first_crossing(time, tap0, level, "rise", launch)
+    if number == 0:
+        return start
+    return first_crossing(time, tap, level, "rise" if number % 2 == 0 else "fall", start)
+
+
+def opening_errors(openings, step):
+    """Error of each opening against its place OPEN steps after the first, in steps."""
+    openings = np.asarray(openings, float)
+    if openings.ndim != 1 or openings.size < 2 or not np.all(np.isfinite(openings)):
+        raise WaveformError("openings must be two finite times or more")
+    if not (np.isfinite(step) and step > 0):
+        raise WaveformError(f"step must be a positive time, not {step!r}")
+    return (openings - openings[0]) / step - np.arange(openings.size)
+
+
+def opening_dnl(openings, step):
+    """Each step between consecutive openings against the nominal step, in steps."""
+    errors = opening_errors(openings, step)
+    return np.diff(errors)
+
+
+def quiet(time, values, level, begin, end):
+    """True when values do not cross level between begin and end."""
+    found = np.concatenate([crossings(time, values, level, "rise"), crossings(time, values, level, "fall")])
+    return not np.any((found >= begin) & (found <= end))
+
+
+def odd_even_difference(edges):
+    """Mean of the steps that start at even taps less the mean of those at odd taps, in steps."""
+    steps = np.diff(np.asarray(edges, float))
+    if steps.size < 2:
+        raise WaveformError("an odd and even difference needs three taps or more")
+    mean = (edges[-1] - edges[0]) / steps.size
+    if mean <= 0:
+        raise WaveformError("taps are not in time order")
+    return float((steps[0::2].mean() - steps[1::2].mean()) / mean)

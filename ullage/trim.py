@@ -37,6 +37,24 @@ class TrimError(RuntimeError):
     pass
 
 
+def rising(values):
+    """True when every value lies above the one before it."""
+    values = list(values)
+    if len(values) < 2:
+        raise TrimError("a monotonic check needs two values or more")
+    return all(later > earlier for earlier, later in zip(values, values[1:]))
+
+
+def interior_best(spans, period, lowest, highest):
+    """Nearest span to the period within a window of settings, which must not lie on an edge of the
+    window unless that edge is the end of the range; a best setting on an inner edge means that the
+    window may not hold the best setting of the whole range."""
+    best = best_code(spans, period)
+    if best == min(spans) and best != lowest or best == max(spans) and best != highest:
+        raise TrimError(f"best setting {best} lies on the edge of the window {min(spans)}..{max(spans)}")
+    return best
+
+
 def nearest_code(span_of, period, guesses=(16, 48), limit=12, offset=20.0):
     """Code whose span lies nearest the period, on a line that gets shorter as the code rises.
 
@@ -86,3 +104,14 @@ def nearest_code(span_of, period, guesses=(16, 48), limit=12, offset=20.0):
         if nxt in spans:
             nxt = max(long) + 1 if long else min(short) - 1
         span(nxt)
+
+
+def step_at(code, spans, period):
+    """Span step between the code and its neighbour on the other side of the period."""
+    if code not in spans:
+        raise TrimError(f"code {code} has no span")
+    side = spans[code] >= period
+    neighbours = [other for other in (code - 1, code + 1) if other in spans and (spans[other] >= period) != side]
+    if not neighbours:
+        raise TrimError(f"no neighbour of code {code} across the period: {spans}")
+    return abs(spans[code] - spans[neighbours[0]])

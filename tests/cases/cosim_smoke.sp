@@ -13,12 +13,12 @@ aspin [ref_clk rst_n start early] [d_ref d_rst d_start d_early] bridge_in
 .model bridge_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p
 
 alogic [d_early d_start d_rst d_ref]
-+ [d_clear d_en d_op d_disarm d_arm d_done d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
++ [d_clear d_en d_op d_disarm d_arm d_done d_fine d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
 + ullage
 .model ullage d_cosim simulation="ivlng" sim_args=["build/rtl/ullage_cosim.vvp"] delay=100p
 
-aspout [d_clear d_en d_op d_disarm d_arm d_done d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
-+ [clear en op disarm arm done code6 code5 code4 code3 code2 code1 code0] bridge_out
+aspout [d_clear d_en d_op d_disarm d_arm d_done d_fine d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
++ [clear en op disarm arm done fine code6 code5 code4 code3 code2 code1 code0] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high=1.2 t_rise=80p t_fall=80p
 
 .control

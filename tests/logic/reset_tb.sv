@@ -10,20 +10,20 @@ module reset_tb;
   logic       start = 1'b0;
   logic       early;
   logic [6:0] code;
-  logic       done, arm, disarm, op, en, clear;
-  logic [6:0] target;
+  logic       fine, done, arm, disarm, op, en, clear;
+  logic [7:0] target;
   int         errors = 0;
   int         unknown = 0;
   bit         checking = 1'b0;
 
-  wire [12:0] outputs = {clear, en, op, disarm, arm, done, code};
+  wire [13:0] outputs = {clear, en, op, disarm, arm, done, fine, code};
 
   ullage_logic dut (.*);
 
   always #(PERIOD / 2) ref_clk = ~ref_clk;
 
-  // detector stand-in: the line is shorter than a period above the target code
-  assign early = code > target;
+  // detector stand-in: the line is shorter than a period above the target, in half-LSB steps
+  assign early = {code, fine} > target;
 
   task automatic fail(input string message);
     errors++;
@@ -31,7 +31,7 @@ module reset_tb;
   endtask
 
   task automatic check_reset_values(input string when);
-    if (outputs !== {1'b1, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 7'd64})
+    if (outputs !== {1'b1, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 7'd64})
       fail({"reset values ", when});
     if (disarm !== 1'b1)
       fail({"disarm not high ", when});
@@ -51,7 +51,7 @@ module reset_tb;
     if (checking && rst_n && ref_clk !== 1'b0)
       fail("output changed while ref_clk is high");
 
-  task automatic calibrate(input logic [6:0] goal);
+  task automatic calibrate(input logic [7:0] goal);
     realtime started;
     real     cycles;
 
@@ -80,14 +80,14 @@ module reset_tb;
 
     if (done !== 1'b1)
       fail($sformatf("no done within %0d cycles", CYCLE_LIMIT));
-    if (code !== goal)
-      fail($sformatf("code %0d, expected %0d", code, goal));
-    $display("target %0d: code %0d, done %0.2f cycles after start", goal, code, cycles);
+    if ({code, fine} !== goal)
+      fail($sformatf("code %0d fine %0d, expected %0d half steps", code, fine, goal));
+    $display("target %0d half steps: code %0d fine %0d, done %0.2f cycles after start", goal, code, fine, cycles);
 
     repeat (8) @(ref_clk);
     if ({op, arm, disarm, en, clear, done} !== 6'b110001)
       fail("operation outputs");
-    if (code !== goal)
+    if ({code, fine} !== goal)
       fail("code moved after done");
 
     // asynchronous reset half-way through a phase
@@ -103,7 +103,7 @@ module reset_tb;
 
   initial begin
     // the power-up state is unknown until the first reset
-    target = 7'd0;
+    target = 8'd0;
     #0.5 rst_n = 1'b0;
     checking = 1'b1;
     #0.01;
@@ -113,14 +113,14 @@ module reset_tb;
       check_reset_values("in reset");
     end
 
-    calibrate(7'd90);
-    calibrate(7'd13);
-    calibrate(7'd0);
-    calibrate(7'd127);
-    calibrate(7'd64);
+    calibrate(8'd180);
+    calibrate(8'd27);
+    calibrate(8'd0);
+    calibrate(8'd255);
+    calibrate(8'd128);
 
     // reset during the search, then a full calibration
-    target = 7'd40;
+    target = 8'd81;
     #(1.1 * PERIOD) rst_n = 1'b1;
     repeat (3) @(negedge ref_clk);
     start = 1'b1;
@@ -129,7 +129,7 @@ module reset_tb;
     start = 1'b0;
     #0.01;
     check_reset_values("after reset in the search");
-    calibrate(7'd40);
+    calibrate(8'd81);
 
     $display("unknown_outputs = %0d", unknown);
     $display("reset_failures = %0d", errors);

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from ullage import timing
 from ullage.timing import crossings, delay, dnl, first_crossing, tap_edges, worst
 from ullage.waveform import WaveformError, read_wrdata
 
@@ -83,3 +84,16 @@ def test_waveform_columns_by_name(tmp_path):
     columns = read_wrdata(path)
     assert list(columns) == ["time", "v(tap0)", "v(tap1)"]
     assert columns["v(tap1)"][1] == 0
+
+
+def test_odd_even_difference_sign_and_size():
+    edges = np.cumsum([0.0] + [0.11, 0.09] * 16)
+    assert timing.odd_even_difference(edges) == pytest.approx(0.2)
+    assert timing.odd_even_difference(np.cumsum([0.0] + [0.09, 0.11] * 16)) == pytest.approx(-0.2)
+
+
+def test_odd_even_difference_refuses_bad_edges():
+    with pytest.raises(WaveformError):
+        timing.odd_even_difference([0.0, 1.0])
+    with pytest.raises(WaveformError):
+        timing.odd_even_difference([3.0, 2.0, 1.0])

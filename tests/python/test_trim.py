@@ -1,6 +1,6 @@
 import pytest
 
-from ullage.trim import TrimError, best_code, nearest_code, sar_search
+from ullage.trim import TrimError, best_code, interior_best, nearest_code, rising, sar_search, step_at
 
 PERIOD = 3.2
 
@@ -42,3 +42,46 @@ def test_nearest_code_at_range_ends(offset):
 def test_rising_span_is_refused():
     with pytest.raises(TrimError):
         nearest_code(lambda code: 1.0 + code * 0.05, PERIOD)
+
+
+def test_rising_catches_a_step_back_anywhere():
+    assert rising([1.0, 2.0, 3.0])
+    assert not rising([1.0, 3.0, 2.0])
+    assert not rising([2.0, 1.0, 3.0])
+    assert not rising([1.0, 1.0, 3.0])
+
+
+def test_rising_needs_two_values():
+    with pytest.raises(TrimError):
+        rising([1.0])
+
+
+def test_interior_best_in_both_orders():
+    spans = {value: line(value / 2) for value in range(132, 141)}
+    best = interior_best(spans, PERIOD, 0, 255)
+    assert best == best_code({value: line(value / 2) for value in range(256)}, PERIOD)
+    assert interior_best(dict(reversed(list(spans.items()))), PERIOD, 0, 255) == best
+    assert 132 < best < 140
+
+
+def test_interior_best_refuses_an_inner_edge():
+    spans = {value: line(value / 2) for value in range(128, 137)}
+    with pytest.raises(TrimError):
+        interior_best(spans, PERIOD, 0, 255)
+    with pytest.raises(TrimError):
+        interior_best({value: span - 0.2 for value, span in spans.items()}, PERIOD, 0, 255)
+
+
+def test_interior_best_takes_the_range_end():
+    spans = {value: line(value / 2) - 5.0 for value in range(0, 5)}
+    assert interior_best(spans, PERIOD, 0, 255) == 0
+
+
+def test_step_at_takes_the_neighbour_across_the_period():
+    spans = {10: 3.30, 11: 3.25, 12: 3.15, 13: 3.10}
+    assert step_at(11, spans, PERIOD) == pytest.approx(0.10)
+    assert step_at(12, spans, PERIOD) == pytest.approx(0.10)
+    with pytest.raises(TrimError):
+        step_at(10, spans, PERIOD)
+    with pytest.raises(TrimError):
+        step_at(14, spans, PERIOD)
