@@ -1,12 +1,14 @@
 CONFIG := signoff/ullage_gate.toml
 SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
+# the klayout module comes with the EDA tools' own Python
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 OPEN ?= 10
 CLOSE ?= 16
 PHOTON ?= 1.2n
 
-.PHONY: all rtl logic typ corners mc cal layout extract model datasheet test
+.PHONY: all rtl logic typ corners mc cal opening layout extract model datasheet test
 
 all: rtl
 
@@ -18,20 +20,31 @@ logic: rtl
 
 TYP_OUT := build/signoff/typ_$(OPEN)_$(CLOSE)_$(PHOTON)
 
-typ: rtl
+typ: rtl layout
 	$(SIM) top --corner tt --out $(TYP_OUT) --at open_tap=$(OPEN) --at close_tap=$(CLOSE) --at photon_time=$(PHOTON)
 	@grep -h "^photon_counted\|^photon_from_origin_ns\|^code_value" $(TYP_OUT)/spec/top/*/run.log
 
-corners: rtl
+corners: rtl layout
 	for bench in dac_range photon gate detector top; do $(SIM) $$bench --out build/signoff/corners_$$bench || exit 1; done
 
-mc:
+mc: layout
 	$(SIM) line_dnl --corner tt --samples 20 --out build/signoff/mc
 
-cal: rtl
+cal: rtl layout
 	$(SIM) cal --corner tt
 
-layout extract model:
+# the opening sweep at every corner, outside CI for its time
+opening: rtl layout
+	signoff sim tests/cases/opening.toml opening --out build/signoff/opening
+
+layout:
+	$(PYTHON_EXE) layout/ullage_layout.py --schematics build/layout_work
+
+extract: layout
+	signoff extract signoff/delay_line.toml delay_line
+	signoff extract signoff/phase_detector.toml phase_detector
+
+model:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 # RUNS: a whole signoff run, then any later runs whose rows replace its own
@@ -40,7 +53,7 @@ RUNS ?= build/signoff/ullage_gate
 datasheet:
 	$(PYTHON) -m ullage.datasheet $(RUNS)
 
-test: rtl
+test: rtl layout
 	$(PYTHON) -m pytest -q tests/python
 	$(MAKE) -C rtl reset-test
 	for config in signoff/*.toml; do \

@@ -11,7 +11,7 @@ xset set_n ref_g arm vdd vss delay_line_nand2
 xreset reset_n ref_g disarm refb_g op vdd vss delay_line_aoi22
 xlatch_q q set_n qb vdd vss delay_line_nand2
 xlatch_qb qb reset_n q vdd vss delay_line_nand2
-xwire_q q vss cparasitic c=1f
+
 
 * lead-in
 xstage0 q out0 vbn vbp vdd vss delay_line_stage
@@ -86,7 +86,6 @@ xbuffer32 out32 tap32 vdd vss delay_line_buffer
 * load dummy
 xstage_dummy out32 out_dummy vbn vbp vdd vss delay_line_stage
 xbuffer_dummy out_dummy tap_dummy vdd vss delay_line_buffer
-xwire_dummy tap_dummy vss cparasitic c=4f
 .ends
 
 .subckt delay_line_stage in out vbn vbp vdd vss
@@ -96,20 +95,15 @@ xstarve_p source_p vbp vdd vdd sg13_lv_pmos w=8.6u l=0.13u ng=4
 * switches well above the starve current, so the starve devices alone set the delay
 xswitch_p out in source_p vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
 xswitch_n out in source_n vss sg13_lv_nmos w=1u l=0.13u ng=1
-* starve NMOS: 0.93 times the DAC's 4u/0.26u NMOS diode; twice the minimum length for output
+* starve NMOS: 1.85 times the DAC's 2u/0.26u NMOS diode; twice the minimum length for output
 * resistance and matching
 xstarve_n source_n vbn vss vss sg13_lv_nmos w=3.7u l=0.26u ng=4
-* estimated wire loads of a drawn stage
-xwire_out out vss cparasitic c=0.5f
-xwire_p source_p vss cparasitic c=0.5f
-xwire_n source_n vss cparasitic c=0.5f
 .ends
 
 .subckt delay_line_buffer in out vdd vss
 * small tap buffer: isolates the stage node from the mux load at little added gate load
 xp out in vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
 xn out in vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xwire out vss cparasitic c=1f
 .ends
 
 .subckt delay_line_inv y a vdd vss

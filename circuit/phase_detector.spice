@@ -52,15 +52,11 @@ xstarve_p source_p vbp vdd vdd sg13_lv_pmos w=8.6u l=0.13u ng=4
 xswitch_p out in source_p vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
 xswitch_n out in source_n vss sg13_lv_nmos w=1u l=0.13u ng=1
 xstarve_n source_n vbn vss vss sg13_lv_nmos w=3.7u l=0.26u ng=4
-xwire_out out vss cparasitic c=0.5f
-xwire_p source_p vss cparasitic c=0.5f
-xwire_n source_n vss cparasitic c=0.5f
 .ends phase_detector_stage
 
 .subckt phase_detector_buffer in out vdd vss
 xp out in vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
 xn out in vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xwire out vss cparasitic c=1f
 .ends phase_detector_buffer
 
 * one receiver of the gate former with its mux leaf, switched off
@@ -117,14 +113,21 @@ xset gated vdd set_n vdd vss phase_detector_nand2
 xreset_load gated vss vss vss reset_idle vdd vss phase_detector_aoi22
 xlatch set_n vdd launch vdd vss phase_detector_nand2
 xlatch_load vdd launch launch_idle vdd vss phase_detector_nand2
-xwire_launch launch vss cparasitic c=1f
+* the drawn line's wires on its clock gate copy, set path, q and out0, from its extraction, so
+* that the replica carries the loads of the drawn lead-in
+xwire_gate_n gate_n vss cparasitic c=3.2f
+xwire_gated gated vss cparasitic c=9.1f
+xwire_set_n set_n vss cparasitic c=5.7f
+xwire_launch launch vss cparasitic c=4.1f
+xwire_lead lead vss cparasitic c=1.9f
 
 * lead-in stage, loaded by the next stage
 xlead launch lead vbn vbp vdd vss phase_detector_stage
 xnext lead next vbn vbp vdd vss phase_detector_stage
 xnext_buffer next next_tap vdd vss phase_detector_buffer
 
-* tap buffer and tap load; the wire is shortened by the input of the clock driver on it
+* tap buffer and tap load; the wire stands for the line tap's route to the gate former,
+* shortened by the input of the clock driver on it
 xtap lead rclk vdd vss phase_detector_buffer
 xopen_receiver rclk vdd vss phase_detector_receiver
 xclose_receiver rclk vdd vss phase_detector_receiver

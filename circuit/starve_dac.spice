@@ -7,8 +7,8 @@ xbias_r iref gate vss rppd w=0.5u l=14.4u b=0
 xinput_c gate iref input_d vss sg13_lv_nmos w=5.625u l=0.5u ng=3
 xinput_m input_d gate vss vss sg13_lv_nmos w=22.5u l=3u ng=45
 
-* base branch, 37 units
-xbase_m base_d gate vss vss sg13_lv_nmos w=18.5u l=3u ng=37
+* base branch, 33 units
+xbase_m base_d gate vss vss sg13_lv_nmos w=16.5u l=3u ng=33
 xbase_c vbp iref base_d vss sg13_lv_nmos w=4.625u l=0.5u ng=3
 
 * half-lsb branch, 1 unit, the eighth trial bit of the search
@@ -72,12 +72,12 @@ xbit6_off vdd code6_b bit6_top vss sg13_lv_nmos w=2u l=0.13u ng=1
 xbit6_inv code6_b code6 vdd vss starve_dac_inv
 
 * output diodes
-* both diodes run at twice the current that the line's mirror ratio alone would need, and the
-* nmos side at twice the summed current again: the bias must settle within 2.5 periods after a
-* code step at the lowest codes, where the diode transconductance is smallest
+* both diodes run at the summed current of 0.44 uA units, twice what the line's mirror ratio
+* alone would need: the bias must settle within 2.5 periods after a code step at the lowest
+* codes, where the diode transconductance is smallest
 xdiode_p vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xcopy_p vbn vbp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xdiode_n vbn vbn vss vss sg13_lv_nmos w=4u l=0.26u ng=4
+xcopy_p vbn vbp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xdiode_n vbn vbn vss vss sg13_lv_nmos w=2u l=0.26u ng=2
 
 xwire_p vbp vss cparasitic c=10f
 xwire_n vbn vss cparasitic c=10f

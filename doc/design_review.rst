@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the
-worst corner. A second reading of the plan added R8 to R11. Each row gives the failing case, its
+worst corner. A second reading of the plan added R8 to R11. R12 to R17 come from a review of the
+first landed circuit, and R18 to R23 from the review of the changed plan (tap receivers, a searched
+half-LSB bit with quarter-LSB centring, four periods a decision) that answered R12. Each row gives the failing case, its
 severity, the fix and the test or run that covers it. "Pending" means the covering check is listed
 in ``signoff/pending`` and does not yet bind.
 
@@ -76,7 +78,7 @@ in ``signoff/pending`` and does not yet bind.
        one such error already: a mux leaf turned on loads every tap of its parity, which at ss_cold
        delays those taps by about 80 ps (see the design failures, span error). Per-tap receivers at
        the mux inputs are the planned fix.
-     - pending (``opening_error``), not built yet
+     - ``opening`` rows ``opening_error`` and ``opening_dnl`` at every corner
    * - R9
      - Tap DNL judged on the schematic misses an extra wire delay that the drawn line adds to one
        stage.
@@ -98,3 +100,89 @@ in ``signoff/pending`` and does not yet bind.
      - Tap 32 and its complement drive the amplifier, both delayed by a copy of its own sampling
        delay (a second StrongARM clocked by the data edge).
      - detector-only bench, row ``detector_offset`` (8 ps) at every corner
+   * - R12
+     - Span error -70.9 ps at ss_hot, -94.5 ps at ss_cold and +51.6 ps at ff_cold. A mux leaf turned
+       on by OPEN or CLOSE loaded every tap of its parity while the replica saw an off leaf, and
+       the calibrated code fell at 9 to 46 of 127, where one LSB moved the span by 90 to 115 ps.
+     - serious
+     - Every tap drives one receiver per mux, and tap 32 and the replica carry the same pair. The
+       unstarved part of a stage was traced to the intrinsic gate delay of the process (45 to 57 ps a
+       stage at ss_cold with the starve devices fully on, against 77 ps at the fast end), so no
+       stage of this family brings the current ratio near 4 (see the design failures). The search
+       instead settles a half-LSB bit as an eighth decision and a quarter-LSB branch centres the
+       result, so quantisation is a quarter step. The base current was re-cut to 33 units for the
+       extracted line. ``gate`` prints the step at the trimmed code at every corner.
+     - ``top`` row ``span_error`` at every corner; ``gate`` figure ``step_at_code_ps``
+   * - R13
+     - The calibration took five reference periods a decision, not the four of the specification.
+     - serious
+     - Four periods a decision. The code moves 1.5 periods after the sample, since the amplifier
+       can take most of half a period to decide at ss_cold, and the bias settles for 1.5 periods
+       before the next launch. The DAC units were doubled to 0.44 uA and the PMOS diode with them:
+       a step from code 8 to 4 at ff_cold with ``iref`` 1.1 leaves 0.13 LSB (about 17 ps) at the next
+       launch, against 0.19 LSB after 2.5 periods with the old units.
+     - Icarus reset test (``logic_reset``); ``top`` row ``cal_cycles``
+   * - R14
+     - ``tap_dnl`` was measured with every tap on switched-off leaves, while in operation half the
+       taps carry an on leaf.
+     - major
+     - The receivers give every tap the same load whatever the selects, and the bench tap load is
+       that receiver pair. ``gate`` prints the nominal odd and even step difference at every corner.
+     - ``tap_dnl`` (20 samples, extracted line); ``gate`` figure ``odd_even_step``
+   * - R15
+     - No bench saw a gate placed at the wrong tap.
+     - serious
+     - The ``opening`` bench steps OPEN through 0 to 31 with CLOSE six taps later at the SPAD node
+       against the origin at OPEN = 0.
+     - rows ``opening_error`` and ``opening_dnl`` at every corner
+   * - R16
+     - The whole CI run took 300 CPU minutes, past CI's limit on a 2-core machine.
+     - serious
+     - Shorter benches (see the README for each bench's time): ``top`` at a relative tolerance of
+       1e-3 and two fewer operating periods, ``dac_range`` launched at the first period with the
+       leaf of the tap load as its estimated capacitance, the DAC fault aimed at a DC sweep, the
+       calibration proof on a window of settings, the photon sweep at a 10 ps step.
+     - timed ``.ci/run``
+   * - R17
+     - The detector offset was -7.3 to +7.5 ps against 8 ps with no mismatch.
+     - major
+     - The replica and tap 32 carry the same receivers, and the detector runs 10 mismatch samples.
+       The offset is still open: the two enable gates at the head of the detector's paths dominate
+       its mismatch, and the amplifier does not finish deciding near the flip at the slow corners
+       (see the design failures).
+     - row ``detector_offset_mismatch`` (10 samples at tt), open
+   * - R18
+     - The replica's tap buffer carried two receivers while tap 32 drove only the detector input.
+     - serious
+     - Tap 32 carries the same receiver pair inside the detector.
+     - rows ``detector_offset`` and ``span_error``
+   * - R19
+     - The settling budget was set at the MSB step, while the diode transconductance is smallest at
+       the low codes that ff_cold visits.
+     - major
+     - Checked at the worst case, a step from code 8 to 4 at ff_cold with ``iref`` 1.1, with the
+       doubled units: 0.022 LSB after 2.5 periods and 0.13 LSB after the 1.5 periods that the slot
+       leaves (probe runs with the line and the DAC, schematic).
+     - probe run recorded in the design failures; not a CI row
+   * - R20
+     - The a + b/I rule under-predicted the step at the lowest calibrated code.
+     - minor
+     - The step is printed from the trim search at every corner instead of a budget.
+     - ``gate`` figure ``step_at_code_ps``
+   * - R21
+     - A proof that allows one LSB cannot see a wrong eighth decision, worth half an LSB.
+     - minor
+     - The proof compares the searched code and fine bit with the best setting in half-LSB steps.
+     - row ``cal_half_step`` (0.5 LSB) at three ``iref``
+   * - R22
+     - Tap routes of different lengths to the receivers in the gate former add DNL.
+     - minor
+     - Not taken in this release: the receivers stay in the gate former so that the line keeps 33
+       tap ports. The routes are drawn equal when the top is drawn; until then every tap carries
+       the same estimated 4 fF.
+     - none yet (the top is not drawn)
+   * - R23
+     - The receivers add 128 devices to ``top``, whose CPU time was not recounted.
+     - minor
+     - ``top`` was timed again with the receivers (see R16).
+     - timed ``.ci/run``

@@ -119,6 +119,39 @@ Steering alone still missed the settling budget
    time constant was about 2 ns, leaving 0.52 LSB at 6.4 ns. The cascodes run at four times the
    mirror's current density and the NMOS output side at twice the summed current, leaving 0.09 LSB.
 
+Unstarved part of the stage above the fast-end budget
+   The step at the calibrated code was 90 to 115 ps at ff_cold, because the current ratio of the
+   DAC had to be near 7.9. One stage in a 10-stage chain with matched diodes (schematic, probe runs
+   at the four corners) fits a + b/I with ``a`` of 52 ps at ss_cold and 24 ps at ff_cold. With the
+   starve devices fully on the stage still takes 57 ps at ss_cold, and a plain inverter chain with
+   the same load 49 ps (45 ps with the smallest tap buffer), against 77 ps a stage at the fast end
+   (2.6 ns less 5 percent). Three stages were tried: starve devices of 20/0.5u and 8/0.5u (ratio
+   7.1, and 100 fF a stage on each bias line, which the DAC cannot settle), wider switches and a
+   smaller tap buffer (floor unchanged within 5 ps), and a starved inverter followed by a static
+   inverter (``a`` of 80 ps at tt, and 1.78 times more starved delay at ss_cold than at ff_cold).
+   The unstarved part is the intrinsic gate delay of the process at ss_cold, so the ratio stays
+   near 7 for any stage of this kind. The search instead settles a half-LSB bit as an eighth
+   decision, and a quarter-LSB branch on ``done`` centres the result to a quarter step.
+
+Bias left 0.19 LSB short after a code step at ff_cold
+   A step from code 8 to 4 at ff_cold with ``iref`` 1.1 left the span 21 ps short 2.5 periods later
+   (a probe with the line, the DAC and the replica stages on the bias, schematic), because the PMOS
+   diode carried 0.22 uA units. The units were doubled to 0.44 uA (45-unit input diode) and the PMOS
+   diode with them, which leaves 0.022 LSB after 2.5 periods. With the code moved 1.5 periods ahead
+   of the launch (see the phase detector) the same step leaves 0.13 LSB, about 17 ps.
+
+Drawn line's first cut ran at 6.4 fF a stage output
+   A single-row stage spread its output over one stage pitch (16 um), which is 6.4 fF of wire
+   against 0.5 fF estimated. A two-row stage (PMOS over NMOS, 5.2 um pitch) brings the output to
+   1.93 fF, ``source_p`` to 0.99 fF and ``source_n`` to 0.91 fF.
+
+Slow end at 3.71 ns at ff_cold on the extracted line
+   The drawn diffusions share columns and are smaller than the areas that the models assume from
+   ``w`` and ``ng``, so the extracted line runs faster than the schematic one. ``dac_range`` at
+   ff_cold with ``iref`` 1.1 gave 3.71 ns at code 0 against 3.8 ns. The base current went from 37
+   to 33 units: 4.01 ns there, 7.54 ns at code 0 and 2.27 ns at code 127 at ss_cold with ``iref``
+   0.9.
+
 Phase detector
 --------------
 
@@ -163,6 +196,74 @@ Replica stage left at the old sizes
    changed only the line, so the replica ran ahead of tap 0 by part of a stage. The replica took the
    new sizes, and a pytest case now compares the replica's stage and buffer with the line's, device
    for device.
+
+Decisions read before the amplifier had decided at ss_cold
+   With four periods a decision the code first moved half a period after the sample. At ss_cold the
+   amplifier decides up to 1.4 ns after the reference edge, so ``early`` was often read low, bits
+   were kept and the search ended at code 46 with the span 198 ps short (``top`` at ss_cold,
+   schematic). The code now moves 1.5 periods after the sample, as the five-period slot did, and
+   the detector bench reads ``early`` at that point, with ``en`` falling where the logic drops it.
+
+Decision offset under mismatch
+   With the receivers on the replica and on tap 32 the nominal offset is 2 to 4 ps at tt, but 10
+   mismatch samples at tt spread with a sigma near 6.5 ps (5 of 10 outside 8 ps). Runs with
+   mismatch on one group at a time put most of it on the two 0.4 um enable gates at the head of
+   the clock and data paths (5 ps rms each), whose thresholds turn into time on the slow tap
+   edges (183 ps and 224 ps rise times). Wider enable gates and drivers within the load that the
+   replica tap may carry brought the sigma only to about 6.5 ps and broke the slow corners, so they
+   were not kept. A first stage that sees a faster edge is needed. Open.
+
+Undecided amplifier near the flip at the slow corners
+   Near the flip both amplifier outputs stay near 0.57 V for up to 1 ns, because the copy amplifier
+   places the data crossing inside the evaluation and the winning side then loses its path to
+   ground. At ss_cold an undecided cycle reads as late, so the bench finds the flip with tap 32
+   14 ps ahead of the replica clock (offset -13.9 ps against 8 ps). Open.
+
+Extracted detector too slow to decide
+   The first drawn detector has its sense block in one 180 um row: 25.6 fF on the amplifier clock and
+   13.5 fF and 16.7 fF on its two inputs. On the extraction the clock-to-early time is 1.37 ns at tt
+   and 2.29 ns at ss_cold, and the offset search never flips. The whole macro keeps simulating the
+   schematic detector until the sense block is drawn compactly and symmetrically. Open.
+
+Layout
+------
+
+Tie strips open at the row ends
+   NW.e and pSD.c1 errors at both ends of each row, because every block drew its strips to its own
+   edge and nothing enclosed them at the ends. The strips and the NWell strip are drawn once in the
+   top cell, inset from the ends.
+
+NWell spacing at block joints
+   NW.b errors once the block margin was cut to 0.45 um, with the PMOS wells of neighbouring blocks
+   0.29 um apart. The margin is 0.65 um.
+
+Metal1 stubs under the minimum area
+   A column whose track crossed its own contacts left a 0.21 by 0.26 um stub (M1.d). Every column is
+   at least 0.44 um long.
+
+Narrow fingers off the grid
+   A finger under 0.3 um that is an odd multiple of 5 nm put its half width off the 5 nm grid (Activ,
+   Cont and Metal1 errors). The finger centre is snapped to the grid.
+
+Stale schematic copy in LVS
+   LVS reported two extra NMOS and two extra PMOS in the detector, because the copy without wire
+   estimates predated a schematic edit. The layout script rewrites the copies on every run.
+
+Wells and implants short of the cell side
+   NW.c and pSD.c at the right end of the line, because the two-row stage's well and implant stopped
+   at the cell side while its last PMOS diffusion sits 105 nm inside it. Both are drawn past the side.
+
+Output and tap contacts uncovered
+   Cnt.h and M1.c errors, since the Metal1 join across the channel used the contact's low edge. LVS
+   had passed, so only DRC showed it.
+
+Detector sense block in one long row
+   Long Metal2 tracks over one 180 um row put 25.6 fF on the amplifier clock, 48 fF on the copy
+   output and 13.5 and 16.7 fF on the two amplifier inputs. The block is split into a clock driver,
+   the amplifier drawn mirrored about its cross-coupled pair, the copy amplifier and a data driver,
+   joined over Metal4: 11.7 fF on the clock and 4.43 fF on each input. A Metal4 run placed beyond the
+   vdd rail gave an M4.b error and 167 fF of coupling while LVS passed, so channel heights stop
+   110 nm inside the rails.
 
 Whole circuit
 -------------

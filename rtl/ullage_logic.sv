@@ -43,7 +43,7 @@ module ullage_logic (
       start_sync <= {start_sync[0], start};
 
   // successive approximation register
-  assign decide = state == SEARCH && count == 3'd1;
+  assign decide = state == SEARCH && count == 3'd2;
 
   ullage_sar sar (
     .ref_clk  (ref_clk),
@@ -85,10 +85,11 @@ module ullage_logic (
           end
         end
 
-        // one slot of four periods a decision: the launch pulse spans the first period, tap 32
-        // is sampled at the second rising edge, and the code moves at the falling edge after it,
-        // two and a half periods ahead of the next launch, so the bias can settle after a
-        // major carry
+        // one slot of four periods a decision: the launch pulse spans the first period and tap 32
+        // is sampled at the second rising edge. The code moves one and a half periods after the
+        // sample, since the sense amplifier can take more than half a period to decide at the
+        // slow corners, and the bias then settles for one and a half periods before the next
+        // launch.
         SEARCH: begin
           count <= count == 3'd3 ? 3'd0 : count + 3'd1;
           case (count)

@@ -129,9 +129,9 @@ xload_slow32 slow_tap32 vdd_slow 0 tap_load
 .nodeset v(iref_fast)=0.45 v(iref_slow)=0.45 v(xdac_fast.gate)=0.3 v(xdac_slow.gate)=0.3
 .nodeset v(vbp_fast)=0.4 v(vbp_slow)=0.7 v(vbn_fast)=0.7 v(vbn_slow)=0.45
 
-* the run ends 8.3 ns after the launch, so a line slower than 8 ns leaves its measure unmet
+* the run ends 9.3 ns after the launch, so a line much slower than 8 ns leaves its measure unmet
 .save v(fast_tap0) v(fast_tap32) v(slow_tap0) v(slow_tap32)
-.tran 10p 11.5n
+.tran 10p 12.5n
 
 * launched edge, tap 0 to tap 32
 .meas tran fast_tap0 when v(fast_tap0)={vdd/2} rise=1

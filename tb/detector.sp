@@ -3,7 +3,8 @@ detector bench: phase detector alone, tap-32 edge swept against the replica cloc
 .include ../circuit/phase_detector.spice
 .include ../circuit/starve_dac.spice
 
-.param period=3.2n t_ref=1n t_read={t_ref + period/2} t_stop={t_read + 20p}
+* early is read where the logic reads it, 1.5 periods after the sampling edge
+.param period=3.2n t_ref=1n t_read={t_ref + 1.5*period} t_stop={t_read + 20p}
 .param td=0 en_start=0.2n
 .csparam t_ref={t_ref} t_read={t_read} t_stop={t_stop}
 
@@ -35,8 +36,9 @@ xwvbp vbp 0 cparasitic c=20f
 v_ref ref_source 0 pulse(0 {vdd} {t_ref} 100p 100p {period/2 - 100p} {period})
 r_ref ref_source ref 50
 
-* en rises and clear falls ahead of the sampling edge
-v_en en_source 0 pulse(0 {vdd} {en_start} 100p 100p 100n 200n)
+* en rises and clear falls ahead of the sampling edge; en falls at the next falling reference
+* edge, as the logic drives it, so the reference edge after the sample reaches no decision
+v_en en_source 0 pwl(0 0 {en_start} 0 {en_start + 100p} {vdd} {t_ref + period/2} {vdd} {t_ref + period/2 + 100p} 0)
 r_en en_source en 1k
 v_clear clear_source 0 pulse({vdd} 0 {en_start} 100p 100p 100n 200n)
 r_clear clear_source clear 1k
@@ -89,15 +91,15 @@ let const.clk_to_early = (t_early - t_ref1)*1e12
 let const.dac_ua = -dac_current*1e6
 let const.det_ua = -det_current*1e6
 
-* bisection on the tap-32 delay from 16 ps either side of the replica clock, early when
-* tap 32 is ahead; six steps leave a 0.5 ps bracket
+* bisection on the tap-32 delay from 128 ps either side of the replica clock, early when
+* tap 32 is ahead; nine steps leave a 0.5 ps bracket
 let centre = td_first + t_rclk - t_tap32
-let const.lo = centre - 16e-12
-let const.hi = centre + 16e-12
+let const.lo = centre - 128e-12
+let const.hi = centre + 128e-12
 let const.lo_start = const.lo
 let const.hi_start = const.hi
 let const.read_at = t_read
-while n < 6
+while n < 9
   let const.mid = (const.lo + const.hi)/2
   alterparam td = $&mid
   reset

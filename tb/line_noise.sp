@@ -1,6 +1,7 @@
 line noise: stage noise at its switching point and the edge slope, for a tap-32 jitter estimate
 
 .include tap_load.spice
+.include stage_copy.spice
 
 .param vdd=1.2 vddh=3.3 iref_scale=1.0
 
@@ -30,10 +31,11 @@ xline ref refb arm disarm op vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap
 + tap28 tap29 tap30 tap31 tap32 vdd 0 delay_line
 xload32 tap32 vdd 0 tap_load
 
+
 * one stage held at its switching point by a slow feedback, loaded as in the line
-xnoisy in out vbn vbp vdd 0 delay_line_stage
-xnext out next vbn vbp vdd 0 delay_line_stage
-xbuffer out tap vdd 0 delay_line_buffer
+xnoisy in out vbn vbp vdd 0 copy_stage
+xnext out next vbn vbp vdd 0 copy_stage
+xbuffer out tap vdd 0 copy_buffer
 xtapload tap vdd 0 tap_load
 rfeedback out in 1g
 cfeedback in acground 1u
@@ -42,10 +44,10 @@ vac acground 0 dc 0 ac 1
 * the same stage switching, for its slope
 vstep step_s 0 pulse(0 {vdd} 0.5n 100p 100p 2.5n 6n)
 rstep step_s step 50
-xfirst step driven vbn vbp vdd 0 delay_line_stage
-xslope driven sloped vbn vbp vdd 0 delay_line_stage
-xslopenext sloped slopednext vbn vbp vdd 0 delay_line_stage
-xslopebuffer sloped slopedtap vdd 0 delay_line_buffer
+xfirst step driven vbn vbp vdd 0 copy_stage
+xslope driven sloped vbn vbp vdd 0 copy_stage
+xslopenext sloped slopednext vbn vbp vdd 0 copy_stage
+xslopebuffer sloped slopedtap vdd 0 copy_buffer
 xslopeload slopedtap vdd 0 tap_load
 
 .control

@@ -123,7 +123,8 @@ if $failed = 0
   alterparam t_close_rel=$close_rel
   reset
   let t_stop = t_first + periods*period
-  tran 2p $&t_stop
+  * the sweep reads a latch, so a coarser step than the edge run above is enough
+  tran 10p $&t_stop
   let vdd_level = v(vdd_core)[0]
   let gate_w = $gate_ps
   let false_count = 0

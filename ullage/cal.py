@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -8,7 +7,7 @@ from .dac import VALUES
 
 SEARCH_STOP = "150n"
 # the window of settings around the searched one, in half-LSB steps
-WINDOW = 2
+WINDOW = 3
 
 
 def vdd():
@@ -19,7 +18,9 @@ def searched_value(folder):
     """Code and fine bit left by the logic's search; the launch latch starts set, as it may at power-up."""
     deck = [ngspice.signoff_includes(), fixture.calibration_loop(), f".ic v(xline.q)={vdd()} v(xline.qb)=0"]
     nodes = ["done", "fine"] + [f"code{bit}" for bit in range(7)]
-    waves = ngspice.transient("\n".join(deck), nodes, SEARCH_STOP, folder, "search")
+    # the search runs with the whole-circuit bench's tolerances: it compares edges of one line and
+    # its replica under the same numerical error, and a coarser run takes a third of the time
+    waves = ngspice.transient("\n".join(deck), nodes, SEARCH_STOP, folder, "search", step="50p", options=["reltol=1e-3"])
     done = timing.first_crossing(waves["time"], waves["done"], vdd() / 2, "rise")
     cycles = (done - fixture.LOGIC_START) / fixture.PERIOD
     code = sum(int(waves[f"code{bit}"][-1] > vdd() / 2) << bit for bit in range(7))

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from . import ngspice, trim
+from .fixture import ROOT
 
 # settings are counted in half-LSB steps: value = 2 x code + fine
 VALUES = 256
@@ -16,11 +17,11 @@ def starve_currents(folder):
     carries the starve current that the line's stages see.
     """
     level = float(os.environ["SIGNOFF_VDD"])
-    lines = [ngspice.signoff_includes(), f"vdd vdd 0 {level}", "iref vdd iref {20u*iref_scale}", "rsource vdd iref 10meg"]
+    lines = [ngspice.signoff_includes(), f'.include "{ROOT / "tb" / "stage_copy.spice"}"', f"vdd vdd 0 {level}", "iref vdd iref {20u*iref_scale}", "rsource vdd iref 10meg"]
     lines += [f"v{name} {name} 0 0" for name in [f"code{bit}" for bit in range(7)] + ["fine", "done"]]
     lines += ["xdac iref " + " ".join(f"code{bit}" for bit in range(7)) + " fine done vbn vbp vdd 0 starve_dac",
               f"vhalf half 0 {level / 2}", "vsense_n half out_n 0", "vsense_p half out_p 0",
-              "xfall vdd out_n vbn vbp vdd 0 delay_line_stage", "xrise 0 out_p vbn vbp vdd 0 delay_line_stage",
+              "xfall vdd out_n vbn vbp vdd 0 copy_stage", "xrise 0 out_p vbn vbp vdd 0 copy_stage",
               ".control", "option noopiter"]
     for value in range(VALUES):
         lines += [f"alter v{name} = {level * ((value >> shift) & 1)}" for name, shift in
@@ -45,6 +46,8 @@ def parse_currents(log):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     sink, source = starve_currents(folder)
+    for value in range(VALUES):
+        print(f"code {value >> 1:3d} fine {value & 1}: sink {sink[value] * 1e6:.3f} uA, source {source[value] * 1e6:.3f} uA")
     print(f"sink_code0_ua = {sink[0] * 1e6:.3f}")
     print(f"sink_code127_ua = {sink[VALUES - 2] * 1e6:.3f}")
     print(f"source_code0_ua = {source[0] * 1e6:.3f}")

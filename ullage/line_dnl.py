@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from . import fixture, ngspice, timing, trim
+from .cal import launch_span
 
 
 def operate_edges(code, folder, name):
@@ -17,16 +18,17 @@ def operate_edges(code, folder, name):
     return timing.tap_edges(waves["time"], [waves[node] for node in nodes], vdd / 2, start)
 
 
+# first guesses of the trim search by corner, near the codes that the search has found there;
+# they set only how many runs the search takes
+GUESSES = {"tt": (14, 15), "ss_hot": (34, 36), "ss_cold": (38, 39), "ff_cold": (8, 9)}
+
+
 def trimmed_line(folder):
-    """Trim search on the line in operation: the code, the spans tried and the tap events of each."""
-    edges = {}
-
-    def span(code):
-        edges[code] = operate_edges(code, folder, f"code{code}")
-        return edges[code][-1] - edges[code][0]
-
-    code, spans = trim.nearest_code(span, fixture.PERIOD)
-    return code, spans, edges
+    """Trim search on the launched edge, as the calibration sees the line, then the line in operation
+    at the trimmed code: the code, the launch spans tried and the tap events in operation."""
+    guesses = GUESSES.get(os.environ.get("SIGNOFF_CORNER", ""), (16, 20))
+    code, spans = trim.nearest_code(lambda code: launch_span(2 * code, folder), fixture.PERIOD, guesses)
+    return code, spans, {code: operate_edges(code, folder, f"code{code}")}
 
 
 def main():
@@ -37,7 +39,7 @@ def main():
         print(f"step {number:2d} to {number + 1:2d}: {value:+.3f}")
     print(f"trim_code = {code}")
     print(f"trim_runs = {len(spans)}")
-    print(f"span_ns = {spans[code] * 1e9:.4f}")
+    print(f"span_ns = {(edges[code][-1] - edges[code][0]) * 1e9:.4f}")
     print(f"dnl_abs_max_step = {np.max(np.abs(error)):.4f}")
     print(f"dnl_worst_step = {timing.worst(error):.4f}")
     return 0

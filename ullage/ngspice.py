@@ -39,16 +39,17 @@ def run(deck, folder, name):
     return log
 
 
-def transient(deck_body, nodes, stop, folder, name, step="10p", until=""):
+def transient(deck_body, nodes, stop, folder, name, step="10p", until="", options=()):
     """Run a transient and return the saved node voltages by name.
 
-    until is a condition such as 'v(tap32) > 1' that ends the run early.
+    until is a condition such as 'v(tap32) > 1' that ends the run early; options are further
+    option lines for this run alone.
     """
     data = f"{name}.dat"
     control = "\n".join([
         # noopiter: the operating point goes straight to gmin stepping, since the direct Newton
         # start left the whole gate chain without a solution at ss_cold
-        ".control", "option noopiter", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(f'v({node})' for node in nodes)}",
+        ".control", "option noopiter", *[f"option {line}" for line in options], "set wr_singlescale", "set wr_vecnames", f"save {' '.join(f'v({node})' for node in nodes)}",
         *([f"stop when {until}"] if until else []), f"tran {step} {stop}", f"wrdata {data} {' '.join(f'v({node})' for node in nodes)}", ".endc"])
     run(f"* {name}\n{deck_body}\n{control}\n.end\n", folder, name)
     columns = read_wrdata(Path(folder) / data)

@@ -55,7 +55,7 @@ def interior_best(spans, period, lowest, highest):
     return best
 
 
-def nearest_code(span_of, period, guesses=(16, 48), limit=12, offset=20.0):
+def nearest_code(span_of, period, guesses=(16, 20), limit=12, offset=18.5):
     """Code whose span lies nearest the period, on a line that gets shorter as the code rises.
 
     The span of a starved line is near a + b/(code + offset), so secant steps are taken in

@@ -5,11 +5,14 @@ SG13G2. It opens a sub-nanosecond gate on one SPAD pixel and places it in 100 ps
 3.2 ns period of a 312.5 MHz reference, so photon timing follows from the gate position alone and the
 pixel needs no TDC. A 32-stage current-starved delay line is calibrated once at start-up by a
 successive-approximation search of a 7-bit starve DAC against a bang-bang phase detector, so that
-its 32 stages span one reference period. Two 32:1 muxes pick the OPEN and CLOSE taps, a pulse former
-makes the gate, and an HV front end arms the SPAD for the gate and latches a photon.
+its 32 stages span one reference period. The search settles a half-LSB branch of the DAC as an
+eighth decision, and a quarter-LSB branch turned on with `done` centres the result. Two 32:1 muxes
+pick the OPEN and CLOSE taps, each tap through a receiver of its own, a pulse former makes the gate,
+and an HV front end arms the SPAD for the gate and latches a photon. The delay line and the phase
+detector are drawn by one klayout.db script.
 
 ```
-                 iref   code[6:0], done
+                 iref   code[6:0], fine, done
                    |     |
              +-----v-----v-+
              | starve_dac  |
@@ -19,13 +22,14 @@ makes the gate, and an HV front end arms the SPAD for the gate and latches a pho
  ref_clk --->+----------------------------+ tap0..tap31 +--------------+  gate  +----------------+
  arm, disarm | delay_line                 |------------>| gate_former  |------->| spad_frontend  |--> count
  op -------->| launch latch, lead-in,     |             | 2 x 32:1 TG  |        | 2 level shift, |
-             | 32 starved stages, buffers |             | muxes, pulse |        | recharge, HV   |<-> spad
-             +-------------+--------------+             | former       |        | disarm, count  |
-                           | tap32                      +------^-------+        +-------^--------+
+             | 32 starved stages, buffers |             | receivers,   |        | recharge, HV   |<-> spad
+             +-------------+--------------+             | muxes, pulse |        | disarm, count  |
+                           | tap32                      | former       |        +-------^--------+
+                           |                            +------^-------+                |
                            v                                   | osel, csel             | clr
  ref_clk --->+-------------------------+  early   +-------------------+
- vbn, vbp -->| phase_detector          |--------->| ullage_logic (SV) |--> code, done, arm, disarm,
- en, clear ->| replica ahead of tap 0, |          | SAR calibration   |    op, en, clear
+ vbn, vbp -->| phase_detector          |--------->| ullage_logic (SV) |--> code, fine, done, arm,
+ en, clear ->| replica ahead of tap 0, |          | SAR calibration   |    disarm, op, en, clear
              | StrongARM, output latch |          +-------------------+<-- rst_n, start, ref_clk
              +-------------------------+
 ```
