@@ -143,6 +143,12 @@ search ends 4.5 to 6.5 codes above it, since the drawn detector reads a line as 
 32 still lags the replica clock by 70 to 97 ps (its offset, row `detector_offset`). Core power binds
 at tt only.
 
+The calibration proof (`cal`) no longer simulates the line at all 128 codes, which took about 100
+CPU minutes. It sweeps the starve currents over all 256 settings of code and fine bit from operating
+points, then simulates the line's span at the seven settings around the searched one. The best
+setting is taken from that window, which must hold it in its interior; with the currents rising over
+every setting (row `cal_currents_monotonic`) it is then the best setting of the whole range.
+
 The runs behind these figures:
 
 - The whole `.ci/run` in a fresh clone of the commit before the one that added these lines (which
