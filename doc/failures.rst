@@ -222,8 +222,17 @@ Undecided amplifier near the flip at the slow corners
 Extracted detector too slow to decide
    The first drawn detector has its sense block in one 180 um row: 25.6 fF on the amplifier clock and
    13.5 fF and 16.7 fF on its two inputs. On the extraction the clock-to-early time is 1.37 ns at tt
-   and 2.29 ns at ss_cold, and the offset search never flips. The whole macro keeps simulating the
-   schematic detector until the sense block is drawn compactly and symmetrically. Open.
+   and 2.29 ns at ss_cold, and the offset search never flips. The sense block was redrawn in four
+   blocks with the amplifier mirrored (see the layout failures): 11.7 fF on the clock, 4.43 fF on
+   each input, clock to early 1.21 ns at tt and 1.99 ns at ss_cold.
+
+Drawn detector's copy outputs heavier than the amplifier's
+   After the sense block was redrawn the copy amplifier's outputs carry 14.9 fF against 9.9 fF on
+   the amplifier's, so the copy's sampling delay runs long and the offset of the extracted detector
+   is -20.0 ps at tt, -70.5 ps at ss_hot and -97.3 ps at ss_cold. A probe that padded the amplifier's
+   outputs by about 2.5 fF each moved tt to -5.5 ps but ss_cold only to -83.5 ps, and unbalanced the
+   two inputs by 0.36 fF, so it was not kept. At the slow corners the undecided amplifier dominates.
+   Open.
 
 Layout
 ------
