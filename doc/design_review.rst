@@ -78,14 +78,15 @@ in ``signoff/pending`` and does not yet bind.
        one such error already: a mux leaf turned on loads every tap of its parity, which at ss_cold
        delays those taps by about 80 ps (see the design failures, span error). Per-tap receivers at
        the mux inputs are the planned fix.
-     - ``opening`` rows ``opening_error`` and ``opening_dnl`` at every corner
+     - ``make opening``, rows ``opening_error`` and ``opening_dnl`` (open items, outside CI)
    * - R9
      - Tap DNL judged on the schematic misses an extra wire delay that the drawn line adds to one
        stage.
      - serious
-     - The calibrated DNL, with the schematic DAC and 20 mismatch samples, is the row of the drawn
-       line's own configuration. ``tap_dnl`` stays pending until it passes there.
-     - pending (``tap_dnl``), layout not drawn yet
+     - The line is drawn, and every bench of the macro simulates its extraction, so ``tap_dnl`` binds
+       on the extracted line with its 20 samples. The drawn line's own configuration holds its
+       nominal calibrated DNL at three corners with the schematic DAC.
+     - ``tap_dnl`` (open: 0.359 step worst of 20); ``tap_dnl_drawn`` in the line's configuration
    * - R10
      - With the anode pass device's gate at ``vdd``, the read node reaches only about 0.38 V at
        ss_cold and 1.08 V, never trips the 0.5 V read threshold, and no photon counts.
@@ -133,8 +134,10 @@ in ``signoff/pending`` and does not yet bind.
      - No bench saw a gate placed at the wrong tap.
      - serious
      - The ``opening`` bench steps OPEN through 0 to 31 with CLOSE six taps later at the SPAD node
-       against the origin at OPEN = 0.
-     - rows ``opening_error`` and ``opening_dnl`` at every corner
+       against the origin at OPEN = 0. One sweep takes about 13.5 CPU minutes a corner, so it runs
+       outside CI. A copy with taps 4 and 6 swapped at the OPEN mux gave an opening error of 2.06
+       step at tt.
+     - ``make opening``, rows ``opening_error`` and ``opening_dnl`` (open items, outside CI)
    * - R16
      - The whole CI run took 300 CPU minutes, past CI's limit on a 2-core machine.
      - serious
