@@ -76,8 +76,8 @@ in ``signoff/pending`` and does not yet bind.
      - A row on the SPAD-node opening error, with OPEN stepped through 0 to 31 and CLOSE six taps
        later, including the wrap, against the origin measured once at OPEN = 0. A probe run found
        one such error already: a mux leaf turned on loads every tap of its parity, which at ss_cold
-       delays those taps by about 80 ps (see the design failures, span error). Per-tap receivers at
-       the mux inputs are the planned fix.
+       delays those taps by about 80 ps (see the design failures, span error). A receiver for each
+       tap at each mux removed it (R12).
      - ``make opening``, rows ``opening_error`` and ``opening_dnl`` (open items, outside CI)
    * - R9
      - Tap DNL judged on the schematic misses an extra wire delay that the drawn line adds to one

@@ -316,7 +316,7 @@ Gate bench timed the opening from the wrong tap edge
    after tap 0 belonged to the previous period and tap to opening read -0.86 ns. The opening is now
    found after its own tap edge.
 
-Span error outside 50 ps at three corners (open)
+Span error outside 50 ps at three corners
    ``signoff sim ... top`` at four corners, schematic: span error -1.4 ps at tt, -70.9 ps at
    ss_hot, -94.5 ps at ss_cold and +51.6 ps at ff_cold (before the odd/even balance: -17.5, -70.7,
    -70.1 and +52.2 ps). At
@@ -330,9 +330,11 @@ Span error outside 50 ps at three corners (open)
    launch (a probe run with ``signoff sim`` on a scratch bench, schematic): reference to tap 0 629 ps
    with OPEN 10 and CLOSE 16, 547 ps with 11 and 17; span error -66 ps and +18 ps. The same parity
    effect moves every even or odd tap, so it also shifts the gate position with the parity of OPEN.
-   Planned fix: a receiver inverter for each tap at each mux input, so that a tap's load no longer
-   depends on the selects, and the replica loaded by the same receivers. Open: the row stays in
-   the list of open items with these figures.
+   A receiver inverter for each tap at each mux input now gives every tap the same load, and the
+   replica and tap 32 carry the same pair; the searched half-LSB bit with quarter-LSB centring
+   answers the coarse step. On the drawn line and detector (the CI run of this release) the span
+   error is -19.4 ps at tt, -94.2 ps at ss_hot, -135.3 ps at ss_cold and +34.7 ps at ff_cold; the
+   slow corners follow the drawn detector's own offset (see the phase detector). Open.
 
 Calibration logic
 -----------------
