@@ -108,7 +108,7 @@ save vdd ref_clk start done early clr count spad photon xdut.tap0 xdut.tap32 i(v
 + code6 code5 code4 code3 code2 code1 code0 open_tap_value close_tap_value
 let period = 3.2e-9
 let t_run = 147.6e-9
-let t_stop = t_run + 8*period + 1.5e-9
+let t_stop = t_run + 7.5*period + 0.3e-9
 * the operating point goes straight to gmin stepping: the direct Newton start found no
 * solution for the whole circuit at ss_cold
 option noopiter

@@ -20,7 +20,7 @@ def operate_edges(code, folder, name):
 
 # first guesses of the trim search by corner, near the codes that the search has found there;
 # they set only how many runs the search takes
-GUESSES = {"tt": (14, 15), "ss_hot": (34, 36), "ss_cold": (38, 39), "ff_cold": (8, 9)}
+GUESSES = {"tt": (14, 15), "ss_hot": (30, 31), "ss_cold": (38, 39), "ff_cold": (8, 9)}
 
 
 def trimmed_line(folder):
