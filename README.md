@@ -151,31 +151,37 @@ every setting (row `cal_currents_monotonic`) it is then the best setting of the 
 
 The runs behind these figures:
 
-- The whole `.ci/run` in a fresh clone of the commit before the one that added these lines (which
-  change only this README and the datasheet), with a read-only copy of the shared folder beside it
-  and an empty HOME, on 8 cores, 2026-12-21: 22.7 minutes of wall time and 147.2 CPU minutes (user
-  time; 0.7 minutes of system time). It ended `SIGNOFF OPEN` for `signoff/delay_line.toml`,
-  `signoff/phase_detector.toml` and `signoff/ullage_gate.toml`, every failed item on the list of
-  open items. The planted DAC fault (bit-6 steering pair swapped) was caught by `dac_monotonic`, and
-  the planted layout fault (fingers drawn over ng + 1 diffusion columns) by LVS of the delay line.
-- Its benches, as the time from the first to the last file of each run, summed over the bench's runs
-  (up to 8 runs at once on 8 cores, so these times run about 15 percent above CPU time):
+- The whole `.ci/run` in a fresh clone of the last commit that changed code (dc81fca; the commits
+  after it change only this README, the datasheet, the design notes and the open items), with a
+  read-only copy of the shared folder beside it and an empty HOME, on 8 cores, 2026-12-21: 27.1
+  minutes of wall time and 176.7 CPU minutes (user time; 0.9 minutes of system time). It ended
+  `SIGNOFF OPEN` for `signoff/delay_line.toml`, `signoff/phase_detector.toml` and
+  `signoff/ullage_gate.toml`, every failed item on the list of open items, with the figures of the
+  table. The planted DAC fault (bit-6 steering pair swapped) was caught by `dac_monotonic`, and the
+  planted layout fault (fingers drawn over ng + 1 diffusion columns) by LVS of the delay line.
+- Two earlier whole runs the same way, on 39b0c4f and 8821350, whose benches differ from dc81fca
+  only in a top run 2.8 ns longer and in first guesses of the trim search at ss_hot, gave the same
+  figures in 147.2 and 149.7 CPU minutes (22.7 and 23.2 minutes of wall time). Every bench ran about
+  20 percent slower in the last run, so the bound of 150 CPU minutes for the whole `.ci/run` is not
+  met with any margin; cutting the CI time further is open.
+- The benches of the last run, as the time from the first to the last file of each run, summed over
+  the bench's runs (up to 8 runs at once on 8 cores, so these times run above CPU time):
 
   | Configuration | Bench | Runs | Minutes |
   |---|---|---|---|
-  | ullage_gate | top | 4 | 79.3 |
-  | ullage_gate | line_dnl | 20 | 23.8 |
-  | ullage_gate | cal | 3 | 17.4 |
-  | ullage_gate | dac_range | 12 | 15.7 |
-  | ullage_gate | detector | 14 | 12.8 |
-  | ullage_gate | gate | 4 | 11.0 |
-  | ullage_gate | photon | 4 | 6.3 |
-  | ullage_gate | dac_sweep (and its fault) | 4 (4) | 1.2 (0.3) |
-  | ullage_gate | line_noise, logic | 1, 1 | 0.4 |
+  | ullage_gate | top | 4 | 94.3 |
+  | ullage_gate | line_dnl | 20 | 30.8 |
+  | ullage_gate | cal | 3 | 20.9 |
+  | ullage_gate | dac_range | 12 | 18.0 |
+  | ullage_gate | detector | 14 | 15.4 |
+  | ullage_gate | gate | 4 | 13.6 |
+  | ullage_gate | photon | 4 | 8.2 |
+  | ullage_gate | dac_sweep (and its fault) | 4 (4) | 1.3 (0.3) |
+  | ullage_gate | line_noise, logic | 1, 1 | 0.5 |
   | delay_line | drc, lvs, pex, fault | | 0.3 |
-  | delay_line | line_dnl | 3 | 2.9 |
+  | delay_line | line_dnl | 3 | 3.5 |
   | phase_detector | drc, lvs, pex | | 0.2 |
-  | phase_detector | detector | 3 | 2.3 |
+  | phase_detector | detector | 3 | 3.2 |
 
 - `signoff sim ... top --corner tt` on its own took 11.8 CPU minutes (user time), and at ff_cold
   17.4 CPU minutes, during the work on this release.
@@ -187,7 +193,8 @@ The runs behind these figures:
 
 The open items in `signoff/pending` are chiefly the span error at ss_hot and ss_cold and the drawn
 detector's offset behind it, the tap DNL under mismatch on the extracted line, the opening sweep
-outside CI, the behavioural model, the self-checking logic bench and the logic's flow.
+outside CI, the behavioural model, the self-checking logic bench and the logic's flow. The CPU time of
+the whole `.ci/run` (above) is open as well.
 
 ## Use
 
