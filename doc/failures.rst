@@ -274,6 +274,30 @@ Detector sense block in one long row
    vdd rail gave an M4.b error and 167 fF of coupling while LVS passed, so channel heights stop
    110 nm inside the rails.
 
+Opening bench
+-------------
+
+One gate a period over the budget
+   The first sweep at tt stopped at its 15-minute limit: the line, the gate former and the front
+   end cost 6 to 8 CPU seconds a nanosecond, and the sweep is 113 ns. The bench's time was raised to
+   30 minutes, and at about 13.5 CPU minutes a corner it runs outside CI (``make opening``).
+
+Two gates a period moved the openings
+   Running OPEN k and k + 16 in one period halved the run, but moved OPEN 1 to 15 by 0.15 to 0.34
+   step after select steps that flip the OPEN parity. The cause was not found, so the bench keeps one
+   gate a period.
+
+Select steps opened the gate at the slow corners
+   At ss_hot and ss_cold openings came 1.27 to 1.36 ns after their tap events, sooner than the
+   tap-to-gate delay (1.65 and 1.71 ns): a select step that flips the parity reaches the gate
+   through the fast polarity correction while the new tap's level still crosses the slow mux tree.
+   Delaying the steps did not help. The bench now refuses an opening sooner than the measured gate
+   delay; sweeping the even OPEN values and then the odd ones is the planned fix. Open.
+
+Odd OPEN values open 29 ps early at tt
+   The tap positions lie within 0.07 step, but the receiver, mux and polarity path passes the two
+   edge directions with different delays, so the opening DNL is 0.330 step against 0.3. Open.
+
 Whole circuit
 -------------
 
