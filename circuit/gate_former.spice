@@ -11,6 +11,13 @@ xmp y tap vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xmn y tap vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends gate_former_receiver
 
+* the tap-side pair of the phase detector's enable gate as a gate load, so that every tap
+* carries the input that tap 32 and the detector's replica of tap 0 carry
+.subckt gate_former_detector_input tap vdd vss
+xmp vdd tap vdd vdd sg13_lv_pmos w=0.4u l=0.26u ng=1
+xmn vss tap vss vss sg13_lv_nmos w=0.4u l=0.26u ng=1
+.ends gate_former_detector_input
+
 * transmission gate, conducting while s is high
 .subckt gate_former_tg a s sb y vdd vss w=0.3u
 xmn a s y vss sg13_lv_nmos w={w} l=0.13u ng=1
@@ -137,6 +144,40 @@ xmo tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 ta
 xmc tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17
 + tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
 + csel0 csel1 csel2 csel3 csel4 close_mux vdd vss gate_former_mux32
+
+* detector input copies
+xdi0 tap0 vdd vss gate_former_detector_input
+xdi1 tap1 vdd vss gate_former_detector_input
+xdi2 tap2 vdd vss gate_former_detector_input
+xdi3 tap3 vdd vss gate_former_detector_input
+xdi4 tap4 vdd vss gate_former_detector_input
+xdi5 tap5 vdd vss gate_former_detector_input
+xdi6 tap6 vdd vss gate_former_detector_input
+xdi7 tap7 vdd vss gate_former_detector_input
+xdi8 tap8 vdd vss gate_former_detector_input
+xdi9 tap9 vdd vss gate_former_detector_input
+xdi10 tap10 vdd vss gate_former_detector_input
+xdi11 tap11 vdd vss gate_former_detector_input
+xdi12 tap12 vdd vss gate_former_detector_input
+xdi13 tap13 vdd vss gate_former_detector_input
+xdi14 tap14 vdd vss gate_former_detector_input
+xdi15 tap15 vdd vss gate_former_detector_input
+xdi16 tap16 vdd vss gate_former_detector_input
+xdi17 tap17 vdd vss gate_former_detector_input
+xdi18 tap18 vdd vss gate_former_detector_input
+xdi19 tap19 vdd vss gate_former_detector_input
+xdi20 tap20 vdd vss gate_former_detector_input
+xdi21 tap21 vdd vss gate_former_detector_input
+xdi22 tap22 vdd vss gate_former_detector_input
+xdi23 tap23 vdd vss gate_former_detector_input
+xdi24 tap24 vdd vss gate_former_detector_input
+xdi25 tap25 vdd vss gate_former_detector_input
+xdi26 tap26 vdd vss gate_former_detector_input
+xdi27 tap27 vdd vss gate_former_detector_input
+xdi28 tap28 vdd vss gate_former_detector_input
+xdi29 tap29 vdd vss gate_former_detector_input
+xdi30 tap30 vdd vss gate_former_detector_input
+xdi31 tap31 vdd vss gate_former_detector_input
 
 * the open side falls and the close side rises at its tap's event
 xosb osel0 oflip vdd vss gate_former_inv

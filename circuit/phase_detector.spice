@@ -11,10 +11,12 @@ xna y a stack vss sg13_lv_nmos w=0.74u l=0.13u ng=1
 xnb stack b vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1
 .ends phase_detector_nand2
 
+* the tap-side pair at twice the minimum length: its threshold on the slow tap edge sets most of
+* the offset under mismatch
 .subckt phase_detector_enable a en y vdd vss
-xpa y a vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
+xpa y a vdd vdd sg13_lv_pmos w=0.4u l=0.26u ng=1
 xpb y en vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
-xna y a stack vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+xna y a stack vss sg13_lv_nmos w=0.4u l=0.26u ng=1
 xnb stack en vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 .ends phase_detector_enable
 
@@ -94,7 +96,7 @@ xrp vdd clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xrq vdd clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 .ends phase_detector_clock_load
 
-* load on each strongarm output, the same on the copy and the amplifier
+* load on each strongarm output, the same on both
 .subckt phase_detector_side_load a y vdd vss
 xinv a y vdd vss phase_detector_inv wn=0.2u wp=0.4u
 xpass_n a vdd far vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -126,46 +128,34 @@ xlead launch lead vbn vbp vdd vss phase_detector_stage
 xnext lead next vbn vbp vdd vss phase_detector_stage
 xnext_buffer next next_tap vdd vss phase_detector_buffer
 
-* tap buffer and tap load; the wire stands for the line tap's route to the gate former,
-* shortened by the input of the clock driver on it
+* tap buffer and tap load; the wire stands for tap 0's wiring in the line and its route to the
+* gate former, and the enable gate below for the detector input copy that every tap carries
 xtap lead rclk vdd vss phase_detector_buffer
 xopen_receiver rclk vdd vss phase_detector_receiver
 xclose_receiver rclk vdd vss phase_detector_receiver
-xwire_rclk rclk vss cparasitic c=2.9f
+xwire_rclk rclk vss cparasitic c=4.4f
 
-* clock driver, then the two gates that match the data split
+* the amplifier compares the two edges as ramps, so that its own sampling instant drops out: its
+* clock only has to land while the ramps rise, and both inputs pass the same gates
+* clock side: the replica tap edge as a ramp on the reference input, the clock from the same gate
 xck1 rclk en ck1_n vdd vss phase_detector_enable
-xck2 ck1_n ck vdd vss phase_detector_inv wn=0.8u wp=1.6u
-xck_load ck vdd vss phase_detector_clock_load
-xck3 ck ck3_n vdd vss phase_detector_inv wn=0.2u wp=0.4u
-xck4 ck3_n clk vdd vss phase_detector_inv wn=0.37u wp=0.74u
-xck_input vss clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xck_ramp ck1_n ref_ramp vdd vss phase_detector_inv wn=0.3u wp=0.6u
+xck2 ck1_n clk vdd vss phase_detector_inv wn=0.8u wp=1.6u
 
 * tap 32 carries the receiver pair that every other tap and the replica carry, so that
 * tap 32 and the replica clock see one load
 xdata_open_receiver tap32 vdd vss phase_detector_receiver
 xdata_close_receiver tap32 vdd vss phase_detector_receiver
+xwire_tap32 tap32 vss cparasitic c=3.0f
 
-* data driver, a copy of the clock driver; en stops it once calibration is done
+* data side, a copy of the clock side; en stops both once calibration is done
 xdt1 tap32 en dt1_n vdd vss phase_detector_enable
+xdt_ramp dt1_n tap_ramp vdd vss phase_detector_inv wn=0.3u wp=0.6u
 xdt2 dt1_n dt vdd vss phase_detector_inv wn=0.8u wp=1.6u
-xdt_load dt dt3_n vdd vss phase_detector_inv wn=0.2u wp=0.4u
-
-* sampling delay copy, a strongarm clocked by the data edge with a fixed decision
-xcopy dt vdd vss copy_a copy_b vdd vss phase_detector_strongarm
-xcopy_b_load copy_b copy_b_n vdd vss phase_detector_side_load
-
-* complement and true from the copy, two gates each
-xcomp1 copy_a comp_n vdd vss phase_detector_inv wn=0.2u wp=0.4u
-xcomp2 comp_n data_n vdd vss phase_detector_inv wn=0.4u wp=0.8u
-xpass_n copy_a vdd pass vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xpass_p copy_a vss pass vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xtrue pass data vdd vss phase_detector_inv wn=0.4u wp=0.8u
-xdata_load data vdd vss phase_detector_clock_load
-xdata_n_load data_n vdd vss phase_detector_clock_load
+xdt_load dt vdd vss phase_detector_clock_load
 
 * sense amplifier
-xsa clk data data_n sa_a sa_b vdd vss phase_detector_strongarm
+xsa clk tap_ramp ref_ramp sa_a sa_b vdd vss phase_detector_strongarm
 xsa_a sa_a set vdd vss phase_detector_side_load
 xsa_b sa_b reset vdd vss phase_detector_side_load
 

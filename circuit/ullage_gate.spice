@@ -65,7 +65,10 @@ xwtap28 tap28 vss cparasitic c=4f
 xwtap29 tap29 vss cparasitic c=4f
 xwtap30 tap30 vss cparasitic c=4f
 xwtap31 tap31 vss cparasitic c=4f
-xwtap32 tap32 vss cparasitic c=4f
+
+* tap 32 reaches the detector next to the line's end; with the detector's own 3.04 fF on tap 32
+* its route brings tap 32 to the wiring of tap 0 and of the replica clock, 4.41 fF
+xwtap32 tap32 vss cparasitic c=0.96f
 
 * gate and front end
 xgate tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31

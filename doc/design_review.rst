@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the
 worst corner. A second reading of the plan added R8 to R11. R12 to R17 come from a review of the
 first landed circuit, and R18 to R23 from the review of the changed plan (tap receivers, a searched
-half-LSB bit with quarter-LSB centring, four periods a decision) that answered R12. Each row gives the failing case, its
-severity, the fix and the test or run that covers it. "Pending" means the covering check is listed
+half-LSB bit with quarter-LSB centring, four periods a decision) that answered R12. R24 to R27 come
+from the review of the changed phase detector, which compares the two edges as ramps, before it was
+drawn. Each row gives the failing case, its severity, the fix and the test or run that covers it. "Pending" means the covering check is listed
 in ``signoff/pending`` and does not yet bind.
 
 .. list-table::
@@ -150,10 +151,10 @@ in ``signoff/pending`` and does not yet bind.
      - The detector offset was -7.3 to +7.5 ps against 8 ps with no mismatch.
      - major
      - The replica and tap 32 carry the same receivers, and the detector runs 10 mismatch samples.
-       The offset is still open: the two enable gates at the head of the detector's paths dominate
-       its mismatch, and the amplifier does not finish deciding near the flip at the slow corners
-       (see the design failures).
-     - row ``detector_offset_mismatch`` (10 samples at tt), open
+       The amplifier now compares the two edges as ramps (R24 to R27), and the drawn detector's
+       nominal offset is -1.0 to -4.6 ps over the corners. The spread under mismatch is still open
+       (R24).
+     - rows ``detector_offset`` (met) and ``detector_offset_mismatch`` (10 samples at tt), open
    * - R18
      - The replica's tap buffer carried two receivers while tap 32 drove only the detector input.
      - serious
@@ -189,3 +190,36 @@ in ``signoff/pending`` and does not yet bind.
      - minor
      - ``top`` was timed again with the receivers (see R16).
      - timed ``.ci/run``
+   * - R24
+     - The ramp detector's spread under mismatch (a sigma of 7.5 ps over 10 samples at tt, more at
+       ss_cold, where the tap edges are slower) takes the whole span budget left after quantisation
+       and settling: three sigma near 36 ps at ss_cold put the span error near 58 ps.
+     - serious
+     - Not fixed in this release. The tap-side enable devices were lengthened to 0.26 um (9.4 to
+       7.5 ps at tt); ten samples at ss_cold spread 15.9 ps. The next step is an offset trim that
+       feeds one edge to both inputs ahead of the search.
+     - row ``detector_offset_mismatch`` (10 samples at tt), open
+   * - R25
+     - At ss_cold the amplifier output crosses half the supply about 500 ps after the edges while the
+       ramps reach the supply within about 100 ps, so the input pair's own offset integrates after
+       the signal has gone.
+     - serious
+     - Checked with 10 samples at ss_cold: a 6 um tail, a 3/0.26 um input pair and a doubled
+       cross-coupled pair left the spread at 14.6 to 18.0 ps against 15.9 ps, so the amplifier is
+       not the main contributor and its sizes were kept.
+     - probe runs in the design failures; row ``detector_offset_mismatch``, open
+   * - R26
+     - The budget table still gave 28 ps of quantisation and 38 calibration cycles.
+     - minor
+     - Eight decisions with quarter-LSB centring: 14 ps at the coarsest step, 42 cycles (43.7 in
+       ``top``).
+     - rows ``cal_cycles`` and ``span_error``
+   * - R27
+     - The replica clock stands for tap 0 only if the detector's enable input equals the part of
+       the tap route that the replica leaves out; the longer enable devices load it more.
+     - minor
+     - Every tap carries a copy of the enable gate's tap-side pair in the gate former (and in the
+       benches' tap load), so that tap 0, tap 32 and the replica clock carry one load. The replica's
+       drawn clock wire is then the line's tap wiring and route, 4.41 fF, and tap 32's route outside
+       the detector makes up the same total. ``top`` measures the span from tap 0 and tap 32 themselves.
+     - ``top`` row ``span_error`` at every corner

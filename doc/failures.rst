@@ -232,7 +232,30 @@ Drawn detector's copy outputs heavier than the amplifier's
    is -20.0 ps at tt, -70.5 ps at ss_hot and -97.3 ps at ss_cold. A probe that padded the amplifier's
    outputs by about 2.5 fF each moved tt to -5.5 ps but ss_cold only to -83.5 ps, and unbalanced the
    two inputs by 0.36 fF, so it was not kept. At the slow corners the undecided amplifier dominates.
-   Open.
+   The detector was changed (next entry).
+
+Copied sampling delay replaced by a ramp comparison
+   The data path carried a copy of the amplifier's sampling delay, which did not track the amplifier
+   near the flip at the slow corners. The amplifier now compares the two edges as ramps: ``rclk`` and
+   ``tap32`` pass identical gates onto its two inputs and its clock comes from the ``rclk`` side, so
+   its sampling instant drops out. On the schematic detector the offset is +1.0, +1.5, +0.7 and +1.2
+   ps at tt, ss_hot, ss_cold and ff_cold (detector bench).
+
+Tap 32 heavier than the replica clock
+   With tap 32 on the 4 fF route estimate of the other taps and the replica tap on 2.9 fF, the ramp
+   detector read -4.1, -8.8, -10.8 and -1.4 ps: the slower tap-32 edge crosses the enable gate's
+   threshold, which lies above half the supply, later than its half-supply crossing. Tap 32's route
+   to the detector is now drawn like the replica's tap wire, 2.9 fF, in the bench and in the top.
+
+Ramp detector offset under mismatch
+   Ten samples at tt spread the schematic offset with a sigma of 9.4 ps, and 15.9 ps at ss_cold.
+   Wider ramp inverters made it 15.6 ps at tt, since their faster ramps ended before the amplifier
+   decided. A larger input pair (3/0.26 um) left 9.3 ps at tt. Slower ramps (0.15 um inverters, with
+   and without 3 fF on each ramp) gave 9.5 and 10.7 ps. The tap-side enable devices at 0.26 um length
+   gave 7.5 ps and are kept. At ss_cold a tail of 6 um, with and without the larger input pair and a
+   doubled cross-coupled pair, gave 18.0, 14.7 and 14.6 ps. Most of the spread comes ahead of the
+   amplifier, where device thresholds meet the slow tap edges. Open: an offset trim that feeds one
+   edge to both inputs before the search is the next step.
 
 Layout
 ------
@@ -273,6 +296,64 @@ Detector sense block in one long row
    joined over Metal4: 11.7 fF on the clock and 4.43 fF on each input. A Metal4 run placed beyond the
    vdd rail gave an M4.b error and 167 fF of coupling while LVS passed, so channel heights stop
    110 nm inside the rails.
+
+Replica tap wire dropped by the extraction
+   With ``rclk`` and ``tap32`` on equal drawn wire the ramp detector read -9.7 ps at tt. The
+   replica's tap route is a ``cparasitic`` line, which the extraction leaves out, while the bench
+   and the top kept 2.9 fF on ``tap32``. The first fix drew the Metal4 run of ``rclk`` long enough
+   to stand for that route (6.81 fF in all); see the next entry for what it did to the span.
+
+Replica clock heavier than tap 0
+   With the drawn ramp detector the offset was within 2.5 ps at every corner, but ``top`` gave a
+   span error of +48.0 ps at tt and +69.0 ps at ff_cold (+5.9 and +15.3 ps at ss_hot and ss_cold).
+   The replica clock carried 6.81 fF of wiring and the enable gate's input, tap 0 only 4.41 fF
+   (0.41 fF in the line and its 4 fF route), and the 0.4/0.2 um tap buffer moves its edge by about
+   12 ps a femtofarad at tt. Every tap now carries a copy of the enable gate's tap-side pair in the
+   gate former and in the benches' tap load, the replica's drawn clock wire is 4.41 fF, and tap 32's
+   route outside the detector (0.96 fF) brings it to the same total with the detector's 3.04 fF.
+   With the schematic detector in the whole circuit the replica clock ran 76.6 ps late on the last
+   launch (``top`` at tt, a scratch run), since the schematic's wire estimates do not match the
+   drawn lead-in of the line; ``top`` therefore always simulates the drawn detector.
+
+Replica lead-in faster than the line's
+   With the loads balanced, ``top`` measures the replica clock on the last launch of the search 20.0
+   ps ahead of tap 0 at tt and 39.2 ps ahead at ss_cold, each from its own reference edge, and the
+   span error is +2.1 ps at tt and -46.3 ps at ss_cold. The drawn replica's lead-in nets differ from
+   the line's: the clock gate output 4.07 against 3.19 fF, the gated clock 7.47 against 9.12 fF, the
+   set input 4.94 against 5.74 fF and the latch output 3.86 against 4.09 fF. Open: the replica's
+   lead-in is to be trimmed to the line's extracted loads, net for net.
+
+Tap load first in the row broke NW.d
+   With a mirrored PMOS first in the sense block its well came 0.29 um from the end dummy's NMOS
+   active (rule 0.31 um). The tap load starts with an NMOS.
+
+Receiver outputs coupled to the tap
+   ``rclk`` came to 4.87 fF with 0.75 fF to one receiver output, because the output tracks ran over
+   the tap's gate columns. The tap tracks moved above their gate contacts, with the outputs below.
+
+Enable outputs unbalanced by the latch gates
+   ``ck1_n`` crossed the NOR3 with its internal node on track 3, ``dt1_n`` the NOR2 and inverter with
+   nothing there, 0.21 fF apart. A trim on ``dt1_n`` beside ``tap32`` coupled it to its own gate
+   output and was dropped. ``early`` was raised to track 3 under ``dt1_n`` instead (0.04 fF apart).
+
+Metal4 runs couple far
+   ``rclk`` took 0.66 fF from ``early_int``'s Metal4 run 1.2 um away, since parallel Metal4 runs
+   couple at about 0.045 fF/um here. The ``rclk`` run was cut to 12 um, clear of other runs.
+
+Stacked pairs unbalanced their neighbours
+   ``ref_ramp`` coupled 0.87 fF to ``sa_b`` but ``tap_ramp`` only 0.55 fF to ``sa_a``, and the
+   ss_cold offset was -4.6 ps. The track packing put any two overlapping nets on neighbouring
+   tracks, so one net of each pair sat a track lower everywhere. The cross-coupled gates take the
+   far output from a short track pair of their own, and the nets that set the offset sit at fixed
+   heights between the stacked pairs. Every unstacked pair is within 0.015 fF.
+
+Trims loaded their neighbours
+   A 3.9 um extension added 1.9 fF to ``tap_ramp``, since it ran 0.22 um beside an occupied track.
+   Trims are drawn only where both neighbouring tracks are empty.
+
+Latch nodes coupled on Metal4
+   With the Metal4 runs of ``hold_n`` and ``early_int`` side by side (28.8 fF between them), the
+   ss_cold offset was -21 ps. The two runs now cross the block far apart.
 
 Opening bench
 -------------

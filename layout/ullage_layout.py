@@ -208,7 +208,8 @@ class Mos:
 class Block:
     """A row of transistors with Metal2 tracks running over it; a Metal1 column joins each terminal to its track."""
 
-    def __init__(self, name, devices, fixed=None, drops=None, pinned=None, pairs=(), trim=None, clear=()):
+    def __init__(self, name, devices, fixed=None, drops=None, pinned=None, pairs=(), trim=None, clear=(), axis=None,
+                 raised=None, links=None):
         self.name = name
         self.elements = [Mos(d) for d in devices]
         self.fixed = dict(fixed or {})
@@ -217,6 +218,9 @@ class Block:
         self.pairs = list(pairs)
         self.trim = dict(trim or {})
         self.clear = list(clear)
+        self.axis = axis  # (elements left of the mirror axis, elements that mirror on each side), or None
+        self.raised = dict(raised or {})  # net: its track, with an overlapping partner on the track above
+        self.links = dict(links or {})  # device: (net, second net that its column of net also joins)
         self.place()
         self.route()
 
@@ -234,8 +238,11 @@ class Block:
     def columns(self):
         found = []
         for element, x0 in zip(self.elements, self.offsets):
+            link = self.links.get(element.source["name"])
             for x, net, low, high in element.terminals():
                 found.append((x0 + x, net, low, high))
+                if link and net == link[0]:
+                    found.append((x0 + x, link[1], low, high))
         return found
 
     def route(self):
@@ -245,6 +252,8 @@ class Block:
                 continue
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
+        if self.axis is not None:
+            self.mirror_spans(spans)
         # each drop to Metal3 needs an x of its own: extend the track until it has one
         self.drop_x = {}
         for net, side in self.drops.items():
@@ -280,26 +289,61 @@ class Block:
         self.track = {}
         for net, index in self.fixed.items():
             self.track[net] = -1 - index
-            used.setdefault(-1 - index, []).append(self.segments[net])
+            used.setdefault(-1 - index, []).append((*self.segments[net], net))
         # a pinned track leaves the block on the right at the height of the chain it feeds
         for net, y in self.pinned.items():
             for index in range(64):
                 if abs(DEVICE_Y + index * TRACK_PITCH + 100 - y) < 2 * TRACK_PITCH:
-                    used.setdefault(index, []).append(self.segments[net])
+                    used.setdefault(index, []).append((*self.segments[net], net))
+
+        # guards keep nets off a track but may share it with other guards
+        guards = {}
+
+        def overlaps(entries, span, ignore=()):
+            low, high = span
+            return any(not (high + 210 <= a or b + 210 <= low) for a, b, net in entries if net not in ignore)
+
+        def open_(index, span, ignore=()):
+            return index >= 0 and not overlaps(used.get(index, []), span, ignore)
 
         def free(index, span):
-            low, high = span
-            return index >= 0 and not any(not (high + 210 <= a or b + 210 <= low) for a, b in used.get(index, []))
+            return open_(index, span) and not overlaps(guards.get(index, []), span)
 
         def take(index, net):
             self.track[net] = index
-            used.setdefault(index, []).append(self.segments[net])
+            used.setdefault(index, []).append((*self.segments[net], net))
+
+        def guard(index, span):
+            guards.setdefault(index, []).append((*span, None))
 
         # the two nets of a mirrored pair take one track, or two neighbouring ones where they overlap; these
         # keep the tracks either side clear along their span, so that both nets have the same neighbours
         partner = {}
         for a, b in self.pairs:
             partner[a], partner[b] = b, a
+        # raised nets take the tracks given; an overlapping pair's guards may lie on the nets that its own
+        # nets are linked to, which are the same two signals
+        base = {joined: net for net, joined in self.links.values()}
+        for net, index in self.raised.items():
+            other = partner.get(net)
+            if other is None or self.segments[net][1] + 210 <= self.segments[other][0] \
+                    or self.segments[other][1] + 210 <= self.segments[net][0]:
+                if not all(free(index, self.segments[n]) for n in (net, other) if n):
+                    raise ValueError(f"{self.name}: {net} cannot take track {index}")
+                for n in (net, other):
+                    if n:
+                        take(index, n)
+                continue
+            kin = {net, other, base.get(net), base.get(other)}
+            union = (min(self.segments[net][0], self.segments[other][0]),
+                     max(self.segments[net][1], self.segments[other][1]))
+            if not (free(index, self.segments[net]) and free(index + 1, self.segments[other])
+                    and (index == 0 or open_(index - 1, union, kin)) and open_(index + 2, union, kin)):
+                raise ValueError(f"{self.name}: {net} and {other} cannot take tracks {index} and {index + 1}")
+            take(index, net)
+            take(index + 1, other)
+            for position in (index - 1, index + 2):
+                guard(position, union)
         for net in sorted((n for n in self.segments if n not in self.fixed and n not in self.pinned),
                           key=lambda n: (n not in self.clear, self.segments[n][0], n)):
             if net in self.track:
@@ -310,33 +354,61 @@ class Block:
             if other is None:
                 # a clear net keeps the tracks either side of it free along its span
                 alone = net in self.clear
-                while not (free(index, span) and (not alone or free(index + 1, span)
-                                                  and (index == 0 or free(index - 1, span)))):
+                while not (free(index, span) and (not alone or open_(index + 1, span)
+                                                  and (index == 0 or open_(index - 1, span)))):
                     index += 1
                 take(index, net)
                 if alone:
-                    for guard in (index - 1, index + 1):
-                        used.setdefault(guard, []).append(span)
+                    for position in (index - 1, index + 1):
+                        guard(position, span)
                 continue
             (a, b), (c, d) = span, self.segments[other]
             union = (min(a, c), max(b, d))
             if b + 210 <= c or d + 210 <= a:
-                while not (free(index, span) and free(index, (c, d))):
+                # a clear pair keeps the tracks either side of both nets free
+                alone = net in self.clear or other in self.clear
+                while not (free(index, span) and free(index, (c, d)) and (
+                        not alone or all(open_(index + 1, s) and (index == 0 or open_(index - 1, s))
+                                         for s in (span, (c, d))))):
                     index += 1
                 take(index, net)
                 take(index, other)
+                if alone:
+                    for position in (index - 1, index + 1):
+                        guard(position, span)
+                        guard(position, (c, d))
                 continue
-            while not (free(index, span) and free(index + 1, (c, d)) and free(index + 2, union)
-                       and (index == 0 or free(index - 1, union))):
+            while not (free(index, span) and free(index + 1, (c, d)) and open_(index + 2, union)
+                       and (index == 0 or open_(index - 1, union))):
                 index += 1
             take(index, net)
             take(index + 1, other)
-            for guard in (index - 1, index + 2):
-                used.setdefault(guard, []).append(union)
+            for position in (index - 1, index + 2):
+                guard(position, union)
 
         # fixed tracks sit two clear tracks above the packed ones
         self.tracks = max((i for i in self.track.values() if i >= 0), default=-1) + 1 \
             + (max(self.fixed.values()) + 3 if self.fixed else 0)
+
+    def mirror_spans(self, spans):
+        """Check that the two halves mirror, then give each net of a pair the mirror image of its partner's span
+        as well, so that a pair whose loads do not mirror still runs two mirrored tracks."""
+        middle, count = self.axis
+        double = self.offsets[middle - 1] + self.elements[middle - 1].right - 150 + self.offsets[middle]
+        for k in range(count):
+            i, j = middle - 1 - k, middle + k
+            a, b = self.elements[i], self.elements[j]
+            mine = sorted(self.offsets[i] + x for x, *_ in a.terminals())
+            theirs = sorted(double - self.offsets[j] - x for x, *_ in b.terminals())
+            if a.kind != b.kind or a.mirror == b.mirror or mine != theirs:
+                raise ValueError(f"{self.name}: {a.source['name']} and {b.source['name']} do not mirror")
+        extended = {}
+        for a, b in self.pairs:
+            for net, other in ((a, b), (b, a)):
+                low, high = spans[net]
+                other_low, other_high = spans[other]
+                extended[net] = (min(low, double - other_high), max(high, double - other_low))
+        spans.update(extended)
 
     def min_rail(self):
         return max(DEVICE_Y + self.tracks * TRACK_PITCH + 200, max(e.bar_top() for e in self.elements) + 300)
@@ -710,13 +782,11 @@ class Plan:
 class Row:
     """Blocks side by side; nets shared by blocks that do not abut are joined over Metal3 and Metal4."""
 
-    def __init__(self, name, placed, balance=(), first=(), trim=None, levels=None):
+    def __init__(self, name, placed, trim=None, levels=None):
         self.name = name
         self.levels = dict(levels or {})  # net: the channel track whose height its Metal4 run takes
         self.trim = dict(trim or {})  # nm added to the ends of a net's Metal4 run
-        self.first = list(first)  # nets whose Metal4 runs take the rails before the others
         self.placed = placed  # (block, {local net: top net}) from left to right
-        self.balance = list(balance)  # pairs of nets whose Metal4 runs are drawn equally long
 
     def draw(self, layout, ports):
         blocks = list({id(b): b for b, _ in self.placed}.values())
@@ -734,8 +804,7 @@ class Row:
             x += block.width
         self.width = x
         self.ties(layout, top, plan)
-        matched = {n for pair in self.balance for n in pair}
-        self.overlay(layout, top, plan, {n: p for n, p in drops.items() if len(p) > 1 or n in matched})
+        self.overlay(layout, top, plan, {n: p for n, p in drops.items() if len(p) > 1})
         self.label(layout, top, plan, labels, ports)
         return top
 
@@ -761,13 +830,6 @@ class Row:
         used = {}
         runs = {net: (min(x for x, _ in points) - 145, max(x for x, _ in points) + 145)
                 for net, points in drops.items()}
-        # the shorter run of a matched pair goes on as a stub, to the left where there is room
-        for a, b in self.balance:
-            (a_low, a_high), (b_low, b_high) = runs[a], runs[b]
-            extra = (a_high - a_low) - (b_high - b_low)
-            short, extra = (b, extra) if extra > 0 else (a, -extra)
-            low, high = runs[short]
-            runs[short] = (low - extra, high) if low - extra >= 0 else (low, high + extra)
         for net, (left, right) in self.trim.items():
             low, high = runs[net]
             runs[net] = (low - left, high + right)
@@ -776,7 +838,7 @@ class Row:
             if y not in heights:
                 heights.append(y)
             used.setdefault(heights.index(y), []).append(runs[net])
-        for net in sorted(drops, key=lambda n: (n not in self.levels, n not in self.first, runs[n][0])):
+        for net in sorted(drops, key=lambda n: (n not in self.levels, runs[n][0])):
             points = drops[net]
             low, high = runs[net]
             if net in self.levels:
@@ -913,55 +975,80 @@ def delay_line(subckts):
 
 # track length added at the left and right end (nm) to bring matched pairs to equal extracted loads; these
 # were set from the extraction and must be set again after any change to the sense block
-TRIM_SENSE = {"sa_a": (800, 0), "reset": (2000, 0), "data_n": (0, 600)}
-TRIM_ROW = {"copy_a": (4000, 0)}
+TRIM_SENSE = {"sa_b_x": (10000, 0), "clk": (900, 0), "early": (0, 3000)}
+
+# the rclk trim brings its drawn wiring, from the replica tap buffer to the receivers and the enable gate, to
+# the 0.41 fF that tap 0 has inside the line plus its 4.0 fF route outside (4.41 fF extracted)
+TRIM_ROW = {"rclk": (500, 0), "reset": (3500, 0)}
 
 
 def mirrored(devices):
-    return [dict(d, mirror=True) for d in reversed(devices)]
+    return [dict(d, mirror=not d.get("mirror", False)) for d in reversed(devices)]
 
 
-def strongarm(found, prefix):
-    """The two halves of a strongarm from the input device inwards to the cross-coupled pair. The two-finger
-    tail is drawn as one finger in each half, which LVS merges back."""
-    tail = found[prefix + "xtail"]
-    if tail["ng"] != 2:
-        raise ValueError(f"{tail['name']}: the strongarm is drawn with one tail finger in each half")
-    halves = [dict(tail, name=tail["name"] + side, w=tail["w"] / 2, ng=1) for side in ("_a", "_b")]
-    left = [found[prefix + "xm1"], halves[0]] + [found[prefix + n] for n in ("xrp", "xra", "xn1", "xp1")]
-    right = [found[prefix + "xm2"], halves[1]] + [found[prefix + n] for n in ("xrq", "xrb", "xn2", "xp2")]
-    return left, right
+def halves(device):
+    """A two-finger device as one finger in each half of a mirrored block, which LVS merges back."""
+    if device["ng"] != 2:
+        raise ValueError(f"{device['name']}: drawn with one finger in each half of the block")
+    return [dict(device, name=device["name"] + side, w=device["w"] / 2, ng=1) for side in ("_a", "_b")]
+
+
+def strongarm(found, prefix, load):
+    """The two halves of a strongarm, outa's and outb's, from the input device inwards to the cross-coupled
+    pair, each behind half of the dummy clock load."""
+    tail, dummy = halves(found[prefix + "xtail"]), halves(found[load + "xtail"])
+    outa = [found[load + "xrp"], found[load + "xra"], dummy[0], found[prefix + "xm1"], tail[0]] \
+        + [found[prefix + n] for n in ("xrp", "xra", "xn1", "xp1")]
+    outb = [found[load + "xrq"], found[load + "xrb"], dummy[1], found[prefix + "xm2"], tail[1]] \
+        + [found[prefix + n] for n in ("xrq", "xrb", "xn2", "xp2")]
+    return outa, outb
 
 
 def side_load(found, prefix):
-    """From the inverter inwards past the devices on the loaded node to the far inverter."""
-    return [found[prefix + n] for n in ("xinv_xn", "xinv_xp", "xpass_n", "xpass_p", "xfar_xp", "xfar_xn")]
-
-
-def clock_load(found, prefix):
-    return [found[prefix + n] for n in ("xtail", "xra", "xrb", "xrp", "xrq")]
+    """From the far inverter inwards past the devices on the loaded node to the inverter."""
+    return [found[prefix + n] for n in ("xfar_xn", "xfar_xp", "xpass_p", "xpass_n", "xinv_xp", "xinv_xn")]
 
 
 def tap_load(found, opening, closing, gate):
-    """The two receivers and the enable gate on one tap, with the tap's six gates faced in pairs."""
+    """The two receivers and the enable gate on one tap, from the outer end inwards: the tap's six gates faced
+    in pairs, then the enable input and the receivers' pass devices."""
     def pick(prefix, *names, mirror=()):
         return [dict(found[prefix + n], mirror=n in mirror) for n in names]
 
-    return pick(opening, "xn", "xp") + pick(opening, "xrx_p", "xrx_n", mirror=["xrx_p"]) \
-        + pick(closing, "xrx_n", "xrx_p", mirror=["xrx_n"]) + pick(gate, "xpa", "xna", mirror=["xpa"]) \
-        + pick(gate, "xnb", "xpb") + pick(closing, "xp", "xn")
+    return pick(opening, "xrx_n", mirror=["xrx_n"]) + pick(closing, "xrx_n") \
+        + pick(opening, "xrx_p", mirror=["xrx_p"]) + pick(closing, "xrx_p") \
+        + pick(gate, "xpa", "xna", mirror=["xpa"]) + pick(gate, "xnb", "xpb", mirror=["xnb"]) \
+        + pick(opening, "xp", "xn") + pick(closing, "xn", "xp")
+
+
+def tap_drivers(found, clock, ramp):
+    return [found[clock + n] for n in ("xn", "xp")] + [found[ramp + n] for n in ("xp", "xn")]
 
 
 def renamed(devices, old, new):
     return [dict(d, **{t: new for t in "dgs" if d[t] == old}) for d in devices]
 
 
+def mirror_pairs(left, right):
+    """The pairs of nets that two device lists, matched one for one, put on mirrored terminals."""
+    partner = {}
+    for a, b in zip(left, right, strict=True):
+        if a["kind"] != b["kind"] or a["w"] != b["w"] or a["l"] != b["l"]:
+            raise ValueError(f"{a['name']} and {b['name']} are not alike")
+        for t in "dgs":
+            x, y = a[t], b[t]
+            if x != y and (partner.setdefault(x, y) != y or partner.setdefault(y, x) != x):
+                raise ValueError(f"{a['name']} and {b['name']} do not match net for net")
+    return sorted({tuple(sorted(pair)) for pair in partner.items()})
+
+
 def phase_detector(subckts):
-    """The replica stages sit between the launch latch, which feeds them, and the clock driver on their tap.
+    """The replica stages sit between the launch latch, which feeds them, and the sense block on their tap.
     The launch latch, the dummy and the lead and next stages are drawn as the line's latch, its first dummy
-    and stages 0 and 1. The sense amplifier follows, mirrored about its cross-coupled pair with its side
-    loads, true and complement gates and their loads and the two halves of the output latch, then the copy
-    strongarm and the data driver on tap32."""
+    and stages 0 and 1. The sense block is mirrored about the strongarm's cross-coupled pair. From each end
+    inwards it holds the tap receivers and the enable gate, one gate of the output latch, the clock and ramp
+    inverters, the side load and one half of the strongarm behind half of the dummy clock load. The replica
+    tap's side is on the left, next to the end dummy, and the tap32 side on the right."""
     name = "phase_detector"
     ports = subckts[name]["ports"]
     devices = flatten(subckts, name, ports)
@@ -975,71 +1062,64 @@ def phase_detector(subckts):
     joins = {"set_n": "right", "en": "right"}
     control = Block("phase_detector_control", grouped(logic, joins), drops=joins)
     launch = Block("phase_detector_latch", latch, drops={"set_n": "left"}, pinned={source: stage.chain_y})
-
     found = {d["name"]: d for d in devices}
-    by_group = {}
-    for device in devices:
-        by_group.setdefault(device["group"], []).append(device)
 
-    def groups(*names):
-        return [d for n in names for d in by_group[n]]
+    # the cross-coupled gates take the far output from a short pair of tracks of their own, joined at that
+    # output's innermost drain, so that only this short pair has to be stacked
+    outa, outb = strongarm(found, "xsa_", "xdt_load_")
+    outa = outa[:-2] + renamed(outa[-2:], "sa_b", "sa_b_x")
+    outb = outb[:-2] + renamed(outb[-2:], "sa_a", "sa_a_x")
+    links = {found["xsa_xp2"]["name"]: ("sa_b", "sa_b_x"), found["xsa_xp1"]["name"]: ("sa_a", "sa_a_x")}
 
-    # clock driver on the replica tap
-    ends = {tap: "left", "en": "right", "clk": "right"}
-    clock = Block("phase_detector_clock", tap_load(found, "xopen_receiver_", "xclose_receiver_", "xck1_")
-                  + grouped(groups("xck2", "xck_load", "xck3", "xck4", "xck_input"), {"ck1_n": "left", "clk": "right"}),
-                  drops=ends, clear=[tap])
+    # each enable gate takes en from Metal4 over its own drop, so that no en track crosses the amplifier
+    reference_load = renamed(tap_load(found, "xopen_receiver_", "xclose_receiver_", "xck1_"), "en", "en_" + tap)
+    data_load = renamed(tap_load(found, "xdata_open_receiver_", "xdata_close_receiver_", "xdt1_"), "en", "en_tap32")
+    reference = tap_drivers(found, "xck2_", "xck_ramp_") + side_load(found, "xsa_b_") + outb
+    data = tap_drivers(found, "xdt2_", "xdt_ramp_") + side_load(found, "xsa_a_") + outa
 
-    # sense amplifier, mirrored about its cross-coupled pair
-    # copy_a reaches its true and complement gates at the two ends over Metal4, and copy_b reaches its side load,
-    # split in the same way, so that the two copy outputs are routed alike
-    copy_load = side_load(found, "xcopy_b_load_")
-    true_gate = renamed(copy_load[2:4], "copy_b", "copy_b_true") \
-        + renamed([found[n] for n in ("xpass_p", "xpass_n")], "copy_a", "copy_a_true")
-    complement_gate = renamed(copy_load[:2], "copy_b", "copy_b_complement") \
-        + renamed([found[n] for n in ("xcomp1_xp", "xcomp1_xn")], "copy_a", "copy_a_complement")
-    sense_left, sense_right = strongarm(found, "xsa_")
+    # the tap loads take the two ends, so that rclk starts next to the replica tap. The output latch is split
+    # inside them, its reset gate on the left and its set gate with the output inverter on the right, which are
+    # both six devices wide, so that the enable outputs cross equal widths. Set and reset reach the two gates,
+    # and the gates cross-couple, over Metal4
+    reset_gate = [found["xhold_" + n] for n in ("xpc", "xnc", "xpb", "xnb", "xpa", "xna")]
+    reset_gate = renamed(reset_gate, "reset", "reset_hold")
+    set_gate = [found["xout_" + n] for n in ("xp", "xn")] \
+        + [found["xhold_n_" + n] for n in ("xpb", "xnb", "xpa", "xna")]
+    for old, new in (("hold_n", "hold_n_set"), ("early_int", "early_int_set"), ("set", "set_hold")):
+        set_gate = renamed(set_gate, old, new)
+    left = reference_load + reset_gate + reference
+    right = data_load + set_gate + data
+    drops = {tap: "left", "tap32": "right", "en_" + tap: "left", "en_tap32": "right", "reset": "left", "set": "right",
+             "reset_hold": "right", "set_hold": "left", "hold_n": "left", "early_int": "left", "hold_n_set": "right",
+             "early_int_set": "right"}
 
-    # the output latch is split, its set gate at the end of the true side and its reset gate at the end of the
-    # complement side, each next to the side load that drives it
-    set_gate = [found["xhold_n_" + n] for n in ("xpb", "xnb", "xpa", "xna")]
-    reset_gate = [found["xout_" + n] for n in ("xp", "xn")] \
-        + [found["xhold_" + n] for n in ("xpc", "xnc", "xpb", "xnb", "xpa", "xna")]
-    left = copy_load[4:] + set_gate + side_load(found, "xsa_a_") + true_gate + [found["xtrue_xp"], found["xtrue_xn"]] \
-        + clock_load(found, "xdata_load_") + sense_left
-    right = reset_gate + side_load(found, "xsa_b_") + complement_gate + [found["xcomp2_xp"], found["xcomp2_xn"]] \
-        + clock_load(found, "xdata_n_load_") + sense_right
-    pairs = [("data", "data_n"), ("sa_a", "sa_b"), ("xsa_p", "xsa_q"), ("pass", "comp_n"), ("set", "reset"),
-             ("copy_a_true", "copy_a_complement"), ("copy_b_true", "copy_b_complement"), ("xsa_a_far", "xsa_b_far"),
-             ("xsa_a_far_n", "xsa_b_far_n")]
-    drops = {"clk": "middle", "copy_a_true": "left", "copy_a_complement": "right", "copy_b_true": "left",
-             "copy_b_complement": "right"}
-    amplifier = Block("phase_detector_sense", left + mirrored(right), drops=drops, pairs=pairs,
-                      fixed={"hold_n": 0, "early_int": 1}, trim=TRIM_SENSE)
+    # the two overlapping pairs, clk and dt and the cross-coupled tracks, go to the bottom and the top, with the
+    # nets that set the offset between them, so that both nets of every pair see the same neighbours
+    raised = {"clk": 0, "xsa_tail": 3, "xsa_q": 4, "ck1_n": 5, "ref_ramp": 6, "sa_b": 8, "sa_b_x": 9}
+    # the tap tracks run above the gate contacts of their own devices, clear of the receiver outputs below. The
+    # latch output runs under dt1_n at the height of the reset gate's internal node under ck1_n, so that dt1_n
+    # takes the same load from a quiet net, with no trim beside tap32
+    raised.update({tap: 3, "early": 3})
+    pairs = mirror_pairs(reference_load + reference, data_load + data)
+    sense = Block("phase_detector_sense", left + mirrored(right), drops=drops, pairs=pairs, clear=[tap, "tap32"],
+                  trim=TRIM_SENSE, axis=(len(left), len(left)), raised=raised, links=links)
 
-    # copy strongarm, clocked by the data driver
-    copy_left, copy_right = strongarm(found, "xcopy_")
-    drops = {"copy_a": "left", "copy_b": "left", "dt": "right"}
-    copy = Block("phase_detector_copy", copy_left + mirrored(copy_right), drops=drops,
-                 pairs=[("copy_a", "copy_b"), ("xcopy_p", "xcopy_q")])
-    ends = {"dt": "left", "en": "right"}
-    data = Block("phase_detector_data", grouped(groups("xdt_load", "xdt2"), {"dt": "left"})
-                 + mirrored(tap_load(found, "xdata_open_receiver_", "xdata_close_receiver_", "xdt1_")), drops=ends,
-                 clear=["tap32"])
-
-    blocks = [control, launch, clock, amplifier, copy, data]
-    drawn = {d["name"] for block in blocks for element in block.elements for d in [element.source]}
+    blocks = [control, launch, sense]
+    drawn = {element.source["name"] for block in blocks for element in block.elements}
+    split = {found[n]["name"] + side for n in ("xsa_xtail", "xdt_load_xtail") for side in ("_a", "_b")}
     missing = [d["name"] for d in devices if d["group"] not in replica and d["name"] not in drawn
-               and d["name"] not in (found["xsa_xtail"]["name"], found["xcopy_xtail"]["name"])]
+               and not {d["name"] + "_a", d["name"] + "_b"} <= split]
     if missing:
         raise ValueError(f"{name}: no place for {', '.join(missing)}")
 
     placed = [(control, {}), (launch, {}), (passing, {"in": source})]
     placed += [(stage, nets) for _, nets in stages] + [(end, {"in": stages[-1][1]["out"]})]
-    joined = {local: local.rsplit("_", 1)[0] for local in amplifier.drops if local.startswith("copy_")}
-    placed += [(clock, {}), (amplifier, joined), (copy, {}), (data, {})]
-    return Row(name, placed, first=["clk"], levels={"copy_a": 3, "copy_b": 6, "rclk": 4},
-               balance=[("copy_a", "copy_b")], trim=TRIM_ROW), ports
+    placed += [(sense, {"en_" + tap: "en", "en_tap32": "en", "hold_n_set": "hold_n", "early_int_set": "early_int",
+                        "reset_hold": "reset", "set_hold": "set"})]
+    # hold_n and early_int cross the block midway between the two nets of a stacked pair, and rclk reaches the
+    # sense block at the height of its own track, just below the replica tap
+    levels = {"hold_n": 9, "early_int": 0, "reset": 3, "set": 3, tap: 3}
+    return Row(name, placed, levels=levels, trim=TRIM_ROW), ports
 
 
 def build(names, out):

@@ -49,7 +49,8 @@ r_tap tap_source tap_in 50
 xstage tap_in stage vbn vbp vdd_bench 0 phase_detector_stage
 xstage_next stage stage_next vbn vbp vdd_bench 0 phase_detector_stage
 xtap_buffer stage tap32 vdd_bench 0 phase_detector_buffer
-xwtap tap32 0 cparasitic c=4f
+* tap 32's wiring in the line and its route to the detector
+xwtap tap32 0 cparasitic c=1.37f
 
 * device under test, early into a logic input
 xdet ref tap32 en clear vbn vbp early vdd_det 0 phase_detector
@@ -58,7 +59,7 @@ x_early_load early_in early vdd_bench 0 sg13g2_buf_1
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save ref tap32 early xdet.rclk xdet.clk xdet.data xdet.data_n vdd_det i(v_det) i(v_bias_sense)
+save ref tap32 early xdet.rclk xdet.clk xdet.ref_ramp vdd_det i(v_det) i(v_bias_sense)
 
 let lo = 0
 let hi = 0
@@ -67,7 +68,7 @@ let hi_start = 0
 let mid = 0
 let n = 0
 let offset = 0
-let sampling = 0
+let clock_lag = 0
 let clk_to_early = 0
 let dac_ua = 0
 let det_ua = 0
@@ -91,15 +92,15 @@ let const.clk_to_early = (t_early - t_ref1)*1e12
 let const.dac_ua = -dac_current*1e6
 let const.det_ua = -det_current*1e6
 
-* bisection on the tap-32 delay from 128 ps either side of the replica clock, early when
-* tap 32 is ahead; nine steps leave a 0.5 ps bracket
+* bisection on the tap-32 delay from 64 ps either side of the replica clock, early when
+* tap 32 is ahead; eight steps leave a 0.5 ps bracket
 let centre = td_first + t_rclk - t_tap32
-let const.lo = centre - 128e-12
-let const.hi = centre + 128e-12
+let const.lo = centre - 64e-12
+let const.hi = centre + 64e-12
 let const.lo_start = const.lo
 let const.hi_start = const.hi
 let const.read_at = t_read
-while n < 9
+while n < 8
   let const.mid = (const.lo + const.hi)/2
   alterparam td = $&mid
   reset
@@ -108,7 +109,7 @@ while n < 9
   meas tran early_end find v(early) at=$&read_at
   meas tran t_tap32 when v(tap32)=$&vdd_half rise=1
   meas tran t_rclk when v(xdet.rclk)=$&vdd_half rise=1
-  meas tran t_data when v(xdet.data)=v(xdet.data_n) cross=1
+  meas tran t_ramp when v(xdet.ref_ramp)=$&vdd_half rise=1
   meas tran t_clk when v(xdet.clk)=$&vdd_half rise=1
   if early_end > vdd_half
     let const.lo = const.mid
@@ -121,7 +122,7 @@ end
 * edge times at the flip, from the last run moved by the rest of the bracket
 let const.tap_at = t_tap32 + (const.lo + const.hi)/2 - const.mid
 let const.offset = (const.tap_at - t_rclk)*1e12
-let const.sampling = (t_data - t_clk + (const.lo + const.hi)/2 - const.mid)*1e12
+let const.clock_lag = (t_clk - t_ramp)*1e12
 
 * a flip that never happened leaves the search at an end of its range
 if const.lo = const.lo_start
@@ -135,7 +136,7 @@ end
 
 echo offset_ps = $&offset
 echo clk_to_early_ps = $&clk_to_early
-echo sampling_delay_ps = $&sampling
+echo clock_after_ramp_ps = $&clock_lag
 echo dac_current_ua = $&dac_ua
 echo detector_current_ua = $&det_ua
 .endc

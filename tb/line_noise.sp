@@ -5,6 +5,9 @@ line noise: stage noise at its switching point and the edge slope, for a tap-32 
 
 .param vdd=1.2 vddh=3.3 iref_scale=1.0
 
+* the noise analysis runs on the sparse solver, since klu breaks it
+.option sparse
+
 * bias at a code near the typical calibrated one, the line idle as its load
 vdd vdd 0 {vdd}
 vspare vddh_spare 0 {vddh}

@@ -105,6 +105,7 @@ vclose_tap close_tap_value 0 {close_tap}
 .control
 set num_threads=1
 save vdd ref_clk start done early clr count spad photon xdut.tap0 xdut.tap32 i(vdd) fine
++ xdut.arm_b xdut.xdet.rclk
 + code6 code5 code4 code3 code2 code1 code0 open_tap_value close_tap_value
 let period = 3.2e-9
 let t_run = 147.6e-9
@@ -148,6 +149,15 @@ let span_error_before_ps = (t_tap32_first - t_tap0_first - period)*1e12
 meas tran t_tap0 when v(xdut.tap0)=$&half rise=1 td=$&t_span
 meas tran t_tap32 when v(xdut.tap32)=$&half rise=1 td=$&t_span_late
 let span_error_ps = (t_tap32 - t_tap0 - period)*1e12
+
+* replica clock against tap 0 on the last launch of the search: each from its own reference edge
+meas tran t_arm_last when v(xdut.arm_b)=$&half rise=8
+meas tran t_launch when v(ref_clk)=$&half rise=1 td=$&t_arm_last
+meas tran t_tap0_launch when v(xdut.tap0)=$&half rise=1 td=$&t_arm_last
+let t_sample_from = t_launch + period/2
+meas tran t_sample when v(ref_clk)=$&half rise=1 td=$&t_sample_from
+meas tran t_rclk when v(xdut.xdet.rclk)=$&half rise=1 td=$&t_sample_from
+let replica_error_ps = ((t_rclk - t_sample) - (t_tap0_launch - t_launch))*1e12
 
 * window origin and insertion delay from the reference edge that launched the tap 0 edge
 meas tran t_ref when v(ref_clk)=$&half rise=1 td=$&t_ref_from
@@ -196,6 +206,7 @@ let function_ok = (t_done lt t_run) and decided and (photon_counted eq expected)
 print cal_cycles
 print span_error_before_ps
 print span_error_ps
+print replica_error_ps
 print spad_gate_ns
 print insertion_delay_ns
 print core_power_uw

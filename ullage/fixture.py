@@ -114,7 +114,8 @@ def calibration_loop():
     lines.append("xline ref refb arm disarm op vbn vbp " + taps() + " vdd 0 delay_line")
     lines.append("xdet ref tap32 en clear vbn vbp early vdd 0 phase_detector")
     lines += [f"xload{k} tap{k} vdd 0 tap_load" for k in range(TAPS - 1)]
-    lines.append("xwtap32 tap32 0 cparasitic c=4f")
+    # tap 32's route to the detector, as in the top
+    lines.append("xwtap32 tap32 0 cparasitic c=0.96f")
     return "\n".join(lines)
 
 

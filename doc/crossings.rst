@@ -1,0 +1,106 @@
+Crossings
+=========
+
+The corners of the sign-off pair slow devices with low supply and worst-case passives, and fast
+devices with high supply and best-case passives. The specification's ranges also allow three
+crossings, and each block's shortest bench was run once at each of them, outside CI, on the drawn
+delay line and phase detector (extracted) with the other blocks on their schematics. Every figure
+below comes from one run of the bench named, with ``iref`` at its nominal 20 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Devices
+     - Core supply
+     - Front end
+     - Temperature
+     - Resistors, capacitors
+   * - ff_hot_low
+     - ff
+     - 1.08 V
+     - 2.97 V
+     - 85 C
+     - typical
+   * - ss_bcs
+     - ss
+     - 1.08 V
+     - 2.97 V
+     - 85 C
+     - best case
+   * - ff_wcs
+     - ff
+     - 1.32 V
+     - 3.63 V
+     - -20 C
+     - worst case
+
+The runs were made with a scratch configuration that holds these three corners and the benches of
+``signoff/ullage_gate.toml``::
+
+   signoff sim CROSSINGS.toml dac_range photon gate --corner ff_hot_low
+   signoff sim CROSSINGS.toml detector dac_sweep --corner ff_hot_low
+
+and the same for ``ss_bcs`` and ``ff_wcs``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - Limit
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - ``dac_range`` line at code 127 (ns)
+     - 2.6 or less
+     - 1.455
+     - 2.179
+     - 1.147
+   * - ``dac_range`` line at code 0 (ns)
+     - 3.8 to 8
+     - 4.109
+     - 5.765
+     - 4.363
+   * - ``photon`` false counts
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``photon`` missed counts
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``photon`` recharge end (ps)
+     - 150 or less
+     - 95.7
+     - 112.6
+     - 83.4
+   * - ``gate`` width at the SPAD node (ns)
+     - 0.4 to 0.8
+     - 0.617
+     - 0.625
+     - 0.593
+   * - ``gate`` trimmed code, step at it (ps)
+     -
+     - 8, 68.7
+     - 30, 27.8
+     - 9, 96.1
+   * - ``detector`` offset (ps)
+     - -8 to 8
+     - -1.5
+     - -2.0
+     - -0.9
+   * - ``detector`` clock to ``early`` (ps)
+     -
+     - 1124
+     - 1758
+     - 752
+   * - ``dac_sweep`` starve currents rise over all 256 settings
+     - yes
+     - yes
+     - yes
+     - yes
+
+Every block works at the three crossings and every row that its bench carries is met there, so no
+crossing is kept as a row of its own. The whole circuit (``top``) was not run at the crossings.

@@ -30,7 +30,8 @@ detector are drawn by one klayout.db script.
  ref_clk --->+-------------------------+  early   +-------------------+
  vbn, vbp -->| phase_detector          |--------->| ullage_logic (SV) |--> code, fine, done, arm,
  en, clear ->| replica ahead of tap 0, |          | SAR calibration   |    disarm, op, en, clear
-             | StrongARM, output latch |          +-------------------+<-- rst_n, start, ref_clk
+             | ramp-compare StrongARM, |          +-------------------+<-- rst_n, start, ref_clk
+             | output latch            |
              +-------------------------+
 ```
 
@@ -43,8 +44,8 @@ latch cleared. Eight reference cycles after `start` the search makes eight decis
 four reference periods, most significant bit first, with the half-LSB branch as the eighth trial
 bit. Each slot launches one pulse a period wide at a rising edge, and the detector samples tap 32 at
 the next rising edge through its replica of everything ahead of tap 0. The decision is taken 1.5
-periods after the sample, since the sense amplifier can take most of half a period to decide at the
-slow corners, and the bias then settles for 1.5 periods before the next launch. A high `early` (the
+periods after the sample, since the detector takes up to 1.9 ns from the sampling edge to `early` at
+ss_cold, and the bias then settles for 1.5 periods before the next launch. A high `early` (the
 line is shorter than a period) clears the trial bit. After the eighth decision `done` turns on the
 quarter-LSB branch, which centres the one-sided result, the detector's clock is gated off and the
 line carries the reference.
@@ -63,11 +64,26 @@ and the step at the calibrated code reaches 89 ps at ff_cold (`gate`), more with
 searched half-LSB bit and the quarter-LSB centring keep the quantisation to a quarter step. The
 design failures give the stages that were tried.
 
+### Phase detector
+
+The detector's clock passes a replica of everything ahead of tap 0 (the clock gate, the launch latch
+set path, a starved lead-in stage on `vbn` and `vbp`, and a loaded tap buffer), so its replica clock
+`rclk` rises one period after the launch exactly when tap 0 did. `rclk` and tap 32 then pass two
+identical chains, an enable gate (`en`) followed by a ramp inverter onto one input of a StrongARM
+amplifier and a clock inverter. The `rclk` chain's clock inverter clocks the amplifier, and the tap-32
+chain's drives an identical dummy load. The amplifier compares the two rising ramps, so the one
+ahead wins whatever its exact sampling instant, as long as the clock lands while the ramps rise.
+Nothing in the decision depends on copying the amplifier's own delay, which is what keeps the offset
+flat over the corners. Its outputs set or reset a NOR latch, which `clear` resets and the logic reads
+1.5 periods after the sample.
+
 ### Tap loads
 
 Every tap of the line drives one receiver (an inverter, NMOS 0.3/0.13 um, PMOS 0.6/0.13 um) for each
-mux, and only the receiver drives the mux leaf, so no select changes the load on a tap buffer. Tap 32
-carries the same receiver pair inside the detector, and so does the detector's replica of tap 0.
+mux, and only the receiver drives the mux leaf, so no select changes the load on a tap buffer. Every
+tap also carries a copy of the tap-side pair of the detector's enable gate. Tap 32 carries the same
+receiver pair and the enable gate itself inside the detector, and so does the detector's replica of
+tap 0, whose drawn wire equals tap 0's wiring in the line and its route to the gate former.
 
 ### Layout
 
@@ -75,7 +91,8 @@ carries the same receiver pair inside the detector, and so does the detector's r
 device size from the SPICE subcircuits. The 33 stages and the load dummy are one two-row cell (PMOS
 over NMOS, 5.2 um pitch) placed in one row in the same orientation, with dummies at both ends. The
 detector's launch latch, lead-in stage and its load are drawn as the line's own, and its sense block
-is drawn mirrored about the amplifier's cross-coupled pair. Both cells pass the kit's DRC with no
+is drawn mirrored about the amplifier's cross-coupled pair, the replica clock's chain on one side and
+tap 32's on the other, with every matched pair within 0.16 fF in the extraction. Both cells pass the kit's DRC with no
 error and match their schematics in LVS. The line's schematic carries no wire estimates. The
 detector's schematic keeps its own for reference, and LVS compares its drawing with the copy that
 `make layout` writes without them.
@@ -83,7 +100,7 @@ detector's schematic keeps its own for reference, and LVS compares its drawing w
 | Cell | Size | Area |
 |---|---|---|
 | `delay_line` | 241.5 x 7.1 um | 1712 um2 |
-| `phase_detector` | 264.2 x 7.1 um | 1872 um2 |
+| `phase_detector` | 194.2 x 7.1 um | 1377 um2 |
 
 ![Start of the drawn delay line: launch latch, end dummy, stages 0 and 1](doc/layout_core.png)
 
