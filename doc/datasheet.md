@@ -9,30 +9,30 @@ estimated wire loads.
 
 | Row | Limit | Worst | Unit | Where | Values | Status | Run |
 |---|---|---|---|---|---|---|---|
-| range_fast_end | at most 2.6 | 2.267 | ns | ss_cold iref_scale=0.9 | 12 | met on the schematic | `build/signoff/ullage_gate` |
-| range_slow_end | at least 3.8 | 4.005 | ns | ff_cold iref_scale=1.1 | 12 | met on the schematic | `build/signoff/ullage_gate` |
-| slowest_line | at most 8 | 7.526 | ns | ss_cold iref_scale=0.9 | 12 | met on the schematic | `build/signoff/ullage_gate` |
-| tap_dnl | at most 0.3 | 0.3587 | step | tt sample 1 | 20 | missed on the schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | at most 0.15 | 0.3587 | step | tt sample 1 | 20 | missed on the schematic (stretch) | `build/signoff/ullage_gate` |
-| span_error | at least -50, at most 50 | -135.3 | ps | ss_cold | 4 | missed on the schematic | `build/signoff/ullage_gate` |
-| cal_cycles | at most 100 | 43.73 | cycles | tt | 4 | met on the schematic | `build/signoff/ullage_gate` |
+| range_fast_end | at most 2.6 | 2.264 | ns | ss_cold iref_scale=0.9 | 12 | met on the schematic | `build/signoff/ullage_gate` |
+| range_slow_end | at least 3.8 | 3.991 | ns | ff_cold iref_scale=1.1 | 12 | met on the schematic | `build/signoff/ullage_gate` |
+| slowest_line | at most 8 | 7.516 | ns | ss_cold iref_scale=0.9 | 12 | met on the schematic | `build/signoff/ullage_gate` |
+| tap_dnl | at most 0.3 | 0.4008 | step | tt sample 1 | 20 | missed on the schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | at most 0.15 | 0.4008 | step | tt sample 1 | 20 | missed on the schematic (stretch) | `build/signoff/ullage_gate` |
+| span_error | at least -50, at most 50 | -46.3 | ps | ss_cold | 4 | met on the schematic | `build/signoff/ullage_gate` |
+| cal_cycles | at most 100 | 43.73 | cycles | ss_cold | 4 | met on the schematic | `build/signoff/ullage_gate` |
 | function_typ | at least 1 | 1 |  | tt | 1 | met on the schematic | `build/signoff/ullage_gate` |
 | function | at least 1 | 1 |  | tt | 4 | met on the schematic | `build/signoff/ullage_gate` |
-| core_power | at most 1000 | 943.9 | uW | tt | 1 | met on the schematic | `build/signoff/ullage_gate` |
-| gate_width | at least 0.4, at most 0.8 | 0.6286 | ns | ss_cold | 4 | met on the schematic | `build/signoff/ullage_gate` |
+| core_power | at most 1000 | 972.4 | uW | tt | 1 | met on the schematic | `build/signoff/ullage_gate` |
+| gate_width | at least 0.4, at most 0.8 | 0.6287 | ns | ss_cold | 4 | met on the schematic | `build/signoff/ullage_gate` |
 | photon_outside | at most 0 | 0 |  | tt | 4 | met on the schematic | `build/signoff/ullage_gate` |
 | photon_inside | at most 0 | 0 |  | tt | 4 | met on the schematic | `build/signoff/ullage_gate` |
-| cal_code_error | at most 1 | 1 | LSB | tt iref_scale=0.9 | 3 | met on the schematic | `build/signoff/ullage_gate` |
+| cal_code_error | at most 1 | 0.5 | LSB | tt iref_scale=0.9 | 3 | met on the schematic | `build/signoff/ullage_gate` |
 | model_tap_delay | at most 5 | | % | | | not measured; see `signoff/pending` | |
 | logic_bench | at most 0 | |  | | | not measured; see `signoff/pending` | |
 | logic_reset | at most 0 | 0 |  | tt | 1 | met | `build/signoff/ullage_gate` |
 | flow_setup_slack | at least 0 | | ns | | | not measured; see `signoff/pending` | |
 | flow_hold_slack | at least 0 | | ns | | | not measured; see `signoff/pending` | |
 | flow_violations | at most 0 | |  | | | not measured; see `signoff/pending` | |
-| tap32_jitter | at most 5 | 2.139 | ps | tt | 1 | met on the schematic (stretch) | `build/signoff/ullage_gate` |
-| detector_offset | at least -8, at most 8 | -97.34 | ps | ss_cold | 4 | missed on the schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | at least -8, at most 8 | -42.23 | ps | tt sample 10 | 10 | missed on the schematic | `build/signoff/ullage_gate` |
-| cal_half_step | at most 0.5 | 1 | LSB | tt iref_scale=0.9 | 3 | missed on the schematic | `build/signoff/ullage_gate` |
+| tap32_jitter | at most 5 | 2.136 | ps | tt | 1 | met on the schematic (stretch) | `build/signoff/ullage_gate` |
+| detector_offset | at least -8, at most 8 | -4.556 | ps | ss_cold | 4 | met on the schematic | `build/signoff/ullage_gate` |
+| detector_offset_mismatch | at least -8, at most 8 | -9.181 | ps | tt sample 6 | 10 | missed on the schematic | `build/signoff/ullage_gate` |
+| cal_half_step | at most 0.5 | 0.5 | LSB | tt iref_scale=0.9 | 3 | met on the schematic | `build/signoff/ullage_gate` |
 | cal_currents_monotonic | at least 1 | 1 |  | tt iref_scale=0.9 | 3 | met on the schematic | `build/signoff/ullage_gate` |
 | dac_monotonic | at least 1 | 1 |  | tt | 4 | met on the schematic | `build/signoff/ullage_gate` |
 
@@ -40,86 +40,86 @@ estimated wire loads.
 
 | Row | Corner or point | Value | Unit | Netlist | Run |
 |---|---|---|---|---|---|
-| range_fast_end | tt iref_scale=0.9 | 1.554 | ns | schematic | `build/signoff/ullage_gate` |
-| range_fast_end | tt iref_scale=1.0 | 1.506 | ns | schematic | `build/signoff/ullage_gate` |
-| range_fast_end | tt iref_scale=1.1 | 1.466 | ns | schematic | `build/signoff/ullage_gate` |
-| range_fast_end | ss_hot iref_scale=0.9 | 2.224 | ns | schematic | `build/signoff/ullage_gate` |
-| range_fast_end | ss_hot iref_scale=1.0 | 2.175 | ns | schematic | `build/signoff/ullage_gate` |
-| range_fast_end | ss_hot iref_scale=1.1 | 2.137 | ns | schematic | `build/signoff/ullage_gate` |
-| range_fast_end | ss_cold iref_scale=0.9 | 2.267 | ns | schematic | `build/signoff/ullage_gate` |
-| range_fast_end | ss_cold iref_scale=1.0 | 2.205 | ns | schematic | `build/signoff/ullage_gate` |
-| range_fast_end | ss_cold iref_scale=1.1 | 2.155 | ns | schematic | `build/signoff/ullage_gate` |
-| range_fast_end | ff_cold iref_scale=0.9 | 1.185 | ns | schematic | `build/signoff/ullage_gate` |
-| range_fast_end | ff_cold iref_scale=1.0 | 1.14 | ns | schematic | `build/signoff/ullage_gate` |
-| range_fast_end | ff_cold iref_scale=1.1 | 1.102 | ns | schematic | `build/signoff/ullage_gate` |
-| range_slow_end | tt iref_scale=0.9 | 5.129 | ns | schematic | `build/signoff/ullage_gate` |
-| range_slow_end | tt iref_scale=1.0 | 4.804 | ns | schematic | `build/signoff/ullage_gate` |
-| range_slow_end | tt iref_scale=1.1 | 4.526 | ns | schematic | `build/signoff/ullage_gate` |
-| range_slow_end | ss_hot iref_scale=0.9 | 6.199 | ns | schematic | `build/signoff/ullage_gate` |
-| range_slow_end | ss_hot iref_scale=1.0 | 5.804 | ns | schematic | `build/signoff/ullage_gate` |
-| range_slow_end | ss_hot iref_scale=1.1 | 5.478 | ns | schematic | `build/signoff/ullage_gate` |
-| range_slow_end | ss_cold iref_scale=0.9 | 7.526 | ns | schematic | `build/signoff/ullage_gate` |
-| range_slow_end | ss_cold iref_scale=1.0 | 6.99 | ns | schematic | `build/signoff/ullage_gate` |
-| range_slow_end | ss_cold iref_scale=1.1 | 6.531 | ns | schematic | `build/signoff/ullage_gate` |
-| range_slow_end | ff_cold iref_scale=0.9 | 4.56 | ns | schematic | `build/signoff/ullage_gate` |
-| range_slow_end | ff_cold iref_scale=1.0 | 4.258 | ns | schematic | `build/signoff/ullage_gate` |
-| range_slow_end | ff_cold iref_scale=1.1 | 4.005 | ns | schematic | `build/signoff/ullage_gate` |
-| slowest_line | tt iref_scale=0.9 | 5.129 | ns | schematic | `build/signoff/ullage_gate` |
-| slowest_line | tt iref_scale=1.0 | 4.804 | ns | schematic | `build/signoff/ullage_gate` |
-| slowest_line | tt iref_scale=1.1 | 4.526 | ns | schematic | `build/signoff/ullage_gate` |
-| slowest_line | ss_hot iref_scale=0.9 | 6.199 | ns | schematic | `build/signoff/ullage_gate` |
-| slowest_line | ss_hot iref_scale=1.0 | 5.804 | ns | schematic | `build/signoff/ullage_gate` |
-| slowest_line | ss_hot iref_scale=1.1 | 5.478 | ns | schematic | `build/signoff/ullage_gate` |
-| slowest_line | ss_cold iref_scale=0.9 | 7.526 | ns | schematic | `build/signoff/ullage_gate` |
-| slowest_line | ss_cold iref_scale=1.0 | 6.99 | ns | schematic | `build/signoff/ullage_gate` |
-| slowest_line | ss_cold iref_scale=1.1 | 6.531 | ns | schematic | `build/signoff/ullage_gate` |
-| slowest_line | ff_cold iref_scale=0.9 | 4.56 | ns | schematic | `build/signoff/ullage_gate` |
-| slowest_line | ff_cold iref_scale=1.0 | 4.258 | ns | schematic | `build/signoff/ullage_gate` |
-| slowest_line | ff_cold iref_scale=1.1 | 4.005 | ns | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 1 | 0.3587 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 2 | 0.2228 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 3 | 0.2019 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 4 | 0.3166 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 5 | 0.2929 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 6 | 0.3325 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 7 | 0.2093 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 8 | 0.1756 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 9 | 0.2127 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 10 | 0.2276 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 11 | 0.1758 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 12 | 0.2634 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 13 | 0.1847 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 14 | 0.2573 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 15 | 0.2329 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 16 | 0.3328 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 17 | 0.161 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 18 | 0.2166 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 19 | 0.3275 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 20 | 0.1736 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 1 | 0.3587 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 2 | 0.2228 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 3 | 0.2019 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 4 | 0.3166 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 5 | 0.2929 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 6 | 0.3325 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 7 | 0.2093 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 8 | 0.1756 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 9 | 0.2127 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 10 | 0.2276 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 11 | 0.1758 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 12 | 0.2634 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 13 | 0.1847 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 14 | 0.2573 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 15 | 0.2329 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 16 | 0.3328 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 17 | 0.161 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 18 | 0.2166 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 19 | 0.3275 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 20 | 0.1736 | step | schematic | `build/signoff/ullage_gate` |
-| span_error | tt | -19.4 | ps | schematic | `build/signoff/ullage_gate` |
-| span_error | ss_hot | -94.2 | ps | schematic | `build/signoff/ullage_gate` |
-| span_error | ss_cold | -135.3 | ps | schematic | `build/signoff/ullage_gate` |
-| span_error | ff_cold | 34.7 | ps | schematic | `build/signoff/ullage_gate` |
+| range_fast_end | tt iref_scale=0.9 | 1.552 | ns | schematic | `build/signoff/ullage_gate` |
+| range_fast_end | tt iref_scale=1.0 | 1.504 | ns | schematic | `build/signoff/ullage_gate` |
+| range_fast_end | tt iref_scale=1.1 | 1.464 | ns | schematic | `build/signoff/ullage_gate` |
+| range_fast_end | ss_hot iref_scale=0.9 | 2.222 | ns | schematic | `build/signoff/ullage_gate` |
+| range_fast_end | ss_hot iref_scale=1.0 | 2.173 | ns | schematic | `build/signoff/ullage_gate` |
+| range_fast_end | ss_hot iref_scale=1.1 | 2.135 | ns | schematic | `build/signoff/ullage_gate` |
+| range_fast_end | ss_cold iref_scale=0.9 | 2.264 | ns | schematic | `build/signoff/ullage_gate` |
+| range_fast_end | ss_cold iref_scale=1.0 | 2.202 | ns | schematic | `build/signoff/ullage_gate` |
+| range_fast_end | ss_cold iref_scale=1.1 | 2.153 | ns | schematic | `build/signoff/ullage_gate` |
+| range_fast_end | ff_cold iref_scale=0.9 | 1.184 | ns | schematic | `build/signoff/ullage_gate` |
+| range_fast_end | ff_cold iref_scale=1.0 | 1.138 | ns | schematic | `build/signoff/ullage_gate` |
+| range_fast_end | ff_cold iref_scale=1.1 | 1.101 | ns | schematic | `build/signoff/ullage_gate` |
+| range_slow_end | tt iref_scale=0.9 | 5.119 | ns | schematic | `build/signoff/ullage_gate` |
+| range_slow_end | tt iref_scale=1.0 | 4.795 | ns | schematic | `build/signoff/ullage_gate` |
+| range_slow_end | tt iref_scale=1.1 | 4.519 | ns | schematic | `build/signoff/ullage_gate` |
+| range_slow_end | ss_hot iref_scale=0.9 | 6.193 | ns | schematic | `build/signoff/ullage_gate` |
+| range_slow_end | ss_hot iref_scale=1.0 | 5.798 | ns | schematic | `build/signoff/ullage_gate` |
+| range_slow_end | ss_hot iref_scale=1.1 | 5.473 | ns | schematic | `build/signoff/ullage_gate` |
+| range_slow_end | ss_cold iref_scale=0.9 | 7.516 | ns | schematic | `build/signoff/ullage_gate` |
+| range_slow_end | ss_cold iref_scale=1.0 | 6.982 | ns | schematic | `build/signoff/ullage_gate` |
+| range_slow_end | ss_cold iref_scale=1.1 | 6.523 | ns | schematic | `build/signoff/ullage_gate` |
+| range_slow_end | ff_cold iref_scale=0.9 | 4.54 | ns | schematic | `build/signoff/ullage_gate` |
+| range_slow_end | ff_cold iref_scale=1.0 | 4.241 | ns | schematic | `build/signoff/ullage_gate` |
+| range_slow_end | ff_cold iref_scale=1.1 | 3.991 | ns | schematic | `build/signoff/ullage_gate` |
+| slowest_line | tt iref_scale=0.9 | 5.119 | ns | schematic | `build/signoff/ullage_gate` |
+| slowest_line | tt iref_scale=1.0 | 4.795 | ns | schematic | `build/signoff/ullage_gate` |
+| slowest_line | tt iref_scale=1.1 | 4.519 | ns | schematic | `build/signoff/ullage_gate` |
+| slowest_line | ss_hot iref_scale=0.9 | 6.193 | ns | schematic | `build/signoff/ullage_gate` |
+| slowest_line | ss_hot iref_scale=1.0 | 5.798 | ns | schematic | `build/signoff/ullage_gate` |
+| slowest_line | ss_hot iref_scale=1.1 | 5.473 | ns | schematic | `build/signoff/ullage_gate` |
+| slowest_line | ss_cold iref_scale=0.9 | 7.516 | ns | schematic | `build/signoff/ullage_gate` |
+| slowest_line | ss_cold iref_scale=1.0 | 6.982 | ns | schematic | `build/signoff/ullage_gate` |
+| slowest_line | ss_cold iref_scale=1.1 | 6.523 | ns | schematic | `build/signoff/ullage_gate` |
+| slowest_line | ff_cold iref_scale=0.9 | 4.54 | ns | schematic | `build/signoff/ullage_gate` |
+| slowest_line | ff_cold iref_scale=1.0 | 4.241 | ns | schematic | `build/signoff/ullage_gate` |
+| slowest_line | ff_cold iref_scale=1.1 | 3.991 | ns | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 1 | 0.4008 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 2 | 0.2532 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 3 | 0.2015 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 4 | 0.3337 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 5 | 0.3308 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 6 | 0.3441 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 7 | 0.2186 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 8 | 0.1717 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 9 | 0.2223 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 10 | 0.2395 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 11 | 0.1888 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 12 | 0.2801 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 13 | 0.1966 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 14 | 0.2829 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 15 | 0.2562 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 16 | 0.3491 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 17 | 0.1894 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 18 | 0.2176 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 19 | 0.337 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 20 | 0.1801 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 1 | 0.4008 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 2 | 0.2532 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 3 | 0.2015 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 4 | 0.3337 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 5 | 0.3308 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 6 | 0.3441 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 7 | 0.2186 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 8 | 0.1717 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 9 | 0.2223 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 10 | 0.2395 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 11 | 0.1888 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 12 | 0.2801 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 13 | 0.1966 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 14 | 0.2829 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 15 | 0.2562 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 16 | 0.3491 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 17 | 0.1894 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 18 | 0.2176 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 19 | 0.337 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 20 | 0.1801 | step | schematic | `build/signoff/ullage_gate` |
+| span_error | tt | 2.1 | ps | schematic | `build/signoff/ullage_gate` |
+| span_error | ss_hot | -43.3 | ps | schematic | `build/signoff/ullage_gate` |
+| span_error | ss_cold | -46.3 | ps | schematic | `build/signoff/ullage_gate` |
+| span_error | ff_cold | 26.9 | ps | schematic | `build/signoff/ullage_gate` |
 | cal_cycles | tt | 43.73 | cycles | schematic | `build/signoff/ullage_gate` |
 | cal_cycles | ss_hot | 43.73 | cycles | schematic | `build/signoff/ullage_gate` |
 | cal_cycles | ss_cold | 43.73 | cycles | schematic | `build/signoff/ullage_gate` |
@@ -129,11 +129,11 @@ estimated wire loads.
 | function | ss_hot | 1 |  | schematic | `build/signoff/ullage_gate` |
 | function | ss_cold | 1 |  | schematic | `build/signoff/ullage_gate` |
 | function | ff_cold | 1 |  | schematic | `build/signoff/ullage_gate` |
-| core_power | tt | 943.9 | uW | schematic | `build/signoff/ullage_gate` |
-| gate_width | tt | 0.6118 | ns | schematic | `build/signoff/ullage_gate` |
-| gate_width | ss_hot | 0.6281 | ns | schematic | `build/signoff/ullage_gate` |
-| gate_width | ss_cold | 0.6286 | ns | schematic | `build/signoff/ullage_gate` |
-| gate_width | ff_cold | 0.5988 | ns | schematic | `build/signoff/ullage_gate` |
+| core_power | tt | 972.4 | uW | schematic | `build/signoff/ullage_gate` |
+| gate_width | tt | 0.6108 | ns | schematic | `build/signoff/ullage_gate` |
+| gate_width | ss_hot | 0.6277 | ns | schematic | `build/signoff/ullage_gate` |
+| gate_width | ss_cold | 0.6287 | ns | schematic | `build/signoff/ullage_gate` |
+| gate_width | ff_cold | 0.5969 | ns | schematic | `build/signoff/ullage_gate` |
 | photon_outside | tt | 0 |  | schematic | `build/signoff/ullage_gate` |
 | photon_outside | ss_hot | 0 |  | schematic | `build/signoff/ullage_gate` |
 | photon_outside | ss_cold | 0 |  | schematic | `build/signoff/ullage_gate` |
@@ -142,28 +142,28 @@ estimated wire loads.
 | photon_inside | ss_hot | 0 |  | schematic | `build/signoff/ullage_gate` |
 | photon_inside | ss_cold | 0 |  | schematic | `build/signoff/ullage_gate` |
 | photon_inside | ff_cold | 0 |  | schematic | `build/signoff/ullage_gate` |
-| cal_code_error | tt iref_scale=0.9 | 1 | LSB | schematic | `build/signoff/ullage_gate` |
-| cal_code_error | tt iref_scale=1.0 | 1 | LSB | schematic | `build/signoff/ullage_gate` |
-| cal_code_error | tt iref_scale=1.1 | 1 | LSB | schematic | `build/signoff/ullage_gate` |
+| cal_code_error | tt iref_scale=0.9 | 0.5 | LSB | schematic | `build/signoff/ullage_gate` |
+| cal_code_error | tt iref_scale=1.0 | 0 | LSB | schematic | `build/signoff/ullage_gate` |
+| cal_code_error | tt iref_scale=1.1 | 0 | LSB | schematic | `build/signoff/ullage_gate` |
 | logic_reset | tt | 0 |  | configured | `build/signoff/ullage_gate` |
-| tap32_jitter | tt | 2.139 | ps | schematic | `build/signoff/ullage_gate` |
-| detector_offset | tt | -19.96 | ps | schematic | `build/signoff/ullage_gate` |
-| detector_offset | ss_hot | -70.47 | ps | schematic | `build/signoff/ullage_gate` |
-| detector_offset | ss_cold | -97.34 | ps | schematic | `build/signoff/ullage_gate` |
-| detector_offset | ff_cold | -7.527 | ps | schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | tt sample 1 | -31.63 | ps | schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | tt sample 2 | -19.86 | ps | schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | tt sample 3 | -21.33 | ps | schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | tt sample 4 | -17.4 | ps | schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | tt sample 5 | -21.04 | ps | schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | tt sample 6 | -8.762 | ps | schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | tt sample 7 | -8.399 | ps | schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | tt sample 8 | -4.88 | ps | schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | tt sample 9 | -17.5 | ps | schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | tt sample 10 | -42.23 | ps | schematic | `build/signoff/ullage_gate` |
-| cal_half_step | tt iref_scale=0.9 | 1 | LSB | schematic | `build/signoff/ullage_gate` |
-| cal_half_step | tt iref_scale=1.0 | 1 | LSB | schematic | `build/signoff/ullage_gate` |
-| cal_half_step | tt iref_scale=1.1 | 1 | LSB | schematic | `build/signoff/ullage_gate` |
+| tap32_jitter | tt | 2.136 | ps | schematic | `build/signoff/ullage_gate` |
+| detector_offset | tt | -1.016 | ps | schematic | `build/signoff/ullage_gate` |
+| detector_offset | ss_hot | -3.761 | ps | schematic | `build/signoff/ullage_gate` |
+| detector_offset | ss_cold | -4.556 | ps | schematic | `build/signoff/ullage_gate` |
+| detector_offset | ff_cold | -0.434 | ps | schematic | `build/signoff/ullage_gate` |
+| detector_offset_mismatch | tt sample 1 | -8.746 | ps | schematic | `build/signoff/ullage_gate` |
+| detector_offset_mismatch | tt sample 2 | 2.129 | ps | schematic | `build/signoff/ullage_gate` |
+| detector_offset_mismatch | tt sample 3 | -3.182 | ps | schematic | `build/signoff/ullage_gate` |
+| detector_offset_mismatch | tt sample 4 | -9.133 | ps | schematic | `build/signoff/ullage_gate` |
+| detector_offset_mismatch | tt sample 5 | 1.411 | ps | schematic | `build/signoff/ullage_gate` |
+| detector_offset_mismatch | tt sample 6 | -9.181 | ps | schematic | `build/signoff/ullage_gate` |
+| detector_offset_mismatch | tt sample 7 | 7.625 | ps | schematic | `build/signoff/ullage_gate` |
+| detector_offset_mismatch | tt sample 8 | -2.69 | ps | schematic | `build/signoff/ullage_gate` |
+| detector_offset_mismatch | tt sample 9 | -4.735 | ps | schematic | `build/signoff/ullage_gate` |
+| detector_offset_mismatch | tt sample 10 | 1.82 | ps | schematic | `build/signoff/ullage_gate` |
+| cal_half_step | tt iref_scale=0.9 | 0.5 | LSB | schematic | `build/signoff/ullage_gate` |
+| cal_half_step | tt iref_scale=1.0 | 0 | LSB | schematic | `build/signoff/ullage_gate` |
+| cal_half_step | tt iref_scale=1.1 | 0 | LSB | schematic | `build/signoff/ullage_gate` |
 | cal_currents_monotonic | tt iref_scale=0.9 | 1 |  | schematic | `build/signoff/ullage_gate` |
 | cal_currents_monotonic | tt iref_scale=1.0 | 1 |  | schematic | `build/signoff/ullage_gate` |
 | cal_currents_monotonic | tt iref_scale=1.1 | 1 |  | schematic | `build/signoff/ullage_gate` |
