@@ -53,14 +53,14 @@ and the same for ``ss_bcs`` and ``ff_wcs``.
      - ff_wcs
    * - ``dac_range`` line at code 127 (ns)
      - 2.6 or less
-     - 1.455
-     - 2.179
-     - 1.147
+     - 1.453
+     - 2.176
+     - 1.145
    * - ``dac_range`` line at code 0 (ns)
      - 3.8 to 8
-     - 4.109
-     - 5.765
-     - 4.363
+     - 4.102
+     - 5.758
+     - 4.348
    * - ``photon`` false counts
      - 0
      - 0
@@ -78,14 +78,14 @@ and the same for ``ss_bcs`` and ``ff_wcs``.
      - 83.4
    * - ``gate`` width at the SPAD node (ns)
      - 0.4 to 0.8
-     - 0.617
+     - 0.616
      - 0.625
-     - 0.593
+     - 0.609
    * - ``gate`` trimmed code, step at it (ps)
      -
-     - 8, 68.7
-     - 30, 27.8
-     - 9, 96.1
+     - 8, 68.4
+     - 30, 27.9
+     - 8, 95.7
    * - ``detector`` offset (ps)
      - -8 to 8
      - -1.5
