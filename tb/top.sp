@@ -150,7 +150,8 @@ meas tran t_tap0 when v(xdut.tap0)=$&half rise=1 td=$&t_span
 meas tran t_tap32 when v(xdut.tap32)=$&half rise=1 td=$&t_span_late
 let span_error_ps = (t_tap32 - t_tap0 - period)*1e12
 
-* replica clock against tap 0 on the last launch of the search: each from its own reference edge
+* replica clock against tap 0 on the last launch of the search (the eighth), each from its own
+* reference edge
 meas tran t_arm_last when v(xdut.arm_b)=$&half rise=8
 meas tran t_launch when v(ref_clk)=$&half rise=1 td=$&t_arm_last
 meas tran t_tap0_launch when v(xdut.tap0)=$&half rise=1 td=$&t_arm_last
