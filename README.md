@@ -202,9 +202,9 @@ The runs behind these figures:
 
 - The crossings of supply, temperature and passives against transistors, each block's shortest
   bench once outside CI, are in `doc/crossings.rst`: every bench met its rows there.
-- The opening sweep (`make opening`, outside CI) on the schematic line before the drawn blocks were
-  used: opening error 0.358 step and opening DNL 0.330 step at tt, 0.102 and 0.076 step at ff_cold;
-  it refuses ss_hot and ss_cold (see `signoff/pending`). On a copy with taps 4 and 6 swapped at the
+- The opening sweep (`signoff sim tests/cases/opening.toml opening`, outside CI) on the extracted
+  line of this release: opening error 0.365 step and opening DNL 0.380 step at tt, 0.181 and 0.097
+  step at ff_cold; it refuses ss_hot and ss_cold (see `signoff/pending`). On a copy with taps 4 and 6 swapped at the
   OPEN mux (`tests/faults/mux_taps_swapped.patch`), the same sweep at tt gave an opening error of
   2.063 step (OPEN 4) and a DNL of 2.385 step.
 
