@@ -204,9 +204,9 @@ The runs behind these figures:
   bench once outside CI, are in `doc/crossings.rst`: every bench met its rows there.
 - The opening sweep (`signoff sim tests/cases/opening.toml opening`, outside CI) on the extracted
   line of this release: opening error 0.365 step and opening DNL 0.380 step at tt, 0.181 and 0.097
-  step at ff_cold; it refuses ss_hot and ss_cold (see `signoff/pending`). On a copy with taps 4 and 6 swapped at the
-  OPEN mux (`tests/faults/mux_taps_swapped.patch`), the same sweep at tt gave an opening error of
-  2.063 step (OPEN 4) and a DNL of 2.385 step.
+  step at ff_cold; it refuses ss_hot and ss_cold (see `signoff/pending`). In the last release, on the schematic line, a copy with taps 4 and 6
+  swapped at the OPEN mux (`tests/faults/mux_taps_swapped.patch`) gave an opening error of 2.063 step
+  (OPEN 4) and a DNL of 2.385 step at tt; it was not run again.
 
 The open items in `signoff/pending` are chiefly the tap DNL under mismatch on the extracted line,
 the detector's offset under mismatch, the opening sweep outside CI, the behavioural model, the
