@@ -176,8 +176,9 @@ The runs behind these figures:
   `signoff/phase_detector.toml` and `signoff/ullage_gate.toml`, every failed item on the list of open
   items, with the figures of the table. The planted DAC fault (bit-6 steering pair swapped) was
   caught by `dac_monotonic`, and the planted layout fault (fingers drawn over ng + 1 diffusion
-  columns) by LVS of the delay line. The commits after 8b88b34 change only this README, the
-  datasheet and the design notes.
+  columns) by LVS of the delay line. A second whole run the same way on 2a99f25 (documents, open
+  items and one comment after 8b88b34) gave the same figures in 165.5 CPU minutes and 25.8 minutes of
+  wall time.
 - **The bound of 150 CPU minutes for the whole `.ci/run` is not met.** Every simulation now uses
   the KLU solver, which took 17 percent off a `top` run at tt (675 against 816 CPU seconds, two
   scratch runs with the same circuit), but the detector input copy on every tap adds 64 devices to
