@@ -191,6 +191,25 @@ Odd steps 0.13 step long after trimming
    percent and leaves under 0.02 step of alternation (0.07 at the last step). The worst of 20 samples is then
    0.293 step, a thin margin; ``dac_range`` was run again at all corners and all three rows stay met.
 
+Tap DNL under mismatch: where the spread comes from
+   The extracted line gave 0.401 step worst of 20 samples at tt (6 of 20 over 0.3). Eight samples of
+   the schematic line at tt (``line_dnl``, mismatch switched off in one group of devices at a time
+   with the kit's ``mm_ok`` instance flag, scratch runs outside CI) give an rms DNL of 0.126 step
+   with every device drawn, 0.102 with the starve DAC's devices fixed, 0.101 with the tap buffers
+   fixed, 0.118 with the stage starve devices fixed and 0.128 with the stage switches fixed. With the
+   DAC fixed the mean odd step minus the mean even step falls from up to 0.29 step to under 0.04: the
+   DAC's ``copy_p`` (4/0.13 um) and ``diode_n`` (2/0.26 um) set the ratio of the falling to the rising
+   starve current for all 33 stages at once, so their mismatch makes every other step long. The
+   tap buffers (0.4/0.2 um) add a spread of their own from tap to tap.
+   Third attempt: ``copy_p`` at 8/0.26 um and ``diode_n`` at 4/0.52 um, four times the area at the
+   same width-to-length ratio. The longer devices no longer copy the stage devices' short-channel
+   currents: the calibrated code went from 14 to 32 at tt and the nominal odd-minus-even step to
+   -0.96 (tt), -0.35 (ss_cold), -0.30 (ss_hot) and -1.20 step (ff_cold) (``gate`` bench, schematic).
+   Not kept. A tap buffer of twice the width moved the odd-minus-even step to -0.30 (mean of four
+   samples at tt) and was not kept either. The cure is a longer device for the whole starve family (DAC diodes,
+   copy and the 33 stage starve devices at one length each), which redraws the stage and loads each
+   bias line about four times, against the DAC's settling after a code step. Open.
+
 Replica stage left at the old sizes
    The detector's replica of the lead-in stage is a copy of the line's stage, and the resize above
    changed only the line, so the replica ran ahead of tap 0 by part of a stage. The replica took the

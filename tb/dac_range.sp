@@ -8,17 +8,17 @@ vsupply_h vddh 0 {vddh}
 rsupply_h vddh 0 1meg
 
 * reference clock and its complement
-vref ref_source 0 pulse({vdd} 0 1.55n 100p 100p 1.5n 3.2n)
+vref ref_source 0 pulse({vdd} 0 0.35n 100p 100p 1.5n 3.2n)
 rref ref_source ref 50
-vrefb refb_source 0 pulse(0 {vdd} 1.55n 100p 100p 1.5n 3.2n)
+vrefb refb_source 0 pulse(0 {vdd} 0.35n 100p 100p 1.5n 3.2n)
 rrefb refb_source refb 50
 
 * logic outputs, changing on falling reference edges
 * the latch starts reset, since ref and disarm are high at the operating point; one launch at
-* 3.2 ns and its reset at 6.4 ns
+* 2.0 ns and its reset at 5.2 ns (the launch comes early, since every time step costs the same)
 vlogic vlogic 0 {vdd}
-varm arm_source 0 pwl(0 0 1.55n 0 1.65n {vdd} 4.75n {vdd} 4.85n 0)
-vdisarm disarm_source 0 pwl(0 {vdd} 1.55n {vdd} 1.65n 0 4.75n 0 4.85n {vdd})
+varm arm_source 0 pwl(0 0 0.35n 0 0.45n {vdd} 3.55n {vdd} 3.65n 0)
+vdisarm disarm_source 0 pwl(0 {vdd} 0.35n {vdd} 0.45n 0 3.55n 0 3.65n {vdd})
 xbuffer_arm arm arm_source vlogic 0 sg13g2_buf_1
 xbuffer_disarm disarm disarm_source vlogic 0 sg13g2_buf_1
 xbuffer_op op 0 vlogic 0 sg13g2_buf_1
@@ -129,15 +129,23 @@ xload_slow32 slow_tap32 vdd_slow 0 tap_load
 .nodeset v(iref_fast)=0.45 v(iref_slow)=0.45 v(xdac_fast.gate)=0.3 v(xdac_slow.gate)=0.3
 .nodeset v(vbp_fast)=0.4 v(vbp_slow)=0.7 v(vbn_fast)=0.7 v(vbn_slow)=0.45
 
-* the run ends 9.3 ns after the launch, so a line much slower than 8 ns leaves its measure unmet
-.save v(fast_tap0) v(fast_tap32) v(slow_tap0) v(slow_tap32)
-.tran 10p 12.5n
+* the run stops once the slow line's tap 32 is past mid-swing, or 10.5 ns after the launch, so a
+* line much slower than 8 ns leaves its measure unmet; the fast line is done long before
+.control
+set num_threads=1
+save v(fast_tap0) v(fast_tap32) v(slow_tap0) v(slow_tap32) v(vdd_fast)
+stop when v(slow_tap32) > 0.9
+tran 10p 12.5n
+let half = v(vdd_fast)[0]/2
 
 * launched edge, tap 0 to tap 32
-.meas tran fast_tap0 when v(fast_tap0)={vdd/2} rise=1
-.meas tran fast_tap32 when v(fast_tap32)={vdd/2} rise=1
-.meas tran slow_tap0 when v(slow_tap0)={vdd/2} rise=1
-.meas tran slow_tap32 when v(slow_tap32)={vdd/2} rise=1
-.meas tran delay_max_code_ns param='(fast_tap32-fast_tap0)*1e9'
-.meas tran delay_min_code_ns param='(slow_tap32-slow_tap0)*1e9'
+meas tran fast_tap0 when v(fast_tap0)=$&half rise=1
+meas tran fast_tap32 when v(fast_tap32)=$&half rise=1
+meas tran slow_tap0 when v(slow_tap0)=$&half rise=1
+meas tran slow_tap32 when v(slow_tap32)=$&half rise=1
+let delay_max_code_ns = (fast_tap32 - fast_tap0)*1e9
+let delay_min_code_ns = (slow_tap32 - slow_tap0)*1e9
+print delay_max_code_ns
+print delay_min_code_ns
+.endc
 .end

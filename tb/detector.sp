@@ -92,15 +92,15 @@ let const.clk_to_early = (t_early - t_ref1)*1e12
 let const.dac_ua = -dac_current*1e6
 let const.det_ua = -det_current*1e6
 
-* bisection on the tap-32 delay from 64 ps either side of the replica clock, early when
-* tap 32 is ahead; eight steps leave a 0.5 ps bracket
+* bisection on the tap-32 delay from 32 ps either side of the replica clock, early when
+* tap 32 is ahead; seven steps leave a 0.5 ps bracket
 let centre = td_first + t_rclk - t_tap32
-let const.lo = centre - 64e-12
-let const.hi = centre + 64e-12
+let const.lo = centre - 32e-12
+let const.hi = centre + 32e-12
 let const.lo_start = const.lo
 let const.hi_start = const.hi
 let const.read_at = t_read
-while n < 8
+while n < 7
   let const.mid = (const.lo + const.hi)/2
   alterparam td = $&mid
   reset

@@ -6,8 +6,12 @@ from . import dac, fixture, ngspice, timing, trim
 from .dac import VALUES
 
 SEARCH_STOP = "150n"
+# span and tap-edge runs take a relative tolerance of 1e-3: against 1e-4 it moved a launch span by
+# 0.03 ps and no tap DNL figure in the fourth decimal (one extracted-line sample at tt), and it takes
+# a quarter off a span run
+SPAN_RELTOL = "reltol=1e-3"
 # the window of settings around the searched one, in half-LSB steps
-WINDOW = 3
+WINDOW = 2
 
 
 def vdd():
@@ -30,7 +34,8 @@ def searched_value(folder):
 def launch_span(value, folder):
     """Tap 0 to tap 32 on the first launched edge, quarter branch off, the run ending once tap 32 is high."""
     deck = "\n".join([ngspice.signoff_includes(), fixture.line_and_dac(value >> 1, False, "first", fine=bool(value & 1))])
-    waves = ngspice.transient(deck, ["tap0", "tap32"], "10n", folder, f"span{value}", until=f"v(tap32) > {0.9 * vdd()}")
+    waves = ngspice.transient(deck, ["tap0", "tap32"], "10n", folder, f"span{value}", until=f"v(tap32) > {0.9 * vdd()}",
+                             options=[SPAN_RELTOL])
     return timing.delay(waves["time"], waves["tap0"], waves["tap32"], vdd() / 2, "rise", "rise", 0.0)
 
 

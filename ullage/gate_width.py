@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from . import fixture, ngspice, timing, trim
+from .cal import SPAN_RELTOL
 from .line_dnl import trimmed_line
 
 OPEN, CLOSE = 10, 16
@@ -14,9 +15,9 @@ def main():
     code, spans, edges = trimmed_line(folder)
     deck = "\n".join([ngspice.signoff_includes(), fixture.line_and_dac(code, True, "operate", loaded=[32]),
                       fixture.gate_chain(OPEN, CLOSE)])
-    start = fixture.rise(2)
+    start = fixture.rise(1)
     waves = ngspice.transient(deck, ["tap0", f"tap{OPEN}", "gate", "spad"], f"{(start + 2 * fixture.PERIOD) * 1e9:.3f}n",
-                              folder, "chain")
+                              folder, "chain", options=[SPAN_RELTOL])
     vdd = float(os.environ["SIGNOFF_VDD"])
     time = waves["time"]
     # the tap edge that opens the gate, then the opening it causes: the insertion delay may

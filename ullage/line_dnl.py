@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from . import fixture, ngspice, timing, trim
-from .cal import launch_span
+from .cal import SPAN_RELTOL, launch_span
 
 
 def operate_edges(code, folder, name):
@@ -13,7 +13,10 @@ def operate_edges(code, folder, name):
     deck = "\n".join([ngspice.signoff_includes(), fixture.line_and_dac(code, True, "operate")])
     nodes = [f"tap{k}" for k in range(fixture.TAPS)]
     start = fixture.rise(1)
-    waves = ngspice.transient(deck, nodes, f"{(start + 2 * fixture.PERIOD) * 1e9:.3f}n", folder, name)
+    # the edge reaches tap 32 one lead-in and one span after its reference edge, well inside 1.5
+    # periods; a missing tap edge fails the run
+    waves = ngspice.transient(deck, nodes, f"{(start + 1.5 * fixture.PERIOD) * 1e9:.3f}n", folder, name,
+                              options=[SPAN_RELTOL])
     vdd = float(os.environ["SIGNOFF_VDD"])
     return timing.tap_edges(waves["time"], [waves[node] for node in nodes], vdd / 2, start)
 

@@ -164,7 +164,7 @@ runs 9 to 42 ps ahead of tap 0 and the span comes out short at the slow corners,
 
 The calibration proof (`cal`) no longer simulates the line at all 128 codes, which took about 100
 CPU minutes. It sweeps the starve currents over all 256 settings of code and fine bit from operating
-points, then simulates the line's span at the seven settings around the searched one. The best
+points, then simulates the line's span at the five settings around the searched one. The best
 setting is taken from that window, which must hold it in its interior; with the currents rising over
 every setting (row `cal_currents_monotonic`) it is then the best setting of the whole range.
 
