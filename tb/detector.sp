@@ -6,7 +6,7 @@ detector bench: phase detector alone, tap-32 edge swept against the replica cloc
 * early is read where the logic reads it, 1.5 periods after the sampling edge
 .param period=3.2n t_ref=1n t_read={t_ref + 1.5*period} t_stop={t_read + 20p}
 .param td=0 en_start=0.2n
-.csparam t_ref={t_ref} t_read={t_read} t_stop={t_stop}
+.csparam t_ref={t_ref} t_read={t_read} t_stop={t_stop} period={period}
 
 * supplies, the detector on its own source to read its current
 v_det vdd_det 0 dc {vdd}
@@ -74,6 +74,8 @@ let dac_ua = 0
 let det_ua = 0
 let read_at = 0
 let tap_at = 0
+let vdd_level = 0
+let tap_high = period - 100e-12
 
 * the tran step bounds the largest step only, edges are stepped finer by the error control
 * first run, tap 32 far ahead: replica clock and tap-32 delays, clock to early
@@ -82,6 +84,7 @@ alterparam td = $&td_first
 reset
 tran 20p $&t_stop
 let vdd_half = v(vdd_det)[0]/2
+let const.vdd_level = v(vdd_det)[0]
 meas tran t_ref1 when v(ref)=$&vdd_half rise=1
 meas tran t_rclk when v(xdet.rclk)=$&vdd_half rise=1
 meas tran t_tap32 when v(tap32)=$&vdd_half rise=1
@@ -100,10 +103,11 @@ let const.hi = centre + 32e-12
 let const.lo_start = const.lo
 let const.hi_start = const.hi
 let const.read_at = t_read
+* the later runs move the tap source's edge by alter, which keeps the parsed circuit
 while n < 7
   let const.mid = (const.lo + const.hi)/2
-  alterparam td = $&mid
-  reset
+  let tap_start = t_ref + const.mid
+  alter @v_tap[pulse] = [ 0 $&vdd_level $&tap_start 100e-12 100e-12 $&tap_high 100e-9 ]
   tran 20p $&t_stop
   let vdd_half = v(vdd_det)[0]/2
   meas tran early_end find v(early) at=$&read_at

@@ -7,9 +7,9 @@ ullage-gate whole circuit: calibration with the logic, then operation with two p
 .param open_tap=10 close_tap=16 photon_time=1.2n
 .param period=3.2n step={period/32} v_bd=20 v_ex=2.5
 
-* schedule: reset, start, then operation from t_run on; done comes 43.75 periods after start,
-* near 146.0 ns, whatever the corner, since the logic counts reference cycles
-.param t_start=6n t_run=147.6n
+* schedule: reset, start, then operation from t_run on; done comes 44 periods after start,
+* near 142.8 ns, whatever the corner, since the logic counts reference cycles
+.param t_start=2n t_run=144.4n
 .param t_inside={t_run + 5*period} t_outside={t_run + 7*period}
 
 * supplies and the reference
@@ -22,7 +22,7 @@ iref vdd iref {20u*iref_scale}
 rirefsource vdd iref 10meg
 
 * logic in Icarus
-vrst rst_source 0 pwl(0 0 5n 0 5.1n {vdd})
+vrst rst_source 0 pwl(0 0 1n 0 1.1n {vdd})
 vstart start 0 pwl(0 0 {t_start} 0 {t_start + 100p} {vdd})
 aadc [ref_clk rst_source start early] [d_ref d_rst d_start d_early] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
@@ -108,7 +108,7 @@ save vdd ref_clk start done early clr count spad photon xdut.tap0 xdut.tap32 i(v
 + xdut.arm_b xdut.xdet.rclk
 + code6 code5 code4 code3 code2 code1 code0 open_tap_value close_tap_value
 let period = 3.2e-9
-let t_run = 147.6e-9
+let t_run = 144.4e-9
 let t_stop = t_run + 7.5*period + 0.3e-9
 * the operating point goes straight to gmin stepping: the direct Newton start found no
 * solution for the whole circuit at ss_cold

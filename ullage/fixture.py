@@ -85,14 +85,14 @@ def gate_chain(open_tap, close_tap):
     return "\n".join(lines)
 
 
-LOGIC_START = 6e-9
+LOGIC_START = 2e-9
 
 
 def logic(start=LOGIC_START):
     """The calibration logic in Icarus; its outputs drive the core through 200 ohm."""
     codes = " ".join(f"code{bit}" for bit in reversed(range(7)))
     digital = " ".join(f"d_code{bit}" for bit in reversed(range(7)))
-    lines = ["vrst rst_s 0 pwl(0 0 5n 0 5.1n {vdd})", f"vstart start 0 pwl(0 0 {start * 1e9:g}n 0 {start * 1e9 + 0.1:g}n {{vdd}})",
+    lines = ["vrst rst_s 0 pwl(0 0 1n 0 1.1n {vdd})", f"vstart start 0 pwl(0 0 {start * 1e9:g}n 0 {start * 1e9 + 0.1:g}n {{vdd}})",
              "aadc [ref rst_s start early] [d_ref d_rst d_start d_early] logic_in",
              ".model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
              f"alogic [d_early d_start d_rst d_ref] [d_clear d_en d_op d_disarm d_arm d_done d_fine {digital}] ullage",

@@ -26,11 +26,16 @@ def operate_edges(code, folder, name):
 GUESSES = {"tt": (14, 15), "ss_hot": (30, 31), "ss_cold": (38, 39), "ff_cold": (8, 9)}
 
 
-def trimmed_line(folder):
-    """Trim search on the launched edge, as the calibration sees the line, then the line in operation
-    at the trimmed code: the code, the launch spans tried and the tap events in operation."""
+def trimmed_code(folder):
+    """Trim search on the launched edge, as the calibration sees the line: the code and the launch
+    spans tried."""
     guesses = GUESSES.get(os.environ.get("SIGNOFF_CORNER", ""), (16, 20))
-    code, spans = trim.nearest_code(lambda code: launch_span(2 * code, folder), fixture.PERIOD, guesses)
+    return trim.nearest_code(lambda code: launch_span(2 * code, folder), fixture.PERIOD, guesses)
+
+
+def trimmed_line(folder):
+    """The trimmed code, the launch spans tried and the tap events in operation at that code."""
+    code, spans = trimmed_code(folder)
     return code, spans, {code: operate_edges(code, folder, f"code{code}")}
 
 
