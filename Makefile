@@ -8,7 +8,7 @@ OPEN ?= 10
 CLOSE ?= 16
 PHOTON ?= 1.2n
 
-.PHONY: all rtl logic typ corners mc cal opening layout extract model datasheet test
+.PHONY: all rtl logic flow typ corners mc cal opening layout extract model datasheet test
 
 all: rtl
 
@@ -17,6 +17,9 @@ rtl:
 
 logic: rtl
 	$(MAKE) -C rtl reset-test
+
+flow:
+	flow/run.sh
 
 TYP_OUT := build/signoff/typ_$(OPEN)_$(CLOSE)_$(PHOTON)
 
