@@ -8,8 +8,10 @@ VERILATOR := verilator
 DESIGN := ullage_logic.sv ullage_sar.sv
 COSIM  := $(BUILD)/ullage_cosim.vvp
 RESET_TB := $(BUILD)/reset_tb.vvp
+MODEL_TB := $(ROOT)/tests/logic/model_tb.sv
+MODEL_BENCHES := $(BUILD)/model_launch_tb.vvp $(BUILD)/model_calibration_tb.vvp
 
-.PHONY: all cosim reset-test smoke lint clean
+.PHONY: all cosim reset-test model smoke lint clean
 
 all: cosim
 
@@ -24,6 +26,12 @@ $(RESET_TB): $(ROOT)/tests/logic/reset_tb.sv $(DESIGN) | $(BUILD)
 
 reset-test: $(RESET_TB)
 	$(VVP) -n $(RESET_TB)
+
+# the behavioural model under its two testbenches, whose timescale goes first
+model: $(MODEL_BENCHES)
+
+$(BUILD)/model_%.vvp: $(MODEL_TB) ullage_model.sv $(DESIGN) | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s model_$* -o $@ $(MODEL_TB) ullage_model.sv $(DESIGN)
 
 # the deck names the model relative to the project root
 smoke: $(COSIM)
