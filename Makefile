@@ -44,8 +44,12 @@ extract: layout
 	signoff extract signoff/delay_line.toml delay_line
 	signoff extract signoff/phase_detector.toml phase_detector
 
-model:
-	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+# the model fitted at every corner, then its records under build/model, too long for CI
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+
+model: layout
+	for corner in $(MODEL_CORNERS); do $(SIM) model --corner $$corner --out build/model/fit_$$corner || exit 1; done
+	$(PYTHON) -m ullage.model records build/model $(MODEL_CORNERS)
 
 # RUNS: a whole signoff run, then any later runs whose rows replace its own
 RUNS ?= build/signoff/ullage_gate

@@ -46,13 +46,11 @@ module ullage_model #(
   end
 
   // starve dac: base branch 33 units, 2 units an lsb, half-lsb branch on fine, quarter-lsb on done
-  always @* current = UNIT * iref_scale * (33.0 + 2.0 * code + fine + 0.5 * done);
+  assign current = UNIT * iref_scale * (33.0 + 2.0 * code + fine + 0.5 * done);
 
   // stage and lead-in laws
-  always @* begin
-    step = a + b / current;
-    lead = c + d / current;
-  end
+  assign step = a + b / current;
+  assign lead = c + d / current;
 
   // launch latch: set by arm on the high reference, reset by disarm on the high reference or by
   // op on the low one, so with op it passes the reference into the line

@@ -1,3 +1,4 @@
+import csv
 import math
 import os
 import re
@@ -7,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fixture, ngspice, timing
+from . import fixture, ngspice, timing, trim
 from .cal import SPAN_RELTOL
 from .fixture import ROOT
 
@@ -15,12 +16,15 @@ from .fixture import ROOT
 UNIT_UA = 0.44
 # taps recorded on the transistors: tap 0, inner taps of both polarities and tap 32
 RECORDED = (0, 1, 8, 15, 16, 24, 31, 32)
-# settings as (code, fine, done); the held-out ones cover every binary branch between them, and the
-# half-LSB and quarter-LSB branches
+# settings as (code, fine, done)
+# The held-out settings use bit 4 alone, and bits 5, 3, 1 and 0 with the half-LSB and quarter-LSB
+# branches, none of which the fit settings use, so a wrong branch weight shows as a model error.
 FIT = ((4, 0, 0), (64, 0, 0))
 HELD_OUT = ((16, 0, 0), (43, 1, 1))
-LAUNCH_PATTERN = re.compile(r"^launch code (\d+) fine (\d) done (\d) current_ua (\S+) lead_ns (\S+) step_ns (\S+) "
-                            r"taps_ns (.*)$", re.M)
+PARAMETERS = {"a": "a_ns", "b": "b_ns_ua", "c": "c_ns", "d": "d_ns_ua"}
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+IREF_SCALES = (0.9, 0.95, 1.0, 1.05, 1.1)
+LAUNCH = re.compile(r"^launch code (\d+) fine (\d) done (\d) current_ua (\S+) lead_ns (\S+) step_ns (\S+) taps_ns (.*)$", re.M)
 
 
 class ModelError(RuntimeError):
@@ -35,7 +39,7 @@ def current(code, fine=0, done=0, iref_scale=1.0):
 def fit(currents, delays):
     """Fixed and starved parts (x, y) of delay = x + y / I, by least squares over two currents or more."""
     currents, delays = np.asarray(currents, float), np.asarray(delays, float)
-    if currents.shape != delays.shape or currents.size < 2:
+    if currents.ndim != 1 or currents.shape != delays.shape or currents.size < 2:
         raise ModelError("a fit needs two delays or more, each with its current")
     if not (np.all(np.isfinite(currents)) and np.all(np.isfinite(delays))):
         raise ModelError("a fit needs finite currents and delays")
@@ -46,17 +50,18 @@ def fit(currents, delays):
 
 
 def line_parameters(runs, iref_scale=1.0):
-    """a, b (stage) and c, d (lead-in) from tap delays in ns; runs maps setting to {tap: delay}."""
-    currents = [current(*setting, iref_scale=iref_scale) for setting in runs]
-    leads = [runs[setting][0] for setting in runs]
-    stages = [(runs[setting][32] - runs[setting][0]) / 32 for setting in runs]
+    """a, b (stage) and c, d (lead-in) from tap delays in ns; runs maps (code, fine, done) to {tap: delay}."""
+    settings = sorted(runs)
+    currents = [current(*setting, iref_scale=iref_scale) for setting in settings]
+    leads = [runs[setting][0] for setting in settings]
+    stages = [(runs[setting][32] - runs[setting][0]) / 32 for setting in settings]
     a, b = fit(currents, stages)
     c, d = fit(currents, leads)
     return {"a": a, "b": b, "c": c, "d": d}
 
 
 def tap_errors(model, transistors):
-    """Relative error of the model's tap delays against the transistors' (percent), by tap."""
+    """Relative error of the model's tap delays against the transistors' in percent, by tap."""
     if not transistors:
         raise ModelError("no transistor tap delays to compare")
     errors = {}
@@ -64,9 +69,21 @@ def tap_errors(model, transistors):
         if tap not in model:
             raise ModelError(f"the model gave no delay at tap {tap}")
         if not (math.isfinite(measured) and measured > 0 and math.isfinite(model[tap])):
-            raise ModelError(f"tap {tap}: delays {model[tap]!r} (model) and {measured!r} (transistors) are not comparable")
+            raise ModelError(f"tap {tap}: delays {model[tap]!r} (model) and {measured!r} (transistors) do not compare")
         errors[tap] = 100.0 * (model[tap] - measured) / measured
     return errors
+
+
+def worst_error(model, transistors):
+    """Signed worst tap delay error over every setting; both map a setting to {tap: delay}."""
+    if not transistors:
+        raise ModelError("no settings to compare")
+    worst = []
+    for setting in transistors:
+        if setting not in model:
+            raise ModelError(f"the model has no launch at setting {setting}")
+        worst.append(timing.worst(list(tap_errors(model[setting], transistors[setting]).values())))
+    return timing.worst(worst)
 
 
 def launched_taps(setting, folder):
@@ -83,8 +100,8 @@ def launched_taps(setting, folder):
 
 
 def build_benches(folder):
-    """The model and its testbenches in Icarus, in a folder of the run's own."""
-    folder = Path(folder)
+    """The model under its testbenches in Icarus, built in a folder of the caller's own."""
+    folder = Path(folder).resolve()
     done = subprocess.run(["make", "-s", "-C", str(ROOT / "rtl"), "model", f"BUILD={folder}"], capture_output=True, text=True)
     if done.returncode != 0:
         raise ModelError(f"the model did not compile:\n{done.stdout}{done.stderr}")
@@ -92,40 +109,60 @@ def build_benches(folder):
 
 
 def plusargs(parameters, iref_scale):
-    return [f"+{name}={parameters[name]:.9g}" for name in ("a", "b", "c", "d")] + [f"+iref_scale={iref_scale:.9g}"]
+    return [f"+{name}={parameters[name]:.9g}" for name in PARAMETERS] + [f"+iref_scale={iref_scale:.9g}"]
 
 
 def simulate(bench, arguments):
+    bench = Path(bench)
+    if not bench.is_file():
+        raise ModelError(f"{bench}: no compiled testbench")
     done = subprocess.run(["vvp", "-n", str(bench), *arguments], capture_output=True, text=True)
-    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
+    if done.returncode != 0 or re.search(r"FATAL|ERROR", done.stdout + done.stderr):
         raise ModelError(f"{bench.name} {' '.join(arguments)} failed:\n{done.stdout}{done.stderr}")
     return done.stdout
 
 
 def parse_launches(text):
-    """Tap delays of every launch that the model's launch testbench printed, by (code, fine, done)."""
+    """Every launch that the launch testbench printed, by (code, fine, done); delays in ns."""
     launches = {}
-    for code, fine, done, amps, lead, step, taps in LAUNCH_PATTERN.findall(text):
-        values = [float(word) for word in taps.split()]
-        numbers = [float(amps), float(lead), float(step)] + values
-        if len(values) != fixture.TAPS or not all(math.isfinite(value) for value in numbers):
+    for code, fine, done, amps, lead, step, taps in LAUNCH.findall(text):
+        try:
+            delays = [float(word) for word in taps.split()]
+            numbers = [float(amps), float(lead), float(step)] + delays
+        except ValueError:
+            raise ModelError(f"garbled launch of code {code}") from None
+        if len(delays) != fixture.TAPS or not all(math.isfinite(number) for number in numbers):
             raise ModelError(f"garbled launch of code {code}: {taps!r}")
         launches[int(code), int(fine), int(done)] = {"current": float(amps), "lead": float(lead), "step": float(step),
-                                                     "taps": np.array(values)}
+                                                     "taps": np.array(delays)}
     found = re.search(r"^launches = (\d+)$", text, re.M)
     if not launches or found is None or int(found[1]) != len(launches):
         raise ModelError("the launch testbench did not print every launch")
     return launches
 
 
-def model_launches(folder, parameters, first, last, done=0, iref_scale=1.0):
-    """Launches of the model over settings first to last (2 x code + fine) in Icarus."""
-    output = simulate(Path(folder) / "model_launch_tb.vvp",
+def model_launches(benches, parameters, first, last, done=0, iref_scale=1.0):
+    """Launches of the model in Icarus over settings first to last, each 2 x code + fine."""
+    output = simulate(Path(benches) / "model_launch_tb.vvp",
                       [f"+first={first}", f"+last={last}", f"+done={done}", *plusargs(parameters, iref_scale)])
     launches = parse_launches(output)
     if len(launches) != last - first + 1:
         raise ModelError(f"{len(launches)} launches printed for settings {first} to {last}")
     return launches
+
+
+def model_calibration(benches, parameters, iref_scale):
+    """Searched code and fine bit, cycles from start to done and span after done, logic and model in Icarus."""
+    output = simulate(Path(benches) / "model_calibration_tb.vvp", plusargs(parameters, iref_scale))
+    found = dict(re.findall(r"^(\w+) = (\S+)$", output, re.M))
+    names = ("cycles", "searched_code", "searched_fine", "current_ua", "lead_ns", "span_ns")
+    try:
+        result = {name: float(found[name]) for name in names}
+    except (KeyError, ValueError):
+        raise ModelError(f"the calibration testbench printed no {', '.join(names)}:\n{output}") from None
+    if not all(math.isfinite(value) for value in result.values()):
+        raise ModelError(f"the calibration testbench printed a value that is not a number:\n{output}")
+    return result
 
 
 def main():
@@ -135,35 +172,113 @@ def main():
     fitted = {setting: launched_taps(setting, folder) for setting in FIT}
     held = {setting: launched_taps(setting, folder) for setting in HELD_OUT}
     parameters = line_parameters(fitted, iref_scale)
+
     benches = build_benches(folder / "rtl")
+    model, steps = {}, {}
+    for code, fine, done in HELD_OUT:
+        launch = model_launches(benches, parameters, 2 * code + fine, 2 * code + fine, done, iref_scale)[code, fine, done]
+        model[code, fine, done] = {k: launch["taps"][k] for k in RECORDED}
+        steps[code, fine, done] = launch["step"]
+    worst = worst_error(model, held)
 
-    worst = []
-    steps = {}
-    for setting in HELD_OUT:
-        code, fine, done = setting
-        launch = model_launches(benches, parameters, 2 * code + fine, 2 * code + fine, done, iref_scale)[setting]
-        model = {k: launch["taps"][k] for k in RECORDED}
-        errors = tap_errors(model, held[setting])
-        steps[setting] = launch["step"]
+    for setting, taps in fitted.items():
+        print(f"fit code {setting[0]:3d}: lead {taps[0] * 1e3:.2f} ps, span {(taps[32] - taps[0]) * 1e3:.2f} ps")
+    for setting, taps in held.items():
+        errors = tap_errors(model[setting], taps)
         for k in RECORDED:
-            print(f"code {code:3d} fine {fine} done {done} tap {k:2d}: model {model[k] * 1e3:8.2f} ps, "
-                  f"transistors {held[setting][k] * 1e3:8.2f} ps, error {errors[k]:+.3f} %")
-        worst.append(timing.worst(list(errors.values())))
-
-    for setting in FIT:
-        code, fine, done = setting
-        print(f"fit code {code:3d}: lead {fitted[setting][0] * 1e3:.2f} ps, span {(fitted[setting][32] - fitted[setting][0]) * 1e3:.2f} ps")
-    print(f"a_ns = {parameters['a']:.6f}")
-    print(f"b_ns_ua = {parameters['b']:.6f}")
-    print(f"c_ns = {parameters['c']:.6f}")
-    print(f"d_ns_ua = {parameters['d']:.6f}")
+            print(f"code {setting[0]:3d} fine {setting[1]} done {setting[2]} tap {k:2d}: model {model[setting][k] * 1e3:8.2f} ps, "
+                  f"transistors {taps[k] * 1e3:8.2f} ps, error {errors[k]:+.3f} %")
+    for name, figure in PARAMETERS.items():
+        print(f"{figure} = {parameters[name]:.6f}")
     for (code, fine, done), step in steps.items():
         print(f"step_ps_code{code}_fine{fine}_done{done} = {step * 1e3:.3f}")
-    signed = timing.worst(worst)
-    print(f"tap_delay_error_signed_pct = {signed:.3f}")
-    print(f"tap_delay_error_pct = {abs(signed):.3f}")
+    print(f"tap_delay_error_signed_pct = {worst:.3f}")
+    print(f"tap_delay_error_pct = {abs(worst):.3f}")
+    return 0
+
+
+def read_fit(log):
+    """The fitted parameters among a model bench's printed figures."""
+    path = Path(log)
+    if not path.is_file():
+        raise ModelError(f"{path}: no model bench output")
+    found = dict(re.findall(r"^(\w+) = (\S+)$", path.read_text(), re.M))
+    try:
+        parameters = {name: float(found[figure]) for name, figure in PARAMETERS.items()}
+    except (KeyError, ValueError):
+        raise ModelError(f"{path}: the fit ({', '.join(PARAMETERS.values())}) is missing or unreadable") from None
+    if not all(math.isfinite(value) for value in parameters.values()):
+        raise ModelError(f"{path}: a fitted parameter is not a number")
+    return parameters
+
+
+def write_records(path, note, rows):
+    with Path(path).open("w", newline="") as file:
+        file.write(f"# {note}\n")
+        writer = csv.DictWriter(file, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def tap_records(corner, launches):
+    """Tap delays, span and tap DNL at every setting, and the span step to the next code."""
+    rows = []
+    for (code, fine, done), launch in sorted(launches.items()):
+        taps = launch["taps"]
+        following = launches.get((code + 1, fine, done))
+        rows.append({
+            "source": "model", "corner": corner, "code": code, "fine": fine, "done": done,
+            "current_ua": f"{launch['current']:.4f}", "lead_ps": f"{launch['lead'] * 1e3:.3f}",
+            "step_ps": f"{launch['step'] * 1e3:.3f}", "span_ps": f"{(taps[-1] - taps[0]) * 1e3:.3f}",
+            "span_step_per_lsb_ps": "" if following is None else
+            f"{((taps[-1] - taps[0]) - (following['taps'][-1] - following['taps'][0])) * 1e3:.3f}",
+            "tap_dnl_max_step": f"{np.max(np.abs(timing.dnl(taps))):.6f}",
+            **{f"tap{k}_ps": f"{taps[k] * 1e3:.3f}" for k in range(fixture.TAPS)}})
+    return rows
+
+
+def calibration_record(corner, benches, parameters, iref_scale):
+    """The logic's search on the model against the best setting of the model's own launch spans."""
+    result = model_calibration(benches, parameters, iref_scale)
+    launches = model_launches(benches, parameters, 0, 255, 0, iref_scale)
+    spans = {2 * code + fine: launch["taps"][-1] - launch["taps"][0] for (code, fine, _), launch in launches.items()}
+    best = trim.best_code(spans, fixture.PERIOD * 1e9)
+    searched = 2 * int(result["searched_code"]) + int(result["searched_fine"])
+    return {
+        "source": "model", "corner": corner, "iref_scale": f"{iref_scale:.2f}",
+        "searched_code": searched >> 1, "searched_fine": searched & 1, "best_code": best >> 1, "best_fine": best & 1,
+        "code_error_lsb": f"{abs(searched - best) / 2:.1f}", "cycles": f"{result['cycles']:.2f}",
+        "current_ua": f"{result['current_ua']:.4f}", "span_ns": f"{result['span_ns']:.4f}",
+        "span_error_ps": f"{(result['span_ns'] - fixture.PERIOD * 1e9) * 1e3:+.1f}"}
+
+
+def records(out, corners):
+    """Tap delay and DNL at every setting, and the calibration over the reference current, at each corner."""
+    out = Path(out)
+    benches = build_benches(out / "rtl")
+    calibration = []
+    for corner in corners:
+        run = out / f"fit_{corner}"
+        parameters = read_fit(run / "spec" / "model" / corner / "command.log")
+        note = (f"behavioural model rtl/ullage_model.sv at {corner}, parameters fitted by the model bench in {run}; "
+                f"a {parameters['a']:.6f} ns, b {parameters['b']:.6f} ns x uA, c {parameters['c']:.6f} ns, "
+                f"d {parameters['d']:.6f} ns x uA")
+        launches = model_launches(benches, parameters, 0, 255)
+        write_records(out / f"taps_{corner}.csv", note + "; the model has one stage law, so its tap DNL is zero",
+                      tap_records(corner, launches))
+        for iref_scale in IREF_SCALES:
+            calibration.append(calibration_record(corner, benches, parameters, iref_scale))
+        print(f"{corner}: {run}, {len(launches)} settings written to {out / f'taps_{corner}.csv'}")
+    write_records(out / "calibration.csv", "behavioural model rtl/ullage_model.sv with the logic's search, parameters "
+                  "fitted by the model bench at each corner in " + str(out) + "/fit_CORNER; detector offset 0 and an "
+                  "exact replica", calibration)
+    for row in calibration:
+        print(f"{row['corner']:8s} iref {row['iref_scale']}: code {row['searched_code']:3d} fine {row['searched_fine']}, "
+              f"best {row['best_code']:3d} fine {row['best_fine']}, span error {row['span_error_ps']} ps (model)")
     return 0
 
 
 if __name__ == "__main__":
+    if len(sys.argv) > 2 and sys.argv[1] == "records":
+        sys.exit(records(sys.argv[2], sys.argv[3:] or CORNERS))
     sys.exit(main())

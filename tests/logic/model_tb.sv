@@ -38,13 +38,18 @@ module model_launch_tb;
       end
   end
 
+  // a nan or an infinity fails the second test
+  function automatic bit usable(input real value);
+    return value > 0.0 && value - value == 0.0;
+  endfunction
+
   // one launch as the logic makes it: armed on a falling edge, reset one period after the launch
   task automatic launch(input int value);
     @(negedge ref_clk);
     {code, fine} = value[7:0];
     repeat (2) @(negedge ref_clk);
-    if (!(lead > 0.0 && step > 0.0))
-      $fatal(1, "setting %0d: lead %g ns and step %g ns must be positive", value, lead, step);
+    if (!(usable(lead) && usable(step)))
+      $fatal(1, "setting %0d: lead %g ns and step %g ns must be positive and finite", value, lead, step);
     arm = 1'b1;
     disarm = 1'b0;
     @(posedge ref_clk);
