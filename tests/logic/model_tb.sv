@@ -77,19 +77,19 @@ module model_launch_tb;
   // settings in half-LSB steps, 2 x code + fine, from first to last
   int first = 0;
   int last;
-  int setting;
+  int quarter = 0;
 
   initial begin
     if ($value$plusargs("first=%d", first)) ;
     last = first;
     if ($value$plusargs("last=%d", last)) ;
-    if ($value$plusargs("done=%d", setting))
-      done = setting[0];
+    if ($value$plusargs("done=%d", quarter)) ;
+    done = quarter != 0;
     if (first < 0 || last > 255 || last < first)
       $fatal(1, "settings %0d to %0d outside 0 to 255", first, last);
 
     clear = 1'b0;
-    for (setting = first; setting <= last; setting++)
+    for (int setting = first; setting <= last; setting++)
       launch(setting);
     $display("launches = %0d", last - first + 1);
     $finish;
