@@ -192,7 +192,8 @@ Odd steps 0.13 step long after trimming
    0.293 step, a thin margin; ``dac_range`` was run again at all corners and all three rows stay met.
 
 Tap DNL under mismatch: where the spread comes from
-   The extracted line gave 0.401 step worst of 20 samples at tt (6 of 20 over 0.3). Eight samples of
+   The extracted line gave 0.401 step worst of 20 samples at tt (6 of 20 over 0.3, CI run of 8b88b34;
+   0.399 in that of f89bdb1, whose bench tap load draws one sample for both receivers). Eight samples of
    the schematic line at tt (``line_dnl``, mismatch switched off in one group of devices at a time
    with the kit's ``mm_ok`` instance flag, scratch runs outside CI) give an rms DNL of 0.126 step
    with every device drawn, 0.102 with the starve DAC's devices fixed, 0.101 with the tap buffers

@@ -12,27 +12,27 @@ estimated wire loads.
 | range_fast_end | at most 2.6 | 2.264 | ns | ss_cold iref_scale=0.9 | 12 | met on the schematic | `build/signoff/ullage_gate` |
 | range_slow_end | at least 3.8 | 3.991 | ns | ff_cold iref_scale=1.1 | 12 | met on the schematic | `build/signoff/ullage_gate` |
 | slowest_line | at most 8 | 7.516 | ns | ss_cold iref_scale=0.9 | 12 | met on the schematic | `build/signoff/ullage_gate` |
-| tap_dnl | at most 0.3 | 0.4008 | step | tt sample 1 | 20 | missed on the schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | at most 0.15 | 0.4008 | step | tt sample 1 | 20 | missed on the schematic (stretch) | `build/signoff/ullage_gate` |
-| span_error | at least -50, at most 50 | -46.3 | ps | ss_cold | 4 | met on the schematic | `build/signoff/ullage_gate` |
-| cal_cycles | at most 100 | 43.73 | cycles | ss_cold | 4 | met on the schematic | `build/signoff/ullage_gate` |
+| tap_dnl | at most 0.3 | 0.3992 | step | tt sample 1 | 20 | missed on the schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | at most 0.15 | 0.3992 | step | tt sample 1 | 20 | missed on the schematic (stretch) | `build/signoff/ullage_gate` |
+| span_error | at least -50, at most 50 | -46.1 | ps | ss_cold | 4 | met on the schematic | `build/signoff/ullage_gate` |
+| cal_cycles | at most 100 | 43.98 | cycles | ss_cold | 4 | met on the schematic | `build/signoff/ullage_gate` |
 | function_typ | at least 1 | 1 |  | tt | 1 | met on the schematic | `build/signoff/ullage_gate` |
 | function | at least 1 | 1 |  | tt | 4 | met on the schematic | `build/signoff/ullage_gate` |
-| core_power | at most 1000 | 972.4 | uW | tt | 1 | met on the schematic | `build/signoff/ullage_gate` |
-| gate_width | at least 0.4, at most 0.8 | 0.6287 | ns | ss_cold | 4 | met on the schematic | `build/signoff/ullage_gate` |
+| core_power | at most 1000 | 972.8 | uW | tt | 1 | met on the schematic | `build/signoff/ullage_gate` |
+| gate_width | at least 0.4, at most 0.8 | 0.6272 | ns | ss_cold | 4 | met on the schematic | `build/signoff/ullage_gate` |
 | photon_outside | at most 0 | 0 |  | tt | 4 | met on the schematic | `build/signoff/ullage_gate` |
 | photon_inside | at most 0 | 0 |  | tt | 4 | met on the schematic | `build/signoff/ullage_gate` |
-| cal_code_error | at most 1 | 0.5 | LSB | tt iref_scale=0.9 | 3 | met on the schematic | `build/signoff/ullage_gate` |
+| cal_code_error | at most 1 | 0 | LSB | tt iref_scale=0.9 | 3 | met on the schematic | `build/signoff/ullage_gate` |
 | model_tap_delay | at most 5 | | % | | | not measured; see `signoff/pending` | |
 | logic_bench | at most 0 | |  | | | not measured; see `signoff/pending` | |
 | logic_reset | at most 0 | 0 |  | tt | 1 | met | `build/signoff/ullage_gate` |
 | flow_setup_slack | at least 0 | | ns | | | not measured; see `signoff/pending` | |
 | flow_hold_slack | at least 0 | | ns | | | not measured; see `signoff/pending` | |
 | flow_violations | at most 0 | |  | | | not measured; see `signoff/pending` | |
-| tap32_jitter | at most 5 | 2.136 | ps | tt | 1 | met on the schematic (stretch) | `build/signoff/ullage_gate` |
-| detector_offset | at least -8, at most 8 | -4.556 | ps | ss_cold | 4 | met on the schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | at least -8, at most 8 | -9.181 | ps | tt sample 6 | 10 | missed on the schematic | `build/signoff/ullage_gate` |
-| cal_half_step | at most 0.5 | 0.5 | LSB | tt iref_scale=0.9 | 3 | met on the schematic | `build/signoff/ullage_gate` |
+| tap32_jitter | at most 5 | 2.14 | ps | tt | 1 | met on the schematic (stretch) | `build/signoff/ullage_gate` |
+| detector_offset | at least -8, at most 8 | -4.555 | ps | ss_cold | 4 | met on the schematic | `build/signoff/ullage_gate` |
+| detector_offset_mismatch | at least -8, at most 8 | -9.177 | ps | tt sample 6 | 10 | missed on the schematic | `build/signoff/ullage_gate` |
+| cal_half_step | at most 0.5 | 0 | LSB | tt iref_scale=0.9 | 3 | met on the schematic | `build/signoff/ullage_gate` |
 | cal_currents_monotonic | at least 1 | 1 |  | tt iref_scale=0.9 | 3 | met on the schematic | `build/signoff/ullage_gate` |
 | dac_monotonic | at least 1 | 1 |  | tt | 4 | met on the schematic | `build/signoff/ullage_gate` |
 
@@ -49,9 +49,9 @@ estimated wire loads.
 | range_fast_end | ss_cold iref_scale=0.9 | 2.264 | ns | schematic | `build/signoff/ullage_gate` |
 | range_fast_end | ss_cold iref_scale=1.0 | 2.202 | ns | schematic | `build/signoff/ullage_gate` |
 | range_fast_end | ss_cold iref_scale=1.1 | 2.153 | ns | schematic | `build/signoff/ullage_gate` |
-| range_fast_end | ff_cold iref_scale=0.9 | 1.184 | ns | schematic | `build/signoff/ullage_gate` |
-| range_fast_end | ff_cold iref_scale=1.0 | 1.138 | ns | schematic | `build/signoff/ullage_gate` |
-| range_fast_end | ff_cold iref_scale=1.1 | 1.101 | ns | schematic | `build/signoff/ullage_gate` |
+| range_fast_end | ff_cold iref_scale=0.9 | 1.183 | ns | schematic | `build/signoff/ullage_gate` |
+| range_fast_end | ff_cold iref_scale=1.0 | 1.137 | ns | schematic | `build/signoff/ullage_gate` |
+| range_fast_end | ff_cold iref_scale=1.1 | 1.1 | ns | schematic | `build/signoff/ullage_gate` |
 | range_slow_end | tt iref_scale=0.9 | 5.119 | ns | schematic | `build/signoff/ullage_gate` |
 | range_slow_end | tt iref_scale=1.0 | 4.795 | ns | schematic | `build/signoff/ullage_gate` |
 | range_slow_end | tt iref_scale=1.1 | 4.519 | ns | schematic | `build/signoff/ullage_gate` |
@@ -76,64 +76,64 @@ estimated wire loads.
 | slowest_line | ff_cold iref_scale=0.9 | 4.54 | ns | schematic | `build/signoff/ullage_gate` |
 | slowest_line | ff_cold iref_scale=1.0 | 4.241 | ns | schematic | `build/signoff/ullage_gate` |
 | slowest_line | ff_cold iref_scale=1.1 | 3.991 | ns | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 1 | 0.4008 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 2 | 0.2532 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 3 | 0.2015 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 4 | 0.3337 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 5 | 0.3308 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 6 | 0.3441 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 7 | 0.2186 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 8 | 0.1717 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 9 | 0.2223 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 10 | 0.2395 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 11 | 0.1888 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 12 | 0.2801 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 13 | 0.1966 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 14 | 0.2829 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 15 | 0.2562 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 16 | 0.3491 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 17 | 0.1894 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 18 | 0.2176 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 19 | 0.337 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 20 | 0.1801 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 1 | 0.4008 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 2 | 0.2532 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 3 | 0.2015 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 4 | 0.3337 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 5 | 0.3308 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 6 | 0.3441 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 7 | 0.2186 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 8 | 0.1717 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 9 | 0.2223 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 10 | 0.2395 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 11 | 0.1888 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 12 | 0.2801 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 13 | 0.1966 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 14 | 0.2829 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 15 | 0.2562 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 16 | 0.3491 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 17 | 0.1894 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 18 | 0.2176 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 19 | 0.337 | step | schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 20 | 0.1801 | step | schematic | `build/signoff/ullage_gate` |
-| span_error | tt | 2.1 | ps | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 1 | 0.3992 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 2 | 0.2575 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 3 | 0.2055 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 4 | 0.3377 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 5 | 0.3386 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 6 | 0.3508 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 7 | 0.2198 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 8 | 0.173 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 9 | 0.2299 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 10 | 0.2399 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 11 | 0.1828 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 12 | 0.2849 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 13 | 0.1914 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 14 | 0.2757 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 15 | 0.247 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 16 | 0.3471 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 17 | 0.1857 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 18 | 0.2239 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 19 | 0.3416 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 20 | 0.1743 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 1 | 0.3992 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 2 | 0.2575 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 3 | 0.2055 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 4 | 0.3377 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 5 | 0.3386 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 6 | 0.3508 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 7 | 0.2198 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 8 | 0.173 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 9 | 0.2299 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 10 | 0.2399 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 11 | 0.1828 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 12 | 0.2849 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 13 | 0.1914 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 14 | 0.2757 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 15 | 0.247 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 16 | 0.3471 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 17 | 0.1857 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 18 | 0.2239 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 19 | 0.3416 | step | schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 20 | 0.1743 | step | schematic | `build/signoff/ullage_gate` |
+| span_error | tt | 2.5 | ps | schematic | `build/signoff/ullage_gate` |
 | span_error | ss_hot | -43.3 | ps | schematic | `build/signoff/ullage_gate` |
-| span_error | ss_cold | -46.3 | ps | schematic | `build/signoff/ullage_gate` |
-| span_error | ff_cold | 26.9 | ps | schematic | `build/signoff/ullage_gate` |
-| cal_cycles | tt | 43.73 | cycles | schematic | `build/signoff/ullage_gate` |
-| cal_cycles | ss_hot | 43.73 | cycles | schematic | `build/signoff/ullage_gate` |
-| cal_cycles | ss_cold | 43.73 | cycles | schematic | `build/signoff/ullage_gate` |
-| cal_cycles | ff_cold | 43.73 | cycles | schematic | `build/signoff/ullage_gate` |
+| span_error | ss_cold | -46.1 | ps | schematic | `build/signoff/ullage_gate` |
+| span_error | ff_cold | 27 | ps | schematic | `build/signoff/ullage_gate` |
+| cal_cycles | tt | 43.98 | cycles | schematic | `build/signoff/ullage_gate` |
+| cal_cycles | ss_hot | 43.98 | cycles | schematic | `build/signoff/ullage_gate` |
+| cal_cycles | ss_cold | 43.98 | cycles | schematic | `build/signoff/ullage_gate` |
+| cal_cycles | ff_cold | 43.98 | cycles | schematic | `build/signoff/ullage_gate` |
 | function_typ | tt | 1 |  | schematic | `build/signoff/ullage_gate` |
 | function | tt | 1 |  | schematic | `build/signoff/ullage_gate` |
 | function | ss_hot | 1 |  | schematic | `build/signoff/ullage_gate` |
 | function | ss_cold | 1 |  | schematic | `build/signoff/ullage_gate` |
 | function | ff_cold | 1 |  | schematic | `build/signoff/ullage_gate` |
-| core_power | tt | 972.4 | uW | schematic | `build/signoff/ullage_gate` |
-| gate_width | tt | 0.6108 | ns | schematic | `build/signoff/ullage_gate` |
-| gate_width | ss_hot | 0.6277 | ns | schematic | `build/signoff/ullage_gate` |
-| gate_width | ss_cold | 0.6287 | ns | schematic | `build/signoff/ullage_gate` |
-| gate_width | ff_cold | 0.5969 | ns | schematic | `build/signoff/ullage_gate` |
+| core_power | tt | 972.8 | uW | schematic | `build/signoff/ullage_gate` |
+| gate_width | tt | 0.6075 | ns | schematic | `build/signoff/ullage_gate` |
+| gate_width | ss_hot | 0.6253 | ns | schematic | `build/signoff/ullage_gate` |
+| gate_width | ss_cold | 0.6272 | ns | schematic | `build/signoff/ullage_gate` |
+| gate_width | ff_cold | 0.5921 | ns | schematic | `build/signoff/ullage_gate` |
 | photon_outside | tt | 0 |  | schematic | `build/signoff/ullage_gate` |
 | photon_outside | ss_hot | 0 |  | schematic | `build/signoff/ullage_gate` |
 | photon_outside | ss_cold | 0 |  | schematic | `build/signoff/ullage_gate` |
@@ -142,26 +142,26 @@ estimated wire loads.
 | photon_inside | ss_hot | 0 |  | schematic | `build/signoff/ullage_gate` |
 | photon_inside | ss_cold | 0 |  | schematic | `build/signoff/ullage_gate` |
 | photon_inside | ff_cold | 0 |  | schematic | `build/signoff/ullage_gate` |
-| cal_code_error | tt iref_scale=0.9 | 0.5 | LSB | schematic | `build/signoff/ullage_gate` |
+| cal_code_error | tt iref_scale=0.9 | 0 | LSB | schematic | `build/signoff/ullage_gate` |
 | cal_code_error | tt iref_scale=1.0 | 0 | LSB | schematic | `build/signoff/ullage_gate` |
 | cal_code_error | tt iref_scale=1.1 | 0 | LSB | schematic | `build/signoff/ullage_gate` |
 | logic_reset | tt | 0 |  | configured | `build/signoff/ullage_gate` |
-| tap32_jitter | tt | 2.136 | ps | schematic | `build/signoff/ullage_gate` |
-| detector_offset | tt | -1.016 | ps | schematic | `build/signoff/ullage_gate` |
-| detector_offset | ss_hot | -3.761 | ps | schematic | `build/signoff/ullage_gate` |
-| detector_offset | ss_cold | -4.556 | ps | schematic | `build/signoff/ullage_gate` |
-| detector_offset | ff_cold | -0.434 | ps | schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | tt sample 1 | -8.746 | ps | schematic | `build/signoff/ullage_gate` |
+| tap32_jitter | tt | 2.14 | ps | schematic | `build/signoff/ullage_gate` |
+| detector_offset | tt | -1.019 | ps | schematic | `build/signoff/ullage_gate` |
+| detector_offset | ss_hot | -3.757 | ps | schematic | `build/signoff/ullage_gate` |
+| detector_offset | ss_cold | -4.555 | ps | schematic | `build/signoff/ullage_gate` |
+| detector_offset | ff_cold | -0.43 | ps | schematic | `build/signoff/ullage_gate` |
+| detector_offset_mismatch | tt sample 1 | -8.748 | ps | schematic | `build/signoff/ullage_gate` |
 | detector_offset_mismatch | tt sample 2 | 2.129 | ps | schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | tt sample 3 | -3.182 | ps | schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | tt sample 4 | -9.133 | ps | schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | tt sample 5 | 1.411 | ps | schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | tt sample 6 | -9.181 | ps | schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | tt sample 7 | 7.625 | ps | schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | tt sample 8 | -2.69 | ps | schematic | `build/signoff/ullage_gate` |
+| detector_offset_mismatch | tt sample 3 | -3.185 | ps | schematic | `build/signoff/ullage_gate` |
+| detector_offset_mismatch | tt sample 4 | -9.132 | ps | schematic | `build/signoff/ullage_gate` |
+| detector_offset_mismatch | tt sample 5 | 1.412 | ps | schematic | `build/signoff/ullage_gate` |
+| detector_offset_mismatch | tt sample 6 | -9.177 | ps | schematic | `build/signoff/ullage_gate` |
+| detector_offset_mismatch | tt sample 7 | 7.628 | ps | schematic | `build/signoff/ullage_gate` |
+| detector_offset_mismatch | tt sample 8 | -2.674 | ps | schematic | `build/signoff/ullage_gate` |
 | detector_offset_mismatch | tt sample 9 | -4.735 | ps | schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | tt sample 10 | 1.82 | ps | schematic | `build/signoff/ullage_gate` |
-| cal_half_step | tt iref_scale=0.9 | 0.5 | LSB | schematic | `build/signoff/ullage_gate` |
+| detector_offset_mismatch | tt sample 10 | 1.817 | ps | schematic | `build/signoff/ullage_gate` |
+| cal_half_step | tt iref_scale=0.9 | 0 | LSB | schematic | `build/signoff/ullage_gate` |
 | cal_half_step | tt iref_scale=1.0 | 0 | LSB | schematic | `build/signoff/ullage_gate` |
 | cal_half_step | tt iref_scale=1.1 | 0 | LSB | schematic | `build/signoff/ullage_gate` |
 | cal_currents_monotonic | tt iref_scale=0.9 | 1 |  | schematic | `build/signoff/ullage_gate` |
