@@ -6,7 +6,8 @@ worst corner. A second reading of the plan added R8 to R11. R12 to R17 come from
 first landed circuit, and R18 to R23 from the review of the changed plan (tap receivers, a searched
 half-LSB bit with quarter-LSB centring, four periods a decision) that answered R12. R24 to R27 come
 from the review of the changed phase detector, which compares the two edges as ramps, before it was
-drawn. Each row gives the failing case, its severity, the fix and the test or run that covers it. "Pending" means the covering check is listed
+drawn. R28 to R32 come from the review of the plan of the gate-control logic (``doc/gate_control.rst``),
+which is not built. Each row gives the failing case, its severity, the fix and the test or run that covers it. "Pending" means the covering check is listed
 in ``signoff/pending`` and does not yet bind.
 
 .. list-table::
@@ -223,3 +224,40 @@ in ``signoff/pending`` and does not yet bind.
        drawn clock wire is then the line's tap wiring and route, 4.41 fF, and tap 32's route outside
        the detector makes up the same total. ``top`` measures the span from tap 0 and tap 32 themselves.
      - ``top`` row ``span_error`` at every corner
+   * - R28
+     - Gates of 1 to 3 taps in the gate-control plan: the front end's count window is high for under
+       0.11 ns at width 1 (tt), shorter than the capture flop's smallest clock pulse (0.15 to
+       0.27 ns), and at width 1 the disarm PMOS turns on while the recharge pulse may still be on.
+     - major
+     - Not built. The plan must clamp the width to 4 taps or more and run the photon bench at width 4
+       at every corner.
+     - row ``logic_bench``, pending
+   * - R29
+     - The plan lets ``open_tap``, ``width`` and ``dwell`` change 6.4 ns after ``load``, while a
+       two-flop synchroniser and an edge detect take them up to 12.8 ns after it.
+     - major
+     - Not built. Hold the inputs four periods, or capture them on the synchronised edge.
+     - row ``logic_bench``, pending
+   * - R30
+     - ``photon`` and ``valid`` change at a phase that moves over 3.1 ns of the period with OPEN, so a
+       reader clocked by the reference meets their change inside its setup and hold window in every
+       period at some OPEN.
+     - major
+     - Not built. Count in the window's clock domain and hand the totals over once a step.
+     - row ``logic_bench``, pending
+   * - R31
+     - No transistor run takes a select step: in ``top`` the first valid capture after the first
+       sliding step falls after the end of the run, so the wrap and a carry through all select bits
+       rest on two runs of the gate former alone.
+     - major
+     - Not built. A step case at OPEN 31, width 15, with a photon in the first valid gate after the
+       step, at every corner, within the CI time.
+     - row ``logic_bench``, pending
+   * - R32
+     - Seven minor findings on the same plan: a capture delay taken from unloaded timing tables, ``valid``
+       sampled from a flop that the blanking clears, no CPU figure, the whole-circuit target's width
+       mapping, no time constant for the count latch, the window clock left unconstrained in the
+       flow, and a calibration port named differently from the plan.
+     - minor
+     - Not built; each goes into the plan before it is built.
+     - row ``logic_bench``, pending

@@ -472,3 +472,12 @@ Reset test saw unknown outputs at power-up
 Stray file in the project root after a control script
    In an ngspice control block ``>`` redirects output, so ``let x = (a > 0.6)`` wrote a file named
    ``0.6)``. Control scripts compare with ``gt``.
+
+Behavioural model
+-----------------
+
+Model launch at code 0 with no current
+   A model launch at code 0 printed zero current, an infinite lead-in and step, and zero tap delays.
+   The DAC and delay laws were ``always @*`` blocks, which wait for an input event, and code 0 never
+   changed at time 0. They are continuous assignments now, and the launch testbench stops on any
+   delay that is not positive and finite.

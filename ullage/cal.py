@@ -5,7 +5,7 @@ from pathlib import Path
 from . import dac, fixture, ngspice, timing, trim
 from .dac import VALUES
 
-SEARCH_STOP = "146n"
+SEARCH_STOP = "144n"
 # span and tap-edge runs take a relative tolerance of 1e-3: against 1e-4 it moved a launch span by
 # 0.03 ps and no tap DNL figure in the fourth decimal (one extracted-line sample at tt), and it takes
 # a quarter off a span run

@@ -104,6 +104,38 @@ detector's schematic keeps its own for reference, and LVS compares its drawing w
 
 ![Start of the drawn delay line: launch latch, end dummy, stages 0 and 1](doc/layout_core.png)
 
+### Behavioural model
+
+`rtl/ullage_model.sv` is a real-number SystemVerilog model of the core that the calibration logic
+drives. The DAC gives `I = 0.44 uA x iref_scale x (33 + 2 code + fine + done/2)`, a stage delays by
+`a + b/I` and the lead-in (reference edge to tap 0) by `c + d/I`, tap k follows the launch latch by
+the lead-in and k stages, and the detector compares tap 32 with the replica clock, tap 0's instant one
+period after the launch, plus an offset. The `model` bench launches the extracted line with the
+schematic DAC at codes 4 and 64 at each corner, fits `a` to `d`, runs the model in Icarus at two
+settings that the fit did not use (code 16, and code 43 with the fine bit and `done`, which together
+use every DAC branch that the fit settings leave off), and prints the worst error of its tap delays
+(taps 0, 1, 8, 15, 16, 24, 31 and 32) against the transistors as `tap_delay_error_pct`. The stage law
+bows slightly between the fit codes, so the error is largest at tap 32 at code 16. A planted DAC
+fault (`tests/faults/dac_bit4_fingers_halved.patch`, bit 4's mirror drawn with bit 3's 16 unit fingers)
+must fail the model's agreement; it is judged at typical in a project row of its own,
+`model_tap_delay_typ`, so that the fault costs one model run.
+
+`make model` fits the four corners and writes, under `build/model/`, the tap delays of every code and
+fine bit at each corner and the model's calibration over `iref` from 0.9 to 1.1 in steps of 0.05.
+Every record says that it comes from the model. The model has one stage law, so its tap DNL is zero
+by construction; the tap DNL figures of this README come from the transistors.
+
+### Logic and its flow
+
+`flow/run.sh` runs the kit's stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2) on the
+calibration logic, from synthesis (Yosys with its built-in slang reader) to a routed design with
+filler cells, at the slow and fast Liberty corners with a 5 percent derate on both. `ref_clk` is
+constrained at 3.2 ns. Every flop is clocked on its falling edge, and the outputs must be settled
+0.6 ns before the next rising edge, where the analog core uses them. The bench `flow` prints the worst
+setup and hold slack over both corners and the count of detailed-route violations from the flow's
+own reports. The gate-control logic that operation needs (OPEN and width registers, sliding mode,
+count capture) is not built yet. Its plan is in `doc/gate_control.rst`.
+
 ## Results
 
 The table is that of one whole `signoff run signoff/ullage_gate.toml`, the sign-off part of the
@@ -216,13 +248,13 @@ The runs behind these figures:
   (OPEN 4) and a DNL of 2.385 step at tt; it was not run again.
 
 The open items in `signoff/pending` are chiefly the tap DNL under mismatch on the extracted line,
-the detector's offset under mismatch, the opening sweep outside CI, the behavioural model, the
-self-checking logic bench and the logic's flow.
+the detector's offset under mismatch, the opening sweep outside CI, and the gate-control logic with
+its self-checking bench and its planted fault.
 
 ## Use
 
 The project needs `ngspice` (45, with XSPICE `d_cosim` and its Icarus bridge `ivlng`), Icarus
-Verilog, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy, pytest and Matplotlib, a Python
+Verilog, OpenROAD-flow-scripts (`FLOW_HOME`, default `/opt/orfs/flow`) with OpenROAD and Yosys, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy, pytest and Matplotlib, a Python
 with KLayout's `klayout.db` module (`PYTHON_EXE`, default `/opt/eda/bin/python3`), and `signoff`, the
 sign-off command that runs the benches at the corners, checks the drawn blocks and judges every row
 of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every
@@ -235,8 +267,9 @@ PHOTON is counted from the window origin, the SPAD-node opening that OPEN = 0 wo
 period. Other targets: `make corners` and `make mc` (corner and mismatch benches), `make cal` (the
 calibration proof), `make opening` (the opening sweep at every corner, outside CI), `make layout`
 (the GDS of both drawn cells under `build/layout`), `make extract` (their extracted netlists under
-`build/extracted`), `make rtl` (the Icarus model for `d_cosim`) and `make datasheet`. `make model`
-stops with a message, since the behavioural model is not built yet.
+`build/extracted`), `make rtl` (the Icarus model for `d_cosim`), `make model` (the behavioural model
+fitted at the four corners, and its records), `make flow` (the logic's OpenROAD flow) and `make
+datasheet`.
 
 ## Files
 
@@ -244,7 +277,8 @@ stops with a message, since the behavioural model is not built yet.
 |---|---|
 | `circuit/` | one SPICE subcircuit a block, and the analog top `ullage_gate` |
 | `layout/` | the klayout.db script that draws the delay line and the phase detector |
-| `rtl/` | calibration logic `ullage_logic` with its SAR, and the `d_cosim` wrapper |
+| `rtl/` | calibration logic `ullage_logic` with its SAR, the `d_cosim` wrapper and the behavioural model |
+| `flow/` | the OpenROAD flow script of the logic, its constraints and the report reader |
 | `tb/` | bench decks, the bench SPAD model, the tap load and a copy of the line's stage |
 | `ullage/` | timing measurement, trim search and the command benches |
 | `tests/` | pytest cases, the Icarus reset test, the planted faults and own test inputs |
