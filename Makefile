@@ -53,6 +53,7 @@ MODEL_CORNERS := tt ss_hot ss_cold ff_cold
 model: layout
 	for corner in $(MODEL_CORNERS); do $(SIM) model --corner $$corner --out build/model/fit_$$corner || exit 1; done
 	$(PYTHON) -m ullage.model records build/model $(MODEL_CORNERS)
+	$(PYTHON) -m ullage.model fits build/model $(MODEL_CORNERS)
 
 # RUNS: a whole signoff run, then any later runs whose rows replace its own
 RUNS ?= build/signoff/ullage_gate

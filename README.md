@@ -133,8 +133,16 @@ filler cells, at the slow and fast Liberty corners with a 5 percent derate on bo
 constrained at 3.2 ns. Every flop is clocked on its falling edge, and the outputs must be settled
 0.6 ns before the next rising edge, where the analog core uses them. The bench `flow` prints the worst
 setup and hold slack over both corners and the count of detailed-route violations from the flow's
-own reports. The gate-control logic that operation needs (OPEN and width registers, sliding mode,
-count capture) is not built yet. Its plan is in `doc/gate_control.rst`.
+own reports.
+
+The bench `logic` runs the Icarus reset test, which fails on any unknown output, then the logic's
+search on the behavioural model at each corner's fitted parameters (`tests/cases/model_fits.csv`,
+written by `make model`) and at `iref` 0.9, 1.0 and 1.1. Each search must end within one LSB of the
+model's best setting and within 100 cycles of `start`, and the bench prints the count of failed
+checks. A planted logic fault (`tests/faults/sar_early_sense_inverted.patch`, the trial bit cleared
+on the wrong sense of `early`) must raise that count. The gate-control logic that operation needs
+(OPEN and width registers, sliding mode, count capture) is not built yet, nor are its checks in this
+bench. Its plan is in `doc/gate_control.rst`.
 
 ## Results
 
