@@ -30,8 +30,10 @@ typ: rtl layout
 corners: rtl layout
 	for bench in dac_range photon gate detector top; do $(SIM) $$bench --out build/signoff/corners_$$bench || exit 1; done
 
+# the detector's mismatch row runs outside CI, from its own configuration
 mc: layout
 	$(SIM) line_dnl --corner tt --samples 20 --out build/signoff/mc
+	signoff sim tests/cases/detector_mc.toml detector --corner tt --samples 10 --out build/signoff/detector_mc
 
 cal: rtl layout
 	$(SIM) cal --corner tt

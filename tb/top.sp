@@ -10,7 +10,7 @@ ullage-gate whole circuit: calibration with the logic, then operation with two p
 * schedule: reset, start, then operation from t_run on; done comes 44 periods after start,
 * near 142.8 ns, whatever the corner, since the logic counts reference cycles
 .param t_start=2n t_run=144.4n
-.param t_inside={t_run + 5*period} t_outside={t_run + 7*period}
+.param t_inside={t_run + 4*period} t_outside={t_run + 6*period}
 
 * supplies and the reference
 vdd vdd 0 {vdd}
@@ -109,7 +109,7 @@ save vdd ref_clk start done early clr count spad photon xdut.tap0 xdut.tap32 i(v
 + code6 code5 code4 code3 code2 code1 code0 open_tap_value close_tap_value
 let period = 3.2e-9
 let t_run = 144.4e-9
-let t_stop = t_run + 7.5*period + 0.3e-9
+let t_stop = t_run + 6.5*period + 0.6e-9
 * the operating point goes straight to gmin stepping: the direct Newton start found no
 * solution for the whole circuit at ss_cold
 option noopiter
@@ -123,13 +123,15 @@ let half = vdd_level/2
 let open_tap = v(open_tap_value)[0]
 let close_tap = v(close_tap_value)[0]
 let t_power = t_run + period
-let t_power_end = t_power + 2*period
-let t_span = t_run + 2*period
+let t_power_end = t_power + period
+* span and spad-node edges in the outside photon's period, which no clr pulse reaches and whose
+* photon finds the SPAD disarmed
+let t_span = t_run + 5*period
 let t_span_late = t_span + period/2
 let t_ref_from = t_span - period
 let t_open_from = t_span + open_tap*period/32
-let t_inside = t_run + 5*period
-let t_outside = t_run + 7*period
+let t_inside = t_run + 4*period
+let t_outside = t_run + 6*period
 let t_in_from = t_inside - period
 let t_out_from = t_outside - period
 let t_idle_from = t_run + 200e-12
@@ -168,7 +170,7 @@ meas tran t_closing when v(spad)=1.25 rise=1 td=$&t_opening
 let spad_gate_ns = (t_closing - t_opening)*1e9
 let insertion_delay_ns = (t_opening - open_tap*(t_tap32 - t_tap0)/32 - t_ref)*1e9
 
-* core power over two idle periods
+* core power over one idle period, ahead of the first clr pulse
 meas tran core_current avg i(vdd) from=$&t_power to=$&t_power_end
 let core_power_uw = -core_current*vdd_level*1e6
 

@@ -24,13 +24,19 @@ def operate_edges(code, folder, name):
 # first guesses of the trim search by corner, near the codes that the search has found there;
 # they set only how many runs the search takes
 GUESSES = {"tt": (14, 15), "ss_hot": (30, 31), "ss_cold": (38, 39), "ff_cold": (8, 9)}
+# span step per code near those codes (gate bench, nominal devices); a mismatch sample starts from
+# the first guess and the code that this step predicts
+STEPS = {"tt": -69e-12, "ss_hot": -30e-12, "ss_cold": -34e-12, "ff_cold": -89e-12}
 
 
 def trimmed_code(folder):
     """Trim search on the launched edge, as the calibration sees the line: the code and the launch
     spans tried."""
-    guesses = GUESSES.get(os.environ.get("SIGNOFF_CORNER", ""), (16, 20))
-    return trim.nearest_code(lambda code: launch_span(2 * code, folder), fixture.PERIOD, guesses)
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner in STEPS:
+        return trim.nearest_code(lambda code: launch_span(2 * code, folder), fixture.PERIOD, GUESSES[corner][:1],
+                                 slope=STEPS[corner])
+    return trim.nearest_code(lambda code: launch_span(2 * code, folder), fixture.PERIOD, GUESSES.get(corner, (16, 20)))
 
 
 def trimmed_line(folder):

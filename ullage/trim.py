@@ -55,7 +55,7 @@ def interior_best(spans, period, lowest, highest):
     return best
 
 
-def nearest_code(span_of, period, guesses=(16, 20), limit=12, offset=18.5):
+def nearest_code(span_of, period, guesses=(16, 20), limit=12, offset=18.5, slope=None):
     """Code whose span lies nearest the period, on a line that gets shorter as the code rises.
 
     The span of a starved line is near a + b/(code + offset), so secant steps are taken in
@@ -78,6 +78,18 @@ def nearest_code(span_of, period, guesses=(16, 20), limit=12, offset=18.5):
 
     for code in guesses:
         span(code)
+    # one guess and a span step per code expected there: the second code is the one the step
+    # predicts, or the neighbour toward the period where that is the guess itself
+    if len(guesses) == 1 and slope is not None:
+        if slope >= 0:
+            raise TrimError("the expected span step per code must be negative")
+        guess = guesses[0]
+        predicted = int(round(guess + (period - spans[guess]) / slope))
+        if predicted == guess:
+            predicted = guess + 1 if spans[guess] >= period else guess - 1
+        span(predicted)
+    elif len(guesses) < 2:
+        raise TrimError("a trim search needs two guesses, or one with an expected span step")
     while True:
         long = [code for code in spans if spans[code] >= period]
         short = [code for code in spans if spans[code] < period]

@@ -85,3 +85,19 @@ def test_step_at_takes_the_neighbour_across_the_period():
         step_at(10, spans, PERIOD)
     with pytest.raises(TrimError):
         step_at(14, spans, PERIOD)
+
+
+def test_one_guess_with_a_step_matches_exhaustive():
+    spans = {code: line(code) for code in range(128)}
+    best = best_code(spans, PERIOD)
+    for guess in (best - 5, best, best + 3):
+        code, tried = nearest_code(line, PERIOD, (guess,), slope=line(best + 1) - line(best))
+        assert code == best
+        assert len(tried) <= 4
+
+
+def test_one_guess_needs_a_falling_step():
+    with pytest.raises(TrimError):
+        nearest_code(line, PERIOD, (20,), slope=5e-12)
+    with pytest.raises(TrimError):
+        nearest_code(line, PERIOD, (20,))
