@@ -1,6 +1,6 @@
 import pytest
 
-from ullage import datasheet
+from ullage import datasheet, model
 
 
 def rows(*numbers):
@@ -39,3 +39,254 @@ def test_rows_kept_to_their_corners():
     measured = [{"where": "tt", "value": "785"}, {"where": "ff_cold", "value": "953"}]
     assert datasheet.at_corners({"corners": ["tt"]}, measured) == measured[:1]
     assert datasheet.at_corners({}, measured) == measured
+
+
+KNOWN = {"a": 0.034, "b": 1.74, "c": 0.425, "d": 2.71}
+
+
+def bench_file(run, bench, where, name, text):
+    folder = run / "spec" / bench / where
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(text)
+    return folder
+
+
+def span_ns(code, fine=0, done=0):
+    return 32 * (KNOWN["a"] + KNOWN["b"] / model.current(code, fine, done))
+
+
+def model_log(spans=None):
+    """A model bench log as the bench prints it, for a line that follows the known laws."""
+    spans = spans or {}
+    lines = [f"fit code {code:3d}: lead 500.00 ps, span {spans.get(code, span_ns(code)) * 1e3:.2f} ps"
+             for code, _, _ in model.FIT]
+    for code, fine, done in model.HELD_OUT:
+        for tap, delay in ((0, 0.5), (32, 0.5 + span_ns(code, fine, done))):
+            lines.append(f"code {code:3d} fine {fine} done {done} tap {tap:2d}: model {delay * 1e3:8.2f} ps, "
+                         f"transistors {delay * 1e3:8.2f} ps, error +0.000 %")
+    lines += [f"{figure} = {KNOWN[name]:.6f}" for name, figure in model.PARAMETERS.items()]
+    return "\n".join(lines + ["tap_delay_error_signed_pct = -1.000", "tap_delay_error_pct = 1.000"]) + "\n"
+
+
+def photon_log(gate_ns=0.6):
+    lines = ["no photon, period 1: count 0"]
+    for offset in (-200, 0, 200):
+        judged = {-200: " (outside)", 200: " (inside)"}.get(offset, "")
+        lines.append(f"opening edge, photon {offset} ps: count {int(offset > 0)}{judged}")
+    for offset in (200, 0, -200):
+        judged = {200: " (outside)", -200: " (inside)"}.get(offset, "")
+        lines.append(f"closing edge, photon {offset} ps: count {int(offset < 0)}{judged}")
+    return "\n".join(lines + [f"spad_gate_ns = {gate_ns}", "false_counts = 0"]) + "\n"
+
+
+def test_figures_read_by_name(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("t_open              =  2.050000e-09\nwidth_ns = 0.6075\ncore_current = -8.1e-04 from= 1e-07\n")
+    assert datasheet.figures(log, ["width_ns", "t_open"]) == pytest.approx({"width_ns": 0.6075, "t_open": 2.05e-9})
+    assert datasheet.figures(log, ["core_current"])["core_current"] == pytest.approx(-8.1e-4)
+
+
+def test_missing_or_garbled_figure_fails(tmp_path):
+    log = tmp_path / "run.log"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.figures(log, ["width_ns"])
+    log.write_text("width_ns = 0.6\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.figures(log, ["span_ns"])
+    for garbled in ("width_ns = n/a\n", "width_ns = nan\n"):
+        log.write_text(garbled)
+        with pytest.raises(datasheet.DatasheetError):
+            datasheet.figures(log, ["width_ns"])
+
+
+def test_absent_bench_or_point_is_reported(tmp_path):
+    with pytest.raises(datasheet.MissingInput, match="no `model` bench"):
+        datasheet.point(tmp_path, "model", "tt")
+    bench_file(tmp_path, "dac_range", "tt_iref_scale_1.0", "run.log", "")
+    assert datasheet.point(tmp_path, "dac_range", "tt iref_scale=1.0").name == "tt_iref_scale_1.0"
+    with pytest.raises(datasheet.MissingInput, match="no run at ff_cold"):
+        datasheet.point(tmp_path, "dac_range", "ff_cold iref_scale=1.0")
+
+
+def test_model_fit_and_transistor_spans(tmp_path):
+    folder = bench_file(tmp_path, "model", "tt", "command.log", model_log())
+    parameters, spans = datasheet.model_fit(folder)
+    assert parameters == pytest.approx(KNOWN)
+    assert {setting: kind for setting, (kind, _) in spans.items()} == {
+        (4, 0, 0): "fit", (64, 0, 0): "fit", (16, 0, 0): "held out", (43, 1, 1): "held out"}
+    for setting, (_, delay) in spans.items():
+        assert delay == pytest.approx(span_ns(*setting), abs=1e-5)
+        assert datasheet.model_span(parameters, setting[0] + setting[1] / 2 + setting[2] / 4) == pytest.approx(delay, abs=1e-5)
+
+
+def test_model_span_follows_the_dac_law():
+    assert datasheet.model_span(KNOWN, 0) == pytest.approx(32 * (0.034 + 1.74 / (0.44 * 33)))
+    assert datasheet.model_span(KNOWN, 127) < datasheet.model_span(KNOWN, 0)
+
+
+def test_garbled_or_short_model_log_fails(tmp_path):
+    for text in (model_log().replace("b_ns_ua = 1.740000", "b_ns_ua = x"),
+                 model_log().replace("span ", "span x", 1),
+                 "\n".join(line for line in model_log().splitlines() if "tap 32" not in line),
+                 "\n".join(line for line in model_log().splitlines() if not line.startswith("fit code  64"))):
+        folder = bench_file(tmp_path, "model", "tt", "command.log", text)
+        with pytest.raises(datasheet.DatasheetError):
+            datasheet.model_fit(folder)
+
+
+def test_dac_range_ends_by_code(tmp_path):
+    folder = bench_file(tmp_path, "dac_range", "tt_iref_scale_1.0", "run.log",
+                        "delay_max_code_ns = 1.5040340000e+00\ndelay_min_code_ns = 4.7953800000e+00\n")
+    assert datasheet.dac_range_ends(folder) == {(0, 0, 0): pytest.approx(4.79538), (127, 0, 0): pytest.approx(1.504034)}
+    for text in ("delay_max_code_ns = 1.5\n", "delay_max_code_ns = 1.5\ndelay_min_code_ns = 4,8\n"):
+        (folder / "run.log").write_text(text)
+        with pytest.raises(datasheet.DatasheetError):
+            datasheet.dac_range_ends(folder)
+
+
+def test_photon_times_from_the_opening(tmp_path):
+    folder = bench_file(tmp_path, "photon", "tt", "run.log", photon_log(0.6))
+    photons, gate_ps = datasheet.photon_sweep(folder)
+    assert gate_ps == pytest.approx(600)
+    times = {(photon["edge"], photon["time_ps"]): (photon["counted"], photon["judged"]) for photon in photons}
+    assert times[("opening", -200)] == (False, "outside")
+    assert times[("opening", 200)] == (True, "inside")
+    assert times[("closing", 800)] == (False, "outside")
+    assert times[("closing", 400)] == (True, "inside")
+    assert len(photons) == 6
+
+
+def test_missing_or_garbled_photon_sweep_fails(tmp_path):
+    folder = tmp_path / "spec" / "photon" / "tt"
+    folder.mkdir(parents=True)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.photon_sweep(folder)
+    for text in (photon_log().replace("photon 0 ps: count 0", "photon 0 ps: count ?", 1),
+                 photon_log().replace("photon 200 ps", "photon 2OO ps", 1),
+                 photon_log().replace("spad_gate_ns", "gate"),
+                 "\n".join(line for line in photon_log().splitlines() if not line.startswith("closing"))):
+        (folder / "run.log").write_text(text)
+        with pytest.raises(datasheet.DatasheetError):
+            datasheet.photon_sweep(folder)
+
+
+def test_cell_sources_from_the_bench_netlist(tmp_path):
+    text = ("* The cells of bench gate\n* delay_line, extracted by Magic\n.subckt delay_line a b\n.ends\n"
+            "* sg13g2_buf_1\n.subckt sg13g2_buf_1 X A VDD VSS\n.ends\n* starve_dac\n.subckt starve_dac iref\n.ends\n")
+    folder = bench_file(tmp_path, "gate", "tt", "cells.spice", text)
+    extracted, schematic = datasheet.cell_sources(folder)
+    assert (extracted, schematic) == (["delay_line"], ["starve_dac"])
+    assert datasheet.source(extracted, schematic, "gate") == "extracted and schematic"
+    assert datasheet.source([], schematic, "photon") == "schematic"
+    assert datasheet.source(extracted, [], "line") == "extracted"
+    assert datasheet.source(extracted, schematic, "model") == "model"
+    assert datasheet.source([], [], "logic") == "logic"
+    (folder / "cells.spice").unlink()
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.cell_sources(folder)
+
+
+def test_reference_conditions_from_the_top_deck(tmp_path):
+    with pytest.raises(datasheet.MissingInput):
+        datasheet.reference_conditions(tmp_path)
+    deck = ".param vdd=1.2\n.param period=3.2n step={period/32}\niref vdd iref {20u*iref_scale}\n"
+    bench_file(tmp_path, "top", "tt", "run.sp", deck)
+    assert datasheet.reference_conditions(tmp_path) == pytest.approx((20, 3.2))
+    bench_file(tmp_path, "top", "tt", "run.sp", deck.replace("{20u*", "{2Ou*"))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.reference_conditions(tmp_path)
+
+
+def test_pins_fold_buses_in_port_order():
+    table = datasheet.pin_table()
+    assert "| `code[6:0]` | in |" in table and "| `osel[4:0]` | in |" in table
+    assert table.index("`ref_clk`") < table.index("`code[6:0]`") < table.index("`vss`")
+
+
+def test_curve_without_its_bench_is_reported_and_not_left_stale(tmp_path):
+    target = tmp_path / "span_vs_code.png"
+    target.write_bytes(b"stale")
+    made, note = datasheet.drawn(target, datasheet.span_plot, tmp_path)
+    assert not made and not target.exists() and "neither a `model` nor a `dac_range` bench" in note
+
+
+def test_curve_with_part_of_its_benches_says_what_is_missing(tmp_path):
+    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"):
+        bench_file(tmp_path, "dac_range", f"{corner}_iref_scale_1.0", "run.log",
+                   "delay_max_code_ns = 1.5\ndelay_min_code_ns = 4.8\n")
+    bench_file(tmp_path, "model", "tt", "command.log", model_log())
+    target = tmp_path / "span_vs_code.png"
+    made, note = datasheet.drawn(target, datasheet.span_plot, tmp_path)
+    assert made and target.stat().st_size < 100_000
+    assert "has no run at ss_hot" in note and "dac_range" not in note
+
+
+def test_garbled_bench_point_fails_the_curve(tmp_path):
+    bench_file(tmp_path, "gate", "tt", "command.log", "width_ns = 0.6O75\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.drawn(tmp_path / "gate_width.png", datasheet.gate_plot, tmp_path)
+
+
+def test_table_without_its_bench_is_reported(tmp_path):
+    table, note = datasheet.gate_table(tmp_path)
+    assert table == "" and "no `gate` bench" in note
+    bench_file(tmp_path, "gate", "tt", "command.log",
+               "trim_code = 14\nstep_at_code_ps = 69.4\nodd_even_step = -0.0643\nwidth_ns = 0.6075\n")
+    table, note = datasheet.gate_table(tmp_path)
+    assert "| tt | 14 | 69.4 | -0.064 | 0.608 |" in table and "no run at ff_cold" in note
+
+
+def test_dnl_steps_and_dac_currents(tmp_path):
+    steps = [0.01 * k - 0.1 for k in range(32)]
+    folder = bench_file(tmp_path, "line_dnl", "tt_sample_1", "command.log",
+                        "".join(f"step {k:2d} to {k + 1:2d}: {value:+.3f}\n" for k, value in enumerate(steps)))
+    assert datasheet.dnl_steps(folder) == pytest.approx(steps)
+    (folder / "command.log").write_text("".join(f"step {k:2d} to {k + 1:2d}: +0.100\n" for k in range(31)))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.dnl_steps(folder)
+    (folder / "command.log").unlink()
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.dnl_steps(folder)
+
+    sweep = "".join(f"code {code:3d} fine {fine}: sink {20 + code + fine / 2:.3f} uA, source 1.000 uA\n"
+                    for code in range(128) for fine in (0, 1))
+    folder = bench_file(tmp_path, "dac_sweep", "tt", "command.log", sweep)
+    points = datasheet.dac_currents(folder)
+    assert points[0] == (0, 20) and points[3] == pytest.approx((1.5, 21.5))
+    (folder / "command.log").write_text(sweep.replace("sink 25.000", "sink nan", 1))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.dac_currents(folder)
+
+
+def test_calibration_proof_by_point(tmp_path):
+    assert "no `cal` bench" in datasheet.proof_table(tmp_path)[1]
+    bench_file(tmp_path, "cal", "tt_iref_scale_0.9", "command.log",
+               "searched_code = 17\nsearched_fine = 0\nbest_code = 16\nbest_fine = 1\ncode_error_lsb = 0.5\n"
+               "currents_monotonic = 1\nsearch_cycles = 44.00\n")
+    table, _ = datasheet.proof_table(tmp_path)
+    assert "| tt, iref_scale 0.9 | 17, 0 | 16, 1 | 0.5 | yes | 44.00 |" in table
+    bench_file(tmp_path, "cal", "tt_iref_scale_1.0", "command.log", "searched_code = 14\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.proof_table(tmp_path)
+
+
+def test_netlists_by_bench_name_the_absent_benches(tmp_path):
+    bench_file(tmp_path, "photon", "tt", "cells.spice", "* The cells of bench photon\n* spad_frontend\n")
+    table, note = datasheet.netlist_table(tmp_path)
+    assert "| `photon` | 1 | none | `spad_frontend` |" in table
+    assert "`model`" in note and "`photon`" not in note
+
+
+def test_pin_without_a_description_fails(monkeypatch):
+    monkeypatch.delitem(datasheet.PINS, "clr")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.pin_table()
+
+
+def test_verdict_from_the_report(tmp_path):
+    assert datasheet.verdict(tmp_path) == "which recorded no verdict"
+    (tmp_path / "report.json").write_text('{"version": "1.6c", "verdict": "OPEN"}')
+    assert datasheet.verdict(tmp_path) == "which ended with verdict OPEN in signoff 1.6c"
+    (tmp_path / "report.json").write_text('{"version": "1.6c", "verd')
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.verdict(tmp_path)
