@@ -28,13 +28,18 @@ def judge(record):
     return failed
 
 
-def reset_test():
+def reset_test(folder):
     """The Icarus reset test, whose figures this bench prints as well; its failed checks count here."""
     done = subprocess.run(["make", "-s", "-C", str(ROOT / "rtl"), "reset-test"], capture_output=True, text=True)
-    print(done.stdout, end="")
+    (folder / "reset_test.log").write_text(done.stdout + done.stderr)
     found = re.search(r"^reset_failures = (\d+)$", done.stdout, re.M)
-    if found is None or not re.search(r"^unknown_outputs = \d+$", done.stdout, re.M):
+    unknown = re.search(r"^unknown_outputs = \d+$", done.stdout, re.M)
+    if found is None or unknown is None:
         raise model.ModelError(f"the reset test printed no figures:\n{done.stdout}{done.stderr}")
+    # its figures alone: the test's own failure lines stay in reset_test.log, so that a failed check
+    # reads as a count and not as a crash of this bench
+    print(unknown[0])
+    print(found[0])
     if done.returncode != 0 and int(found[1]) == 0:
         raise model.ModelError(f"the reset test failed with no failed check:\n{done.stdout}{done.stderr}")
     return int(found[1])
@@ -42,7 +47,8 @@ def reset_test():
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    failures = reset_test()
+    folder.mkdir(parents=True, exist_ok=True)
+    failures = reset_test(folder)
     benches = model.build_benches(folder / "rtl")
     for corner, parameters in model.read_fits().items():
         for iref_scale in IREF_SCALES:
