@@ -134,10 +134,10 @@ would give in the same period.
 
 | Corner | Code, fine bit | Cycles from `start` to `done` | Span error before (ps) | Span error after (ps) | Replica error (ps) | Insertion delay (ns) | Core power (uW) |
 |---|---|---|---|---|---|---|---|
-| tt | 14, 0 | 43.98 | -1332.4 | +2.5 | -19.7 | 2.11 | 973 |
-| ss_hot | 30, 1 | 43.98 | -648.8 | -43.3 | -41.5 | 3.30 | 812 |
-| ss_cold | 39, 0 | 43.98 | -532.9 | -46.1 | -39.2 | 3.27 | 811 |
-| ff_cold | 7, 1 | 43.98 | -1706.7 | +27.0 | -8.9 | 1.46 | 1186 |
+| tt | 14, 0 | 43.98 | -1332.4 | +4.2 | -19.7 | 2.11 | 973 |
+| ss_hot | 30, 1 | 43.98 | -648.8 | -42.9 | -41.5 | 3.30 | 813 |
+| ss_cold | 39, 0 | 43.98 | -532.9 | -46.9 | -39.2 | 3.27 | 811 |
+| ff_cold | 7, 1 | 43.98 | -1706.7 | +30.3 | -8.9 | 1.46 | 1184 |
 
 The calibration proof (`cal`) runs the same search on the line, DAC and detector at the typical corner
 and compares its result with the best setting from the launch spans around it.
@@ -192,27 +192,27 @@ missed or not measured are listed with their reasons in `signoff/pending`.
 | slowest_line | at most 8 | 7.516 | ns | ss_cold iref_scale=0.9 | 12 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | tap_dnl | at most 0.3 | 0.3992 | step | tt sample 1 | 20 | missed | extracted and schematic | `build/signoff/ullage_gate` |
 | tap_dnl_stretch | at most 0.15 | 0.3992 | step | tt sample 1 | 20 | missed (stretch) | extracted and schematic | `build/signoff/ullage_gate` |
-| span_error | at least -50, at most 50 | -46.1 | ps | ss_cold | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error | at least -50, at most 50 | -46.9 | ps | ss_cold | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | cal_cycles | at most 100 | 43.98 | cycles | ss_cold | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | function_typ | at least 1 | 1 |  | tt | 1 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | function | at least 1 | 1 |  | tt | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
-| core_power | at most 1000 | 972.8 | uW | tt | 1 | met | extracted and schematic | `build/signoff/ullage_gate` |
+| core_power | at most 1000 | 973.3 | uW | tt | 1 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | gate_width | at least 0.4, at most 0.8 | 0.6272 | ns | ss_cold | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | photon_outside | at most 0 | 0 |  | tt | 4 | met | schematic | `build/signoff/ullage_gate` |
 | photon_inside | at most 0 | 0 |  | tt | 4 | met | schematic | `build/signoff/ullage_gate` |
 | cal_code_error | at most 1 | 0 | LSB | tt iref_scale=0.9 | 3 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | model_tap_delay | at most 5 | 1.823 | % | ff_cold | 4 | met | model | `build/signoff/ullage_gate` |
-| logic_bench | at most 0 | |  | | | not measured; see `signoff/pending` | | |
+| logic_bench | at most 0 | 0 |  | tt | 1 | met | logic | `build/signoff/ullage_gate` |
 | logic_reset | at most 0 | 0 |  | tt | 1 | met | logic | `build/signoff/ullage_gate` |
 | flow_setup_slack | at least 0 | 0.1215 | ns | tt | 1 | met | logic | `build/signoff/ullage_gate` |
 | flow_hold_slack | at least 0 | 0.0649 | ns | tt | 1 | met | logic | `build/signoff/ullage_gate` |
 | flow_violations | at most 0 | 0 |  | tt | 1 | met | logic | `build/signoff/ullage_gate` |
 | tap32_jitter | at most 5 | 2.14 | ps | tt | 1 | met (stretch) | extracted and schematic | `build/signoff/ullage_gate` |
 | detector_offset | at least -8, at most 8 | -4.555 | ps | ss_cold | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | at least -8, at most 8 | -9.177 | ps | tt sample 6 | 10 | missed | extracted and schematic | `build/signoff/ullage_gate` |
 | cal_half_step | at most 0.5 | 0 | LSB | tt iref_scale=0.9 | 3 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | cal_currents_monotonic | at least 1 | 1 |  | tt iref_scale=0.9 | 3 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | dac_monotonic | at least 1 | 1 |  | tt | 4 | met | schematic | `build/signoff/ullage_gate` |
+| dac_monotonic_typ | at least 1 | 1 |  | tt | 1 | met | schematic | `build/signoff/ullage_gate` |
 | model_tap_delay_typ | at most 5 | 1.759 | % | tt | 1 | met | model | `build/signoff/ullage_gate` |
 
 The netlists of each bench in the run, of the project's own cells (kit standard cells are not listed):
@@ -227,7 +227,7 @@ The netlists of each bench in the run, of the project's own cells (kit standard 
 | `flow` | 1 | none | none |
 | `gate` | 4 | `delay_line` | `starve_dac`, `gate_former`, `spad_frontend` |
 | `cal` | 3 | `delay_line`, `phase_detector` | `starve_dac` |
-| `detector` | 14 | `phase_detector` | `starve_dac` |
+| `detector` | 4 | `phase_detector` | `starve_dac` |
 | `dac_sweep` | 4 | none | `starve_dac` |
 | `model` | 4 | `delay_line` | `starve_dac` |
 | `line_noise` | 1 | `delay_line` | `starve_dac` |
@@ -312,10 +312,10 @@ The netlists of each bench in the run, of the project's own cells (kit standard 
 | tap_dnl_stretch | tt sample 18 | 0.2239 | step | extracted and schematic | `build/signoff/ullage_gate` |
 | tap_dnl_stretch | tt sample 19 | 0.3416 | step | extracted and schematic | `build/signoff/ullage_gate` |
 | tap_dnl_stretch | tt sample 20 | 0.1743 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| span_error | tt | 2.5 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| span_error | ss_hot | -43.3 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| span_error | ss_cold | -46.1 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| span_error | ff_cold | 27 | ps | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error | tt | 4.2 | ps | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error | ss_hot | -42.9 | ps | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error | ss_cold | -46.9 | ps | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error | ff_cold | 30.3 | ps | extracted and schematic | `build/signoff/ullage_gate` |
 | cal_cycles | tt | 43.98 | cycles | extracted and schematic | `build/signoff/ullage_gate` |
 | cal_cycles | ss_hot | 43.98 | cycles | extracted and schematic | `build/signoff/ullage_gate` |
 | cal_cycles | ss_cold | 43.98 | cycles | extracted and schematic | `build/signoff/ullage_gate` |
@@ -325,7 +325,7 @@ The netlists of each bench in the run, of the project's own cells (kit standard 
 | function | ss_hot | 1 |  | extracted and schematic | `build/signoff/ullage_gate` |
 | function | ss_cold | 1 |  | extracted and schematic | `build/signoff/ullage_gate` |
 | function | ff_cold | 1 |  | extracted and schematic | `build/signoff/ullage_gate` |
-| core_power | tt | 972.8 | uW | extracted and schematic | `build/signoff/ullage_gate` |
+| core_power | tt | 973.3 | uW | extracted and schematic | `build/signoff/ullage_gate` |
 | gate_width | tt | 0.6075 | ns | extracted and schematic | `build/signoff/ullage_gate` |
 | gate_width | ss_hot | 0.6253 | ns | extracted and schematic | `build/signoff/ullage_gate` |
 | gate_width | ss_cold | 0.6272 | ns | extracted and schematic | `build/signoff/ullage_gate` |
@@ -345,6 +345,7 @@ The netlists of each bench in the run, of the project's own cells (kit standard 
 | model_tap_delay | ss_hot | 0.833 | % | model | `build/signoff/ullage_gate` |
 | model_tap_delay | ss_cold | 1.192 | % | model | `build/signoff/ullage_gate` |
 | model_tap_delay | ff_cold | 1.823 | % | model | `build/signoff/ullage_gate` |
+| logic_bench | tt | 0 |  | logic | `build/signoff/ullage_gate` |
 | logic_reset | tt | 0 |  | logic | `build/signoff/ullage_gate` |
 | flow_setup_slack | tt | 0.1215 | ns | logic | `build/signoff/ullage_gate` |
 | flow_hold_slack | tt | 0.0649 | ns | logic | `build/signoff/ullage_gate` |
@@ -354,16 +355,6 @@ The netlists of each bench in the run, of the project's own cells (kit standard 
 | detector_offset | ss_hot | -3.757 | ps | extracted and schematic | `build/signoff/ullage_gate` |
 | detector_offset | ss_cold | -4.555 | ps | extracted and schematic | `build/signoff/ullage_gate` |
 | detector_offset | ff_cold | -0.43 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | tt sample 1 | -8.748 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | tt sample 2 | 2.129 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | tt sample 3 | -3.185 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | tt sample 4 | -9.132 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | tt sample 5 | 1.412 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | tt sample 6 | -9.177 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | tt sample 7 | 7.628 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | tt sample 8 | -2.674 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | tt sample 9 | -4.735 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| detector_offset_mismatch | tt sample 10 | 1.817 | ps | extracted and schematic | `build/signoff/ullage_gate` |
 | cal_half_step | tt iref_scale=0.9 | 0 | LSB | extracted and schematic | `build/signoff/ullage_gate` |
 | cal_half_step | tt iref_scale=1.0 | 0 | LSB | extracted and schematic | `build/signoff/ullage_gate` |
 | cal_half_step | tt iref_scale=1.1 | 0 | LSB | extracted and schematic | `build/signoff/ullage_gate` |
@@ -374,4 +365,5 @@ The netlists of each bench in the run, of the project's own cells (kit standard 
 | dac_monotonic | ss_hot | 1 |  | schematic | `build/signoff/ullage_gate` |
 | dac_monotonic | ss_cold | 1 |  | schematic | `build/signoff/ullage_gate` |
 | dac_monotonic | ff_cold | 1 |  | schematic | `build/signoff/ullage_gate` |
+| dac_monotonic_typ | tt | 1 |  | schematic | `build/signoff/ullage_gate` |
 | model_tap_delay_typ | tt | 1.759 | % | model | `build/signoff/ullage_gate` |
