@@ -461,6 +461,19 @@ Span error outside 50 ps at three corners
    error is -19.4 ps at tt, -94.2 ps at ss_hot, -135.3 ps at ss_cold and +34.7 ps at ff_cold; the
    slow corners follow the drawn detector's own offset (see the phase detector). Open.
 
+Gate read while a count clear was high
+   With the whole-circuit run one period shorter, the inside photon's ``clr`` pulse fell while the
+   span and the SPAD-node edges were read at ss_cold, and the gate read 0.34 ns wide with
+   ``function`` at 0 (``top`` at ss_cold, scratch run). ``top`` now reads the span and the gate in
+   the outside photon's period, which no ``clr`` pulse reaches, and measures power over one period
+   ahead of the first ``clr`` pulse.
+
+Operate run stopped on the wrong tap-32 edge
+   A probe that ended the operate run once tap 32 rose stopped at 4.07 ns: in operate mode the
+   launch latch also passes the edge at the first reference edge, so tap 32 rises a period before
+   the measured edge arrives, and the bench failed with a missing tap edge. The run keeps its fixed
+   stop 1.5 periods after the measured edge.
+
 Calibration logic
 -----------------
 
@@ -481,3 +494,9 @@ Model launch at code 0 with no current
    The DAC and delay laws were ``always @*`` blocks, which wait for an input event, and code 0 never
    changed at time 0. They are continuous assignments now, and the launch testbench stops on any
    delay that is not positive and finite.
+
+Planted logic fault read as a crash
+   With the trial bit cleared on the wrong sense of ``early`` the logic bench printed
+   ``failures = 24``, but it also passed on the reset test's ``FATAL`` line, so the sign-off command
+   took the run as failed to run and the fault as not caught (CI run of f47e9af, red). The bench now
+   prints the reset test's two figures alone and keeps its full output in ``reset_test.log``.
