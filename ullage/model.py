@@ -86,6 +86,36 @@ def worst_error(model, transistors):
     return timing.worst(worst)
 
 
+def law_taps(parameters, setting, iref_scale=1.0, taps=RECORDED):
+    """Tap delays in ns by the model's laws at one setting."""
+    amps = current(*setting, iref_scale=iref_scale)
+    lead = parameters["c"] + parameters["d"] / amps
+    step = parameters["a"] + parameters["b"] / amps
+    return {k: lead + k * step for k in taps}
+
+
+def checked_parameters(parameters, where):
+    """The four parameters as finite numbers, or a ModelError that names where they came from."""
+    try:
+        values = {name: float(parameters[name]) for name in PARAMETERS}
+    except (KeyError, TypeError, ValueError):
+        raise ModelError(f"{where}: the parameters {', '.join(PARAMETERS)} are missing or unreadable: {parameters}") from None
+    if not all(math.isfinite(value) for value in values.values()):
+        raise ModelError(f"{where}: a parameter is not a finite number: {values}")
+    return values
+
+
+def fit_drift(committed, fresh, settings, iref_scale=1.0):
+    """Signed worst relative difference in percent of the model's tap delays with the committed
+    parameters against those with the fresh fit, over the recorded taps at every setting."""
+    committed = checked_parameters(committed, "committed fit")
+    fresh = checked_parameters(fresh, "fresh fit")
+    if not settings:
+        raise ModelError("no settings to compare the fits at")
+    return worst_error({setting: law_taps(committed, setting, iref_scale) for setting in settings},
+                       {setting: law_taps(fresh, setting, iref_scale) for setting in settings})
+
+
 def launched_taps(setting, folder):
     """Delays of the recorded taps from the launching reference edge in ns, line and DAC on transistors."""
     code, fine, done = setting
@@ -168,6 +198,8 @@ def model_calibration(benches, parameters, iref_scale):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     iref_scale = float(os.environ.get("SIGNOFF_IREF_SCALE", "1.0"))
+    # the committed row is read first, so that a stale or broken file fails before any simulation
+    committed = committed_fit(os.environ.get("SIGNOFF_CORNER", ""))
 
     fitted = {setting: launched_taps(setting, folder) for setting in FIT}
     held = {setting: launched_taps(setting, folder) for setting in HELD_OUT}
@@ -180,6 +212,7 @@ def main():
         model[code, fine, done] = {k: launch["taps"][k] for k in RECORDED}
         steps[code, fine, done] = launch["step"]
     worst = worst_error(model, held)
+    drift = fit_drift(committed, parameters, FIT + HELD_OUT, iref_scale)
 
     for setting, taps in fitted.items():
         print(f"fit code {setting[0]:3d}: lead {taps[0] * 1e3:.2f} ps, span {(taps[32] - taps[0]) * 1e3:.2f} ps")
@@ -190,10 +223,14 @@ def main():
                   f"transistors {taps[k] * 1e3:8.2f} ps, error {errors[k]:+.3f} %")
     for name, figure in PARAMETERS.items():
         print(f"{figure} = {parameters[name]:.6f}")
+    for name, figure in PARAMETERS.items():
+        print(f"{figure} committed {committed[name]:.6f}, fitted {parameters[name]:.6f}")
     for (code, fine, done), step in steps.items():
         print(f"step_ps_code{code}_fine{fine}_done{done} = {step * 1e3:.3f}")
     print(f"tap_delay_error_signed_pct = {worst:.3f}")
     print(f"tap_delay_error_pct = {abs(worst):.3f}")
+    print(f"fit_drift_signed_pct = {drift:.3f}")
+    print(f"fit_drift_pct = {abs(drift):.3f}")
     return 0
 
 
@@ -294,24 +331,37 @@ def write_fits(out, corners, target=FITS):
     return 0
 
 
-def read_fits(path=FITS):
+def read_fits(path=None):
     """Fitted parameters by corner from the file that write_fits makes."""
-    path = Path(path)
+    path = Path(FITS if path is None else path)
     if not path.is_file():
         raise ModelError(f"{path}: no fitted parameters; run make model")
     lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
     fits = {}
     for row in csv.DictReader(lines):
+        corner = row.get("corner")
+        if not corner or None in row:
+            raise ModelError(f"{path}: unreadable row {row}")
+        if corner in fits:
+            raise ModelError(f"{path}: corner {corner} has two rows")
         try:
             parameters = {name: float(row[name]) for name in PARAMETERS}
         except (KeyError, TypeError, ValueError):
             raise ModelError(f"{path}: unreadable row {row}") from None
         if not all(math.isfinite(value) for value in parameters.values()):
             raise ModelError(f"{path}: a fitted parameter is not a number in {row}")
-        fits[row["corner"]] = parameters
+        fits[corner] = parameters
     if not fits:
         raise ModelError(f"{path}: no corner")
     return fits
+
+
+def committed_fit(corner, path=None):
+    """The committed parameters of one corner."""
+    fits = read_fits(path)
+    if corner not in fits:
+        raise ModelError(f"{FITS if path is None else path}: no row for corner {corner!r}; run make model")
+    return fits[corner]
 
 
 if __name__ == "__main__":
