@@ -8,7 +8,7 @@ OPEN ?= 10
 CLOSE ?= 16
 PHOTON ?= 1.2n
 
-.PHONY: all rtl logic flow typ corners mc cal opening layout extract model datasheet test
+.PHONY: all rtl logic flow typ corners mc cal opening drift layout extract model datasheet test
 
 all: rtl
 
@@ -41,6 +41,10 @@ cal: rtl layout
 # the opening sweep at every corner, outside CI for its time
 opening: rtl layout
 	signoff sim tests/cases/opening.toml opening --out build/signoff/opening
+
+# the span's drift with supply and temperature at the frozen code at every corner, outside CI
+drift: layout
+	signoff sim tests/cases/drift.toml drift --out build/signoff/drift
 
 layout:
 	$(PYTHON_EXE) layout/ullage_layout.py --schematics build/layout_work
