@@ -1,4 +1,22 @@
-.subckt delay_line ref refb arm disarm op vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 vdd vss
+.subckt delay_line ref refb ref_replica refb_replica arm disarm op en clear vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 rclk vdd vss
+
+* replica of the lead-in for the phase detector's clock, the line's own head in the same cells: en
+* sets it where arm sets the line, clear resets it where disarm resets the line, and op is held low,
+* so that rclk rises one period after a launch through the gates that launched tap 0. It takes the
+* reference on pins of its own, joined to ref and refb outside, so that no wire between the two
+* heads passes over either of them
+xreplica_gate_ref replica_ref_n ref_replica vdd vdd vss delay_line_nand2
+xreplica_gate_ref_inv replica_ref_g replica_ref_n vdd vss delay_line_inv
+xreplica_gate_refb replica_refb_n refb_replica vdd vdd vss delay_line_nand2
+xreplica_gate_refb_inv replica_refb_g replica_refb_n vdd vss delay_line_inv
+xreplica_set replica_set_n replica_ref_g en vdd vss delay_line_nand2
+xreplica_reset replica_reset_n replica_ref_g clear replica_refb_g vss vdd vss delay_line_aoi22
+xreplica_latch_q replica_q replica_set_n replica_qb vdd vss delay_line_nand2
+xreplica_latch_qb replica_qb replica_reset_n replica_q vdd vss delay_line_nand2
+xreplica_stage0 replica_q replica_out0 vbn vbp vdd vss delay_line_stage
+xreplica_buffer0 replica_out0 rclk vdd vss delay_line_buffer
+xreplica_stage1 replica_out0 replica_out1 vbn vbp vdd vss delay_line_stage
+xreplica_buffer1 replica_out1 replica_tap1 vdd vss delay_line_buffer
 
 * clock gate copies
 xgate_ref ref_n ref vdd vdd vss delay_line_nand2

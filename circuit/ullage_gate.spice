@@ -1,36 +1,44 @@
 .subckt ullage_gate ref_clk iref code0 code1 code2 code3 code4 code5 code6 fine done arm disarm op en clear
 + osel0 osel1 osel2 osel3 osel4 csel0 csel1 csel2 csel3 csel4 clr early count spad vdd vddh vss
 
+* zero-volt supply monitors, one a block, so that a bench can read the power of each
+vsupply_dac vdd vdd_dac 0
+vsupply_line vdd vdd_line 0
+vsupply_detector vdd vdd_detector 0
+vsupply_gate vdd vdd_gate 0
+vsupply_front vdd vdd_front 0
+vsupply_buffers vdd vdd_buffers 0
+
 * reference into the core
-xrefbuf ref ref_clk vdd vss sg13g2_buf_4
-xrefinv refb ref_clk vdd vss sg13g2_inv_4
+xrefbuf ref ref_clk vdd_buffers vss sg13g2_buf_4
+xrefinv refb ref_clk vdd_buffers vss sg13g2_inv_4
 xwref ref vss cparasitic c=10f
 xwrefb refb vss cparasitic c=8f
 
 * logic outputs through kit buffers
-xbcode0 code0_b code0 vdd vss sg13g2_buf_2
-xbcode1 code1_b code1 vdd vss sg13g2_buf_2
-xbcode2 code2_b code2 vdd vss sg13g2_buf_2
-xbcode3 code3_b code3 vdd vss sg13g2_buf_2
-xbcode4 code4_b code4 vdd vss sg13g2_buf_2
-xbcode5 code5_b code5 vdd vss sg13g2_buf_2
-xbcode6 code6_b code6 vdd vss sg13g2_buf_2
-xbfine fine_b fine vdd vss sg13g2_buf_2
-xbdone done_b done vdd vss sg13g2_buf_2
-xbarm arm_b arm vdd vss sg13g2_buf_2
-xbdisarm disarm_b disarm vdd vss sg13g2_buf_2
-xbop op_b op vdd vss sg13g2_buf_2
-xben en_b en vdd vss sg13g2_buf_2
-xbclear clear_b clear vdd vss sg13g2_buf_2
+xbcode0 code0_b code0 vdd_buffers vss sg13g2_buf_2
+xbcode1 code1_b code1 vdd_buffers vss sg13g2_buf_2
+xbcode2 code2_b code2 vdd_buffers vss sg13g2_buf_2
+xbcode3 code3_b code3 vdd_buffers vss sg13g2_buf_2
+xbcode4 code4_b code4 vdd_buffers vss sg13g2_buf_2
+xbcode5 code5_b code5 vdd_buffers vss sg13g2_buf_2
+xbcode6 code6_b code6 vdd_buffers vss sg13g2_buf_2
+xbfine fine_b fine vdd_buffers vss sg13g2_buf_2
+xbdone done_b done vdd_buffers vss sg13g2_buf_2
+xbarm arm_b arm vdd_buffers vss sg13g2_buf_2
+xbdisarm disarm_b disarm vdd_buffers vss sg13g2_buf_2
+xbop op_b op vdd_buffers vss sg13g2_buf_2
+xben en_b en vdd_buffers vss sg13g2_buf_2
+xbclear clear_b clear vdd_buffers vss sg13g2_buf_2
 
 * bias
-xdac iref code0_b code1_b code2_b code3_b code4_b code5_b code6_b fine_b done_b vbn vbp vdd vss starve_dac
+xdac iref code0_b code1_b code2_b code3_b code4_b code5_b code6_b fine_b done_b vbn vbp vdd_dac vss starve_dac
 xwvbn vbn vss cparasitic c=20f
 xwvbp vbp vss cparasitic c=20f
 
 * line and detector
-xline ref refb arm_b disarm_b op_b vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 vdd vss delay_line
-xdet ref tap32 en_b clear_b vbn vbp early vdd vss phase_detector
+xline ref refb ref refb arm_b disarm_b op_b en_b clear_b vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 rclk vdd_line vss delay_line
+xdet rclk tap32 en_b clear_b early vdd_detector vss phase_detector
 
 * tap routes to the muxes
 xwtap0 tap0 vss cparasitic c=4f
@@ -66,13 +74,14 @@ xwtap29 tap29 vss cparasitic c=4f
 xwtap30 tap30 vss cparasitic c=4f
 xwtap31 tap31 vss cparasitic c=4f
 
-* tap 32 reaches the detector next to the line's end; with the detector's own 3.04 fF on tap 32
-* its route brings tap 32 to the wiring of tap 0 and of the replica clock, 4.41 fF
+* rclk and tap 32 reach the detector over routes of one length; with the detector's own wiring
+* on each they carry the 4 fF route of tap 0 to the gate former
+xwrclk rclk vss cparasitic c=0.96f
 xwtap32 tap32 vss cparasitic c=0.96f
 
 * gate and front end
 xgate tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
-+ osel0 osel1 osel2 osel3 osel4 csel0 csel1 csel2 csel3 csel4 gate vdd vss gate_former
++ osel0 osel1 osel2 osel3 osel4 csel0 csel1 csel2 csel3 csel4 gate vdd_gate vss gate_former
 xwgate gate vss cparasitic c=15f
-xfront gate clr spad count vdd vddh vss spad_frontend
+xfront gate clr spad count vdd_front vddh vss spad_frontend
 .ends ullage_gate

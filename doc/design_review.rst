@@ -7,7 +7,8 @@ first landed circuit, and R18 to R23 from the review of the changed plan (tap re
 half-LSB bit with quarter-LSB centring, four periods a decision) that answered R12. R24 to R27 come
 from the review of the changed phase detector, which compares the two edges as ramps, before it was
 drawn. R28 to R32 come from the review of the plan of the gate-control logic (``doc/gate_control.rst``),
-which is not built. Each row gives the failing case, its severity, the fix and the test or run that covers it. "Pending" means the covering check is listed
+which is not built. R33 to R40 come from the review of the plan of the tap interface and bias
+(``doc/tap_interface.rst``), before it was built. Each row gives the failing case, its severity, the fix and the test or run that covers it. "Pending" means the covering check is listed
 in ``signoff/pending`` and does not yet bind.
 
 .. list-table::

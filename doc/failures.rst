@@ -277,6 +277,30 @@ Ramp detector offset under mismatch
    amplifier, where device thresholds meet the slow tap edges. Open: an offset trim that feeds one
    edge to both inputs before the search is the next step.
 
+Replica set and reset on one edge
+   The first cut of the replica head in the line took ``en`` on the reset gate where the line takes
+   ``op``, so its reset, asserted since ``en`` rose, was released by the edge that set the latch, and
+   the latch output lost the regenerative help that the line's has at its launch. A review of the plan
+   found it before a run. The replica now takes ``en`` where the line takes ``arm`` and ``clear`` where
+   it takes ``disarm``, with ``op`` grounded, so it sets at R1 in the state of the line's latch at R0
+   and is reset at R3.
+
+Whole circuit without an operating point
+   With the replica head in the line, ``top`` stopped at tt on "Transient op failed, timestep too
+   small" after gmin and source stepping had failed, although ss_cold ran. A hint on the line's and
+   the replica's launch latches alone did not help. ``.nodeset`` on both latch outputs, each at its
+   reset state, brings the operating point in a few seconds, and the calibration bench gives the same
+   hint for the replica.
+
+Replica clock 17 ps fast at ss_cold
+   With the head nets of the replica within 1 ps of the line's up to the stage output (a probe launch
+   at ss_cold on the extracted line), ``rclk`` still came 17 ps ahead of tap 0, and ``top`` read a
+   replica error of -24.4 ps. The detector's receiver copies on ``rclk`` and ``tap32`` were extracted
+   devices, which the kit's models take with ``pre_layout=0`` and about a third less gate overlap,
+   while tap 0's receivers in the schematic gate former take ``pre_layout=1``. The same probe with the
+   schematic detector gave +1.2 ps. The receiver pairs of ``rclk`` and ``tap32`` moved to the gate
+   former, so that every tap-like net carries receivers of one model.
+
 Layout
 ------
 
@@ -374,6 +398,17 @@ Trims loaded their neighbours
 Latch nodes coupled on Metal4
    With the Metal4 runs of ``hold_n`` and ``early_int`` side by side (28.8 fF between them), the
    ss_cold offset was -21 ps. The two runs now cross the block far apart.
+
+Replica head beside the line's head
+   The first drawing placed the replica head at the start of the row, so ``rclk`` left the row about
+   250 um from ``tap32``, and no two routes of one length could bring both to the detector with tap
+   0's load. The replica head is drawn mirrored after the line's end dummy, so the two end dummies abut,
+   the bias bars join there and ``rclk`` leaves about 26 um from ``tap32``.
+
+Implant gap at the joint of a dummy and a block
+   pSD.b at the joint between a stage end dummy and the next head's gate block: the dummy's implant
+   reaches 80 nm past its side and the block's first PMOS implant starts 350 nm inside it. The gate
+   blocks of both heads take a margin of 700 nm.
 
 Opening bench
 -------------

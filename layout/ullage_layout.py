@@ -32,6 +32,7 @@ TRACK_PITCH = 420
 COLUMN = 210
 VIA = 190
 MARGIN = 650
+HEAD_MARGIN = 700
 ELEMENT_GAP = 450
 WELL_GAP = 350
 EXTENSION = 450
@@ -209,8 +210,9 @@ class Block:
     """A row of transistors with Metal2 tracks running over it; a Metal1 column joins each terminal to its track."""
 
     def __init__(self, name, devices, fixed=None, drops=None, pinned=None, pairs=(), trim=None, clear=(), axis=None,
-                 raised=None, links=None):
+                 raised=None, links=None, margin=MARGIN):
         self.name = name
+        self.margin = margin
         self.elements = [Mos(d) for d in devices]
         self.fixed = dict(fixed or {})
         self.drops = dict(drops or {})
@@ -225,7 +227,7 @@ class Block:
         self.route()
 
     def place(self):
-        x, previous = MARGIN, None
+        x, previous = self.margin, None
         self.offsets = []
         for element in self.elements:
             if previous is not None:
@@ -782,11 +784,12 @@ class Plan:
 class Row:
     """Blocks side by side; nets shared by blocks that do not abut are joined over Metal3 and Metal4."""
 
-    def __init__(self, name, placed, trim=None, levels=None):
+    def __init__(self, name, placed, trim=None, levels=None, flipped=()):
         self.name = name
-        self.levels = dict(levels or {})  # net: the channel track whose height its Metal4 run takes
+        self.levels = dict(levels or {})  # net: the channel track whose height its Metal4 run takes, or a rail
         self.trim = dict(trim or {})  # nm added to the ends of a net's Metal4 run
         self.placed = placed  # (block, {local net: top net}) from left to right
+        self.flipped = set(flipped)  # places whose block is drawn mirrored left to right
 
     def draw(self, layout, ports):
         blocks = list({id(b): b for b, _ in self.placed}.values())
@@ -795,12 +798,18 @@ class Row:
         top = layout.create_cell(self.name)
         x = 0
         drops, labels = {}, {}
-        for block, nets in self.placed:
-            top.insert(db.CellInstArray(cells[id(block)].cell_index(), db.Trans(x, 0)))
+        for place, (block, nets) in enumerate(self.placed):
+            flip = place in self.flipped
+            trans = db.Trans(db.Trans.M90, x + block.width, 0) if flip else db.Trans(x, 0)
+            top.insert(db.CellInstArray(cells[id(block)].cell_index(), trans))
+
+            def at(dx):
+                return x + block.width - dx if flip else x + dx
+
             for local, (dx, dy) in block.label_points(plan).items():
-                labels.setdefault(nets.get(local, local), (x + dx, dy))
+                labels.setdefault(nets.get(local, local), (at(dx), dy))
             for local, (dx, dy) in block.drop_points(plan).items():
-                drops.setdefault(nets.get(local, local), []).append((x + dx, dy))
+                drops.setdefault(nets.get(local, local), []).append((at(dx), dy))
             x += block.width
         self.width = x
         self.ties(layout, top, plan)
@@ -833,8 +842,11 @@ class Row:
         for net, (left, right) in self.trim.items():
             low, high = runs[net]
             runs[net] = (low - left, high + right)
+        def level_y(level):
+            return {"vss": heights[0], "vdd": heights[1]}.get(level) or plan.track_y(level) + TRACK_PITCH // 2
+
         for net, level in self.levels.items():
-            y = plan.track_y(level) + TRACK_PITCH // 2
+            y = level_y(level)
             if y not in heights:
                 heights.append(y)
             used.setdefault(heights.index(y), []).append(runs[net])
@@ -842,7 +854,7 @@ class Row:
             points = drops[net]
             low, high = runs[net]
             if net in self.levels:
-                index = heights.index(plan.track_y(self.levels[net]) + TRACK_PITCH // 2)
+                index = heights.index(level_y(self.levels[net]))
             else:
                 index = 0
                 while any(not (high + 210 <= a or b + 210 <= low) for a, b in used.get(index, [])):
@@ -953,33 +965,67 @@ def chain(subckts, name, stage, buffer):
     return found
 
 
+REPLICA = "xreplica_"
+
+
+# the set and reset joins of both heads take the same heights, over the rails
+HEAD_LEVELS = {"set_n": "vss", "reset_n": "vdd", "replica_set_n": "vss", "replica_reset_n": "vdd"}
+
+
+def head_blocks(prefix, control, latch, source, cell):
+    """The clock and launch gates of one head of the line, and its launch latch, whose output leaves on the
+    chain's height."""
+    joins = {prefix + "set_n": "right", prefix + "reset_n": "right"}
+    # the wider margin keeps the first pmos implant clear of the end dummy's, which reaches past its side
+    return (Block(f"delay_line_{prefix}control", control, drops=joins, margin=HEAD_MARGIN),
+            Block(f"delay_line_{prefix}latch", latch, drops={net: "left" for net in joins}, pinned={source: cell.chain_y}))
+
+
 def delay_line(subckts):
-    """Clock gates and the set and reset gates, then the launch latch, whose output leaves on the chain's
-    height, then a dummy stage that passes it on to stage 0. The load stage and a dummy end the row."""
+    """The line's head, its 32 stages, the load stage and an end dummy, then the replica's head drawn mirrored,
+    so that the two end dummies abut and rclk leaves next to tap32. Each head holds the clock gates and the set
+    and reset gates, then the launch latch, then a dummy stage that passes the latch output to its lead-in. The
+    replica's devices are placed in the order found for the line's, so that both heads have one placement, and
+    its bias bars join the line's where the end dummies meet."""
     name = "delay_line"
     ports = subckts[name]["ports"]
     devices = flatten(subckts, name, ports)
     stages = chain(subckts, name, "delay_line_stage", "delay_line_buffer")
-    line = set().union(*(instances for instances, _ in stages))
+    in_stage = set().union(*(instances for instances, _ in stages))
     stage, passing, end = stage_cells(name, subckts, "delay_line_stage", "delay_line_buffer")
-    source = stages[0][1]["in"]
-    latch = latch_order([d for d in devices if d["group"] in ("xlatch_q", "xlatch_qb")], "xlatch_q", "xlatch_qb")
-    logic = [d for d in devices if d["group"] not in line and d not in latch]
-    joins = {"set_n": "right", "reset_n": "right"}
-    control = Block("delay_line_control", grouped(logic, joins), drops=joins)
-    launch = Block("delay_line_latch", latch, drops={net: "left" for net in joins}, pinned={source: stage.chain_y})
-    placed = [(control, {}), (launch, {}), (passing, {"in": source})]
-    placed += [(stage, nets) for _, nets in stages] + [(end, {"in": stages[-1][1]["out"]})]
-    return Row(name, placed), ports
+    replica_stages = [s for s in stages if all(i.startswith(REPLICA) for i in s[0])]
+    line_stages = [s for s in stages if s not in replica_stages]
+    own = [d for d in devices if not d["group"].startswith(REPLICA)]
+    copies = {d["name"]: d for d in devices if d["group"].startswith(REPLICA)}
+
+    latch = latch_order([d for d in own if d["group"] in ("xlatch_q", "xlatch_qb")], "xlatch_q", "xlatch_qb")
+    control = grouped([d for d in own if d["group"] not in in_stage and d not in latch],
+                      {"set_n": "right", "reset_n": "right"})
+    try:
+        replica = [copies.pop(REPLICA + d["name"][1:]) for d in control + latch]
+    except KeyError as missing:
+        raise ValueError(f"{name}: the replica head has no copy of {missing}") from None
+    stray = sorted(n for n, d in copies.items() if d["group"] not in in_stage)
+    if stray:
+        raise ValueError(f"{name}: replica devices without a place in the line's head: {', '.join(stray)}")
+
+    heads = []
+    for prefix, gates, latches, chained in (("", control, latch, line_stages),
+                                            ("replica_", replica[:len(control)], replica[len(control):], replica_stages)):
+        source = chained[0][1]["in"]
+        control_block, latch_block = head_blocks(prefix, gates, latches, source, stage)
+        heads.append([(control_block, {}), (latch_block, {}), (passing, {"in": source})]
+                     + [(stage, nets) for _, nets in chained] + [(end, {"in": chained[-1][1]["out"]})])
+    line, replica_head = heads
+    placed = line + replica_head[::-1]
+    return Row(name, placed, levels=HEAD_LEVELS, flipped=range(len(line), len(placed))), ports
 
 
 # track length added at the left and right end (nm) to bring matched pairs to equal extracted loads; these
 # were set from the extraction and must be set again after any change to the sense block
 TRIM_SENSE = {"sa_b_x": (10000, 0), "clk": (900, 0), "early": (0, 3000)}
 
-# the rclk trim brings its drawn wiring, from the replica tap buffer to the receivers and the enable gate, to
-# the 0.41 fF that tap 0 has inside the line plus its 4.0 fF route outside (4.41 fF extracted)
-TRIM_ROW = {"rclk": (500, 0), "reset": (3500, 0)}
+TRIM_ROW = {"reset": (3500, 0)}
 
 
 def mirrored(devices):
@@ -1009,16 +1055,12 @@ def side_load(found, prefix):
     return [found[prefix + n] for n in ("xfar_xn", "xfar_xp", "xpass_p", "xpass_n", "xinv_xp", "xinv_xn")]
 
 
-def tap_load(found, opening, closing, gate):
-    """The two receivers and the enable gate on one tap, from the outer end inwards: the tap's six gates faced
-    in pairs, then the enable input and the receivers' pass devices."""
-    def pick(prefix, *names, mirror=()):
-        return [dict(found[prefix + n], mirror=n in mirror) for n in names]
+def enable_gate(found, gate):
+    """The enable gate on one tap, from the outer end inwards, with its tap input outermost."""
+    def pick(*names, mirror=()):
+        return [dict(found[gate + n], mirror=n in mirror) for n in names]
 
-    return pick(opening, "xrx_n", mirror=["xrx_n"]) + pick(closing, "xrx_n") \
-        + pick(opening, "xrx_p", mirror=["xrx_p"]) + pick(closing, "xrx_p") \
-        + pick(gate, "xpa", "xna", mirror=["xpa"]) + pick(gate, "xnb", "xpb", mirror=["xnb"]) \
-        + pick(opening, "xp", "xn") + pick(closing, "xn", "xp")
+    return pick("xpa", "xna", mirror=["xpa"]) + pick("xnb", "xpb", mirror=["xnb"])
 
 
 def tap_drivers(found, clock, ramp):
@@ -1043,25 +1085,14 @@ def mirror_pairs(left, right):
 
 
 def phase_detector(subckts):
-    """The replica stages sit between the launch latch, which feeds them, and the sense block on their tap.
-    The launch latch, the dummy and the lead and next stages are drawn as the line's latch, its first dummy
-    and stages 0 and 1. The sense block is mirrored about the strongarm's cross-coupled pair. From each end
-    inwards it holds the tap receivers and the enable gate, one gate of the output latch, the clock and ramp
-    inverters, the side load and one half of the strongarm behind half of the dummy clock load. The replica
-    tap's side is on the left, next to the end dummy, and the tap32 side on the right."""
+    """The sense block, mirrored about the strongarm's cross-coupled pair. From each end inwards it holds the
+    enable gate, one gate of the output latch, the clock and ramp inverters, the side load and one half of the
+    strongarm behind half of the dummy clock load. The replica clock's side is on the left and the tap32 side
+    on the right."""
     name = "phase_detector"
     ports = subckts[name]["ports"]
     devices = flatten(subckts, name, ports)
-    stages = chain(subckts, name, "phase_detector_stage", "phase_detector_buffer")
-    replica = set().union(*(instances for instances, _ in stages))
-    stage, passing, end = stage_cells(name, subckts, "phase_detector_stage", "phase_detector_buffer")
-    source = stages[0][1]["in"]
-    tap = stages[0][1]["tap"]
-    latch = latch_order([d for d in devices if d["group"] in ("xlatch", "xlatch_load")], "xlatch", "xlatch_load")
-    logic = [d for d in devices if d["group"] in ("xgate", "xgate_inv", "xset", "xreset_load")]
-    joins = {"set_n": "right", "en": "right"}
-    control = Block("phase_detector_control", grouped(logic, joins), drops=joins)
-    launch = Block("phase_detector_latch", latch, drops={"set_n": "left"}, pinned={source: stage.chain_y})
+    tap = "rclk"
     found = {d["name"]: d for d in devices}
 
     # the cross-coupled gates take the far output from a short pair of tracks of their own, joined at that
@@ -1072,12 +1103,12 @@ def phase_detector(subckts):
     links = {found["xsa_xp2"]["name"]: ("sa_b", "sa_b_x"), found["xsa_xp1"]["name"]: ("sa_a", "sa_a_x")}
 
     # each enable gate takes en from Metal4 over its own drop, so that no en track crosses the amplifier
-    reference_load = renamed(tap_load(found, "xopen_receiver_", "xclose_receiver_", "xck1_"), "en", "en_" + tap)
-    data_load = renamed(tap_load(found, "xdata_open_receiver_", "xdata_close_receiver_", "xdt1_"), "en", "en_tap32")
+    reference_load = renamed(enable_gate(found, "xck1_"), "en", "en_" + tap)
+    data_load = renamed(enable_gate(found, "xdt1_"), "en", "en_tap32")
     reference = tap_drivers(found, "xck2_", "xck_ramp_") + side_load(found, "xsa_b_") + outb
     data = tap_drivers(found, "xdt2_", "xdt_ramp_") + side_load(found, "xsa_a_") + outa
 
-    # the tap loads take the two ends, so that rclk starts next to the replica tap. The output latch is split
+    # the enable gates take the two ends, where rclk and tap32 enter. The output latch is split
     # inside them, its reset gate on the left and its set gate with the output inverter on the right, which are
     # both six devices wide, so that the enable outputs cross equal widths. Set and reset reach the two gates,
     # and the gates cross-couple, over Metal4
@@ -1104,21 +1135,16 @@ def phase_detector(subckts):
     sense = Block("phase_detector_sense", left + mirrored(right), drops=drops, pairs=pairs, clear=[tap, "tap32"],
                   trim=TRIM_SENSE, axis=(len(left), len(left)), raised=raised, links=links)
 
-    blocks = [control, launch, sense]
-    drawn = {element.source["name"] for block in blocks for element in block.elements}
+    drawn = {element.source["name"] for element in sense.elements}
     split = {found[n]["name"] + side for n in ("xsa_xtail", "xdt_load_xtail") for side in ("_a", "_b")}
-    missing = [d["name"] for d in devices if d["group"] not in replica and d["name"] not in drawn
-               and not {d["name"] + "_a", d["name"] + "_b"} <= split]
+    missing = [d["name"] for d in devices if d["name"] not in drawn and not {d["name"] + "_a", d["name"] + "_b"} <= split]
     if missing:
         raise ValueError(f"{name}: no place for {', '.join(missing)}")
 
-    placed = [(control, {}), (launch, {}), (passing, {"in": source})]
-    placed += [(stage, nets) for _, nets in stages] + [(end, {"in": stages[-1][1]["out"]})]
-    placed += [(sense, {"en_" + tap: "en", "en_tap32": "en", "hold_n_set": "hold_n", "early_int_set": "early_int",
-                        "reset_hold": "reset", "set_hold": "set"})]
-    # hold_n and early_int cross the block midway between the two nets of a stacked pair, and rclk reaches the
-    # sense block at the height of its own track, just below the replica tap
-    levels = {"hold_n": 9, "early_int": 0, "reset": 3, "set": 3, tap: 3}
+    placed = [(sense, {"en_" + tap: "en", "en_tap32": "en", "hold_n_set": "hold_n", "early_int_set": "early_int",
+                       "reset_hold": "reset", "set_hold": "set"})]
+    # hold_n and early_int cross the block midway between the two nets of a stacked pair
+    levels = {"hold_n": 9, "early_int": 0, "reset": 3, "set": 3}
     return Row(name, placed, levels=levels, trim=TRIM_ROW), ports
 
 

@@ -37,8 +37,8 @@ xcode_fast6 code_fast6 vdd_fast vdd_fast 0 sg13g2_buf_1
 xfine_fast fine_fast 0 vdd_fast 0 sg13g2_buf_1
 xdone_fast done_fast 0 vdd_fast 0 sg13g2_buf_1
 xdac_fast iref_fast code_fast0 code_fast1 code_fast2 code_fast3 code_fast4 code_fast5 code_fast6 fine_fast done_fast vbn_fast vbp_fast vdd_fast 0 starve_dac
-xline_fast ref refb arm disarm op vbn_fast vbp_fast
-+ fast_tap0 fast_tap1 fast_tap2 fast_tap3 fast_tap4 fast_tap5 fast_tap6 fast_tap7 fast_tap8 fast_tap9 fast_tap10 fast_tap11 fast_tap12 fast_tap13 fast_tap14 fast_tap15 fast_tap16 fast_tap17 fast_tap18 fast_tap19 fast_tap20 fast_tap21 fast_tap22 fast_tap23 fast_tap24 fast_tap25 fast_tap26 fast_tap27 fast_tap28 fast_tap29 fast_tap30 fast_tap31 fast_tap32
+xline_fast ref refb ref refb arm disarm op 0 vlogic vbn_fast vbp_fast
++ fast_tap0 fast_tap1 fast_tap2 fast_tap3 fast_tap4 fast_tap5 fast_tap6 fast_tap7 fast_tap8 fast_tap9 fast_tap10 fast_tap11 fast_tap12 fast_tap13 fast_tap14 fast_tap15 fast_tap16 fast_tap17 fast_tap18 fast_tap19 fast_tap20 fast_tap21 fast_tap22 fast_tap23 fast_tap24 fast_tap25 fast_tap26 fast_tap27 fast_tap28 fast_tap29 fast_tap30 fast_tap31 fast_tap32 fast_rclk
 + vdd_fast 0 delay_line
 xload_fast0 fast_tap0 vdd_fast 0 tap_load
 xload_fast1 fast_tap1 vdd_fast 0 tap_load
@@ -88,8 +88,8 @@ xcode_slow6 code_slow6 0 vdd_slow 0 sg13g2_buf_1
 xfine_slow fine_slow 0 vdd_slow 0 sg13g2_buf_1
 xdone_slow done_slow 0 vdd_slow 0 sg13g2_buf_1
 xdac_slow iref_slow code_slow0 code_slow1 code_slow2 code_slow3 code_slow4 code_slow5 code_slow6 fine_slow done_slow vbn_slow vbp_slow vdd_slow 0 starve_dac
-xline_slow ref refb arm disarm op vbn_slow vbp_slow
-+ slow_tap0 slow_tap1 slow_tap2 slow_tap3 slow_tap4 slow_tap5 slow_tap6 slow_tap7 slow_tap8 slow_tap9 slow_tap10 slow_tap11 slow_tap12 slow_tap13 slow_tap14 slow_tap15 slow_tap16 slow_tap17 slow_tap18 slow_tap19 slow_tap20 slow_tap21 slow_tap22 slow_tap23 slow_tap24 slow_tap25 slow_tap26 slow_tap27 slow_tap28 slow_tap29 slow_tap30 slow_tap31 slow_tap32
+xline_slow ref refb ref refb arm disarm op 0 vlogic vbn_slow vbp_slow
++ slow_tap0 slow_tap1 slow_tap2 slow_tap3 slow_tap4 slow_tap5 slow_tap6 slow_tap7 slow_tap8 slow_tap9 slow_tap10 slow_tap11 slow_tap12 slow_tap13 slow_tap14 slow_tap15 slow_tap16 slow_tap17 slow_tap18 slow_tap19 slow_tap20 slow_tap21 slow_tap22 slow_tap23 slow_tap24 slow_tap25 slow_tap26 slow_tap27 slow_tap28 slow_tap29 slow_tap30 slow_tap31 slow_tap32 slow_rclk
 + vdd_slow 0 delay_line
 xload_slow0 slow_tap0 vdd_slow 0 tap_load
 xload_slow1 slow_tap1 vdd_slow 0 tap_load

@@ -2,6 +2,7 @@ detector bench: phase detector alone, tap-32 edge swept against the replica cloc
 
 .include ../circuit/phase_detector.spice
 .include ../circuit/starve_dac.spice
+.include stage_copy.spice
 
 * early is read where the logic reads it, 1.5 periods after the sampling edge
 .param period=3.2n t_ref=1n t_read={t_ref + 1.5*period} t_stop={t_read + 20p}
@@ -31,10 +32,16 @@ xdac iref code0 code1 code2 code3 code4 code5 code6 fine done vbn vbp vdd_dac 0 
 xwvbn vbn 0 cparasitic c=20f
 xwvbp vbp 0 cparasitic c=20f
 
-* sampling reference edge, 50 ohm and 100 ps edges; the detector settles from its
-* operating point, so the edges ahead of it are left out
+* the replica clock as the line makes it, from a line stage and tap buffer whose input rises at the
+* sampling reference edge; the detector settles from its operating point, so the edges ahead of it
+* are left out
 v_ref ref_source 0 pulse(0 {vdd} {t_ref} 100p 100p {period/2 - 100p} {period})
-r_ref ref_source ref 50
+r_ref ref_source ref_in 50
+xref_stage ref_in ref_stage vbn vbp vdd_bench 0 copy_stage
+xref_stage_next ref_stage ref_stage_next vbn vbp vdd_bench 0 copy_stage
+xref_buffer ref_stage rclk vdd_bench 0 copy_buffer
+* the replica tap's wiring in the line and its route to the detector
+xwrclk rclk 0 cparasitic c=1.37f
 
 * en rises and clear falls ahead of the sampling edge; en falls at the next falling reference
 * edge, as the logic drives it, so the reference edge after the sample reaches no decision
@@ -46,20 +53,20 @@ r_clear clear_source clear 1k
 * tap 32 from a line stage and tap buffer, the stage input rising td after the reference edge
 v_tap tap_source 0 pulse(0 {vdd} {t_ref + td} 100p 100p {period - 100p} 100n)
 r_tap tap_source tap_in 50
-xstage tap_in stage vbn vbp vdd_bench 0 phase_detector_stage
-xstage_next stage stage_next vbn vbp vdd_bench 0 phase_detector_stage
-xtap_buffer stage tap32 vdd_bench 0 phase_detector_buffer
+xstage tap_in stage vbn vbp vdd_bench 0 copy_stage
+xstage_next stage stage_next vbn vbp vdd_bench 0 copy_stage
+xtap_buffer stage tap32 vdd_bench 0 copy_buffer
 * tap 32's wiring in the line and its route to the detector
 xwtap tap32 0 cparasitic c=1.37f
 
 * device under test, early into a logic input
-xdet ref tap32 en clear vbn vbp early vdd_det 0 phase_detector
+xdet rclk tap32 en clear early vdd_det 0 phase_detector
 x_early_load early_in early vdd_bench 0 sg13g2_buf_1
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save ref tap32 early xdet.rclk xdet.clk xdet.ref_ramp vdd_det i(v_det) i(v_bias_sense)
+save ref_in rclk tap32 early xdet.clk xdet.ref_ramp vdd_det i(v_det) i(v_bias_sense)
 
 let lo = 0
 let hi = 0
@@ -85,8 +92,8 @@ reset
 tran 20p $&t_stop
 let vdd_half = v(vdd_det)[0]/2
 let const.vdd_level = v(vdd_det)[0]
-meas tran t_ref1 when v(ref)=$&vdd_half rise=1
-meas tran t_rclk when v(xdet.rclk)=$&vdd_half rise=1
+meas tran t_ref1 when v(ref_in)=$&vdd_half rise=1
+meas tran t_rclk when v(rclk)=$&vdd_half rise=1
 meas tran t_tap32 when v(tap32)=$&vdd_half rise=1
 meas tran t_early when v(early)=$&vdd_half rise=1
 meas tran dac_current avg i(v_bias_sense) from=$&t_ref to=$&t_read
@@ -112,7 +119,7 @@ while n < 7
   let vdd_half = v(vdd_det)[0]/2
   meas tran early_end find v(early) at=$&read_at
   meas tran t_tap32 when v(tap32)=$&vdd_half rise=1
-  meas tran t_rclk when v(xdet.rclk)=$&vdd_half rise=1
+  meas tran t_rclk when v(rclk)=$&vdd_half rise=1
   meas tran t_ramp when v(xdet.ref_ramp)=$&vdd_half rise=1
   meas tran t_clk when v(xdet.clk)=$&vdd_half rise=1
   if early_end > vdd_half

@@ -29,9 +29,9 @@ vrefb refb 0 {vdd}
 vcontrol disarm 0 {vdd}
 vzero arm 0 0
 vop op 0 0
-xline ref refb arm disarm op vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
+xline ref refb ref refb arm disarm op 0 vdd vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 + tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27
-+ tap28 tap29 tap30 tap31 tap32 vdd 0 delay_line
++ tap28 tap29 tap30 tap31 tap32 rclk vdd 0 delay_line
 xload32 tap32 vdd 0 tap_load
 
 

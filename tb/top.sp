@@ -95,6 +95,10 @@ aphotonout [photon_d] [photon] photon_out
 .model photon_out dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
 rphoton photon 0 1k
 
+* both heads of the line start reset, which the logic's reset makes them anyway: without the hint
+* the operating point of the whole circuit found no solution
+.nodeset v(xdut.xline.q)=0 v(xdut.xline.qb)={vdd} v(xdut.xline.replica_q)=0 v(xdut.xline.replica_qb)={vdd}
+
 * the selected taps as node voltages, for the control block, which cannot read .param values
 vopen_tap open_tap_value 0 {open_tap}
 vclose_tap close_tap_value 0 {close_tap}
@@ -105,7 +109,9 @@ vclose_tap close_tap_value 0 {close_tap}
 .control
 set num_threads=1
 save vdd ref_clk start done early clr count spad photon xdut.tap0 xdut.tap32 i(vdd) fine
-+ xdut.arm_b xdut.xdet.rclk
++ xdut.arm_b xdut.rclk
++ v.xdut.vsupply_dac#branch v.xdut.vsupply_line#branch v.xdut.vsupply_detector#branch
++ v.xdut.vsupply_gate#branch v.xdut.vsupply_front#branch v.xdut.vsupply_buffers#branch
 + code6 code5 code4 code3 code2 code1 code0 open_tap_value close_tap_value
 let period = 3.2e-9
 let t_run = 144.4e-9
@@ -159,7 +165,7 @@ meas tran t_launch when v(ref_clk)=$&half rise=1 td=$&t_arm_last
 meas tran t_tap0_launch when v(xdut.tap0)=$&half rise=1 td=$&t_arm_last
 let t_sample_from = t_launch + period/2
 meas tran t_sample when v(ref_clk)=$&half rise=1 td=$&t_sample_from
-meas tran t_rclk when v(xdut.xdet.rclk)=$&half rise=1 td=$&t_sample_from
+meas tran t_rclk when v(xdut.rclk)=$&half rise=1 td=$&t_sample_from
 let replica_error_ps = ((t_rclk - t_sample) - (t_tap0_launch - t_launch))*1e12
 
 * window origin and insertion delay from the reference edge that launched the tap 0 edge
@@ -173,6 +179,20 @@ let insertion_delay_ns = (t_opening - open_tap*(t_tap32 - t_tap0)/32 - t_ref)*1e
 * core power over one idle period, ahead of the first clr pulse
 meas tran core_current avg i(vdd) from=$&t_power to=$&t_power_end
 let core_power_uw = -core_current*vdd_level*1e6
+* by block, from the macro's supply monitors; the rest of the core power is the reference
+* current iref, which the bench draws from vdd
+meas tran dac_current avg i(v.xdut.vsupply_dac) from=$&t_power to=$&t_power_end
+let power_dac_uw = dac_current*vdd_level*1e6
+meas tran line_current avg i(v.xdut.vsupply_line) from=$&t_power to=$&t_power_end
+let power_line_uw = line_current*vdd_level*1e6
+meas tran detector_current avg i(v.xdut.vsupply_detector) from=$&t_power to=$&t_power_end
+let power_detector_uw = detector_current*vdd_level*1e6
+meas tran gate_current avg i(v.xdut.vsupply_gate) from=$&t_power to=$&t_power_end
+let power_gate_uw = gate_current*vdd_level*1e6
+meas tran front_current avg i(v.xdut.vsupply_front) from=$&t_power to=$&t_power_end
+let power_front_uw = front_current*vdd_level*1e6
+meas tran buffers_current avg i(v.xdut.vsupply_buffers) from=$&t_power to=$&t_power_end
+let power_buffers_uw = buffers_current*vdd_level*1e6
 
 * photons: one at photon_time from the origin, then one 200 ps ahead of the opening
 meas tran t_photon_in when v(photon)=0.5 rise=1 td=$&t_in_from
@@ -213,6 +233,12 @@ print replica_error_ps
 print spad_gate_ns
 print insertion_delay_ns
 print core_power_uw
+print power_dac_uw
+print power_line_uw
+print power_detector_uw
+print power_gate_uw
+print power_front_uw
+print power_buffers_uw
 print photon_from_origin_ns
 print lead
 print lag

@@ -20,7 +20,8 @@ def vdd():
 
 def searched_value(folder):
     """Code and fine bit left by the logic's search; the launch latch starts set, as it may at power-up."""
-    deck = [ngspice.signoff_includes(), fixture.calibration_loop(), f".ic v(xline.q)={vdd()} v(xline.qb)=0"]
+    deck = [ngspice.signoff_includes(), fixture.calibration_loop(), f".ic v(xline.q)={vdd()} v(xline.qb)=0",
+            f".nodeset v(xline.replica_q)=0 v(xline.replica_qb)={vdd()}"]
     nodes = ["done", "fine"] + [f"code{bit}" for bit in range(7)]
     # the search runs with the whole-circuit bench's tolerances: it compares edges of one line and
     # its replica under the same numerical error, and a coarser run takes a third of the time
@@ -31,10 +32,12 @@ def searched_value(folder):
     return 2 * code + int(waves["fine"][-1] > vdd() / 2), cycles
 
 
-def launch_span(value, folder):
-    """Tap 0 to tap 32 on the first launched edge, quarter branch off, the run ending once tap 32 is high."""
-    deck = "\n".join([ngspice.signoff_includes(), fixture.line_and_dac(value >> 1, False, "first", fine=bool(value & 1))])
-    waves = ngspice.transient(deck, ["tap0", "tap32"], "10n", folder, f"span{value}", until=f"v(tap32) > {0.9 * vdd()}",
+def launch_span(value, folder, done=False):
+    """Tap 0 to tap 32 on the first launched edge, quarter branch off unless done, the run ending once tap 32
+    is high."""
+    deck = "\n".join([ngspice.signoff_includes(), fixture.line_and_dac(value >> 1, done, "first", fine=bool(value & 1))])
+    name = f"span{value}" + ("_done" if done else "")
+    waves = ngspice.transient(deck, ["tap0", "tap32"], "10n", folder, name, until=f"v(tap32) > {0.9 * vdd()}",
                              options=[SPAN_RELTOL])
     return timing.delay(waves["time"], waves["tap0"], waves["tap32"], vdd() / 2, "rise", "rise", 0.0)
 

@@ -463,8 +463,71 @@ def gate_table(run):
     columns = [("Trimmed code", lambda f: f"{f['trim_code']:.0f}"),
                ("Step at that code (ps)", lambda f: f"{f['step_at_code_ps']:.1f}"),
                ("Odd and even step difference (step)", lambda f: f"{f['odd_even_step']:+.3f}"),
+               ("Tap buffer, rising and falling tap (ps)", lambda f: f"{f['buffer_rise_ps']:.1f}, {f['buffer_fall_ps']:.1f}"),
+               ("Tap buffer load sensitivity, rising and falling (ps/fF)",
+                lambda f: f"{f['buffer_rise_ps_per_ff']:.2f}, {f['buffer_fall_ps_per_ff']:.2f}"),
                ("Gate width at the SPAD node (ns)", lambda f: f"{f['width_ns']:.3f}")]
-    return per_corner(run, "gate", "command.log", ["trim_code", "step_at_code_ps", "odd_even_step", "width_ns"], columns)
+    names = ["trim_code", "step_at_code_ps", "odd_even_step", "buffer_rise_ps", "buffer_fall_ps", "buffer_rise_ps_per_ff",
+             "buffer_fall_ps_per_ff", "width_ns"]
+    return per_corner(run, "gate", "command.log", names, columns)
+
+
+POWER_BLOCKS = (("DAC", "power_dac_uw"), ("Delay line and replica", "power_line_uw"),
+                ("Phase detector", "power_detector_uw"), ("Gate former", "power_gate_uw"),
+                ("Front end, core side", "power_front_uw"), ("Reference and logic buffers", "power_buffers_uw"))
+
+
+def power_table(run):
+    columns = [(heading, lambda f, name=name: f"{f[name]:.0f}") for heading, name in POWER_BLOCKS]
+    columns += [("Reference current and rest", lambda f: f"{f['core_power_uw'] - sum(f[n] for _, n in POWER_BLOCKS):.0f}"),
+                ("Core power", lambda f: f"{f['core_power_uw']:.0f}")]
+    return per_corner(run, "top", "run.log", ["core_power_uw", *(name for _, name in POWER_BLOCKS)], columns)
+
+
+def span_budget(found):
+    """Span error parts at one corner in ps: replica, detector offset, operation shift, and the rest that the
+    quantisation and the bias settling leave, with the quarter step that bounds the quantisation."""
+    known = found["replica_error_ps"] + found["offset_ps"] + found["operation_shift_ps"]
+    return {"replica": found["replica_error_ps"], "offset": found["offset_ps"], "shift": found["operation_shift_ps"],
+            "rest": found["span_error_ps"] - known, "quarter": found["step_at_code_ps"] / 4, "span": found["span_error_ps"]}
+
+
+def budget_table(run):
+    lines = ["| Corner | Replica (ps) | Detector offset (ps) | Operation shift (ps) | Quantisation and settling (ps) "
+             "| Quarter step (ps) | Span error (ps) |", "|---|---|---|---|---|---|---|"]
+    notes = []
+    for corner in corners():
+        try:
+            found = figures(point(run, "top", corner["name"]) / "run.log", ["replica_error_ps", "span_error_ps"])
+            found.update(figures(point(run, "detector", corner["name"]) / "run.log", ["offset_ps"]))
+            found.update(figures(point(run, "gate", corner["name"]) / "command.log",
+                                 ["operation_shift_ps", "step_at_code_ps"]))
+        except MissingInput as missing:
+            notes.append(f"{missing}.")
+            continue
+        part = span_budget(found)
+        lines.append(f"| {corner['name']} | {part['replica']:+.1f} | {part['offset']:+.1f} | {part['shift']:+.1f} | "
+                     f"{part['rest']:+.1f} | {part['quarter']:.1f} | {part['span']:+.1f} |")
+    return ("\n".join(lines) if len(lines) > 2 else ""), " ".join(notes)
+
+
+DRIFT = ("span_ps_per_mv", "span_ps_per_k", "recal_supply_mv", "recal_temp_k")
+
+
+def drift_table(runs):
+    """The frozen-code drift from the first run that holds the drift bench."""
+    for run in runs:
+        try:
+            bench_folder(run, "drift")
+        except MissingInput:
+            continue
+        columns = [("Span per mV of core supply (ps)", lambda f: f"{f['span_ps_per_mv']:+.2f}"),
+                   ("Span per kelvin (ps)", lambda f: f"{f['span_ps_per_k']:+.2f}"),
+                   ("Supply change for 20 ps (mV)", lambda f: f"{f['recal_supply_mv']:.1f}"),
+                   ("Temperature change for 20 ps (K)", lambda f: f"{f['recal_temp_k']:.1f}")]
+        table, note = per_corner(run, "drift", "command.log", list(DRIFT), columns)
+        return table, note, run
+    return "", "No run holds the drift bench (`make drift`), so the drift at the frozen code is not listed.", None
 
 
 def proof_table(run):
@@ -655,6 +718,13 @@ def table_block(result):
     return ([table, ""] if table else []) + ([note, ""] if note else [])
 
 
+def drift_block(runs):
+    table, note, run = drift_table(runs)
+    if run is None:
+        return [note, ""]
+    return [f"From `{shown(run)}`:", "", *table_block((table, note))]
+
+
 def block_diagram():
     found = re.search(r"^```\n(.*?)^```$", (ROOT / "README.md").read_text(), re.M | re.S)
     if not found:
@@ -737,6 +807,21 @@ def document(runs, rows, curves):
         "insertion delay runs from the reference edge to the window origin, the SPAD-node opening that OPEN = 0",
         "would give in the same period.", "",
         *table_block(calibration_table(run)),
+        "The span error is kept by part. The search sets tap 32 against the replica clock plus the detector's",
+        "offset, so the replica error and the offset pass into the span. The operation shift is the span in",
+        "operation less the launched span at the same setting with `done` high (`gate` bench). What remains is",
+        "the quantisation of the search after the quarter-LSB centring, which lies within a quarter of the step",
+        "at the calibrated code, and the bias settling before the last launch.", "",
+        *table_block(budget_table(run)),
+        "The span at the frozen code moves with the core supply and the temperature, and the line must be",
+        "calibrated again before either has used up the margin of the span error. The `drift` bench launches the",
+        "line at the trimmed code at 10 mV and 5 K either side of each corner. The interval columns give the",
+        "change that moves the span by 20 ps.", "",
+        *drift_block(runs),
+        "## Power", "",
+        "The core power is read in `top` over one period of operation with no photons, by block from the",
+        "macro's supply monitors. Only the typical corner is bound by the limit of 1000 uW.", "",
+        *table_block(power_table(run)),
         "The calibration proof (`cal`) runs the same search on the line, DAC and detector at the typical corner",
         "and compares its result with the best setting from the launch spans around it.", "",
         *table_block(proof_table(run)),

@@ -62,7 +62,8 @@ def line_and_dac(code, done, mode, loaded=range(TAPS), fine=False):
              "iref vdd iref {20u*iref_scale}", "rsource vdd iref 10meg"]
     lines += reference() + controls(mode) + code_sources(code, done, fine=fine)
     lines.append("xdac iref " + " ".join(f"code{bit}" for bit in range(7)) + " fine done vbn vbp vdd 0 starve_dac")
-    lines.append("xline ref refb arm disarm op vbn vbp " + taps() + " vdd 0 delay_line")
+    # the replica head of the line held reset
+    lines.append("xline ref refb ref refb arm disarm op 0 vdd vbn vbp " + taps() + " rclk vdd 0 delay_line")
     lines += [f"xload{k} tap{k} vdd 0 tap_load" for k in loaded]
     return "\n".join(lines)
 
@@ -111,11 +112,11 @@ def calibration_loop():
              "iref vdd iref {20u*iref_scale}", "rsource vdd iref 10meg"]
     lines += reference() + logic()
     lines.append("xdac iref " + " ".join(f"code{bit}" for bit in range(7)) + " fine done vbn vbp vdd 0 starve_dac")
-    lines.append("xline ref refb arm disarm op vbn vbp " + taps() + " vdd 0 delay_line")
-    lines.append("xdet ref tap32 en clear vbn vbp early vdd 0 phase_detector")
+    lines.append("xline ref refb ref refb arm disarm op en clear vbn vbp " + taps() + " rclk vdd 0 delay_line")
+    lines.append("xdet rclk tap32 en clear early vdd 0 phase_detector")
     lines += [f"xload{k} tap{k} vdd 0 tap_load" for k in range(TAPS - 1)]
-    # tap 32's route to the detector, as in the top
-    lines.append("xwtap32 tap32 0 cparasitic c=0.96f")
+    # the routes of rclk and tap 32 to the detector, as in the top
+    lines += ["xwrclk rclk 0 cparasitic c=0.96f", "xwtap32 tap32 0 cparasitic c=0.96f"]
     return "\n".join(lines)
 
 

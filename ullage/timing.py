@@ -103,3 +103,14 @@ def odd_even_difference(edges):
     if mean <= 0:
         raise WaveformError("taps are not in time order")
     return float((steps[0::2].mean() - steps[1::2].mean()) / mean)
+
+
+def buffer_delays(time, outputs, taps, numbers, level, after):
+    """Stage output to tap delay of the launched edge at each tap number: even stage outputs fall and
+    their taps rise, odd ones rise and their taps fall."""
+    delays = {}
+    for number, output, tap in zip(numbers, outputs, taps):
+        edge, other = ("fall", "rise") if number % 2 == 0 else ("rise", "fall")
+        start = first_crossing(time, output, level, edge, after)
+        delays[number] = first_crossing(time, tap, level, other, start) - start
+    return delays

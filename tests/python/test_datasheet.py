@@ -231,9 +231,42 @@ def test_table_without_its_bench_is_reported(tmp_path):
     table, note = datasheet.gate_table(tmp_path)
     assert table == "" and "no `gate` bench" in note
     bench_file(tmp_path, "gate", "tt", "command.log",
-               "trim_code = 14\nstep_at_code_ps = 69.4\nodd_even_step = -0.0643\nwidth_ns = 0.6075\n")
+               "trim_code = 14\nstep_at_code_ps = 69.4\nodd_even_step = -0.0643\nbuffer_rise_ps = 41.2\n"
+               "buffer_fall_ps = 38.9\nbuffer_rise_ps_per_ff = 4.10\nbuffer_fall_ps_per_ff = 3.55\nwidth_ns = 0.6075\n")
     table, note = datasheet.gate_table(tmp_path)
-    assert "| tt | 14 | 69.4 | -0.064 | 0.608 |" in table and "no run at ff_cold" in note
+    assert "| tt | 14 | 69.4 | -0.064 | 41.2, 38.9 | 4.10, 3.55 | 0.608 |" in table and "no run at ff_cold" in note
+
+
+def test_span_budget_parts_add_to_the_span_error():
+    found = {"replica_error_ps": -4.0, "offset_ps": 1.5, "operation_shift_ps": 6.0, "span_error_ps": 12.0,
+             "step_at_code_ps": 88.0}
+    part = datasheet.span_budget(found)
+    assert part["rest"] == pytest.approx(8.5)
+    assert part["quarter"] == pytest.approx(22.0)
+    assert part["replica"] + part["offset"] + part["shift"] + part["rest"] == pytest.approx(part["span"])
+    # a part of the other sign changes the rest by twice its size
+    flipped = datasheet.span_budget(dict(found, replica_error_ps=4.0))
+    assert flipped["rest"] == pytest.approx(0.5)
+
+
+def test_span_budget_table_needs_every_bench(tmp_path):
+    bench_file(tmp_path, "top", "tt", "run.log", "replica_error_ps = -4.0\nspan_error_ps = 12.0\n")
+    bench_file(tmp_path, "gate", "tt", "command.log", "operation_shift_ps = +6.0\nstep_at_code_ps = 88.0\n")
+    table, note = datasheet.budget_table(tmp_path)
+    assert table == "" and "no `detector` bench" in note
+    bench_file(tmp_path, "detector", "tt", "run.log", "offset_ps = 1.5\n")
+    table, note = datasheet.budget_table(tmp_path)
+    assert "| tt | -4.0 | +1.5 | +6.0 | +8.5 | 22.0 | +12.0 |" in table
+
+
+def test_drift_table_from_the_run_that_holds_it(tmp_path):
+    main, drift = tmp_path / "main", tmp_path / "drift"
+    table, note, run = datasheet.drift_table([main, drift])
+    assert run is None and "make drift" in note
+    bench_file(drift, "drift", "tt", "command.log",
+               "span_ps_per_mv = -2.156\nspan_ps_per_k = -3.263\nrecal_supply_mv = 9.28\nrecal_temp_k = 6.13\n")
+    table, note, run = datasheet.drift_table([main, drift])
+    assert run == drift and "| tt | -2.16 | -3.26 | 9.3 | 6.1 |" in table
 
 
 def test_dnl_steps_and_dac_currents(tmp_path):

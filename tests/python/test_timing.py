@@ -97,3 +97,26 @@ def test_odd_even_difference_refuses_bad_edges():
         timing.odd_even_difference([0.0, 1.0])
     with pytest.raises(WaveformError):
         timing.odd_even_difference([3.0, 2.0, 1.0])
+
+
+def test_buffer_delays_by_polarity():
+    # even stage output falls and its tap rises 40 ps later; odd output rises and its tap falls 25 ps later
+    outputs = [ramp(TIME, 2e-9, 100e-12, rising=False), ramp(TIME, 2.1e-9, 100e-12)]
+    taps = [ramp(TIME, 2.06e-9, 60e-12), ramp(TIME, 2.145e-9, 60e-12, rising=False)]
+    delays = timing.buffer_delays(TIME, outputs, taps, [16, 15], 0.6, 1e-9)
+    assert delays[16] == pytest.approx(40e-12, abs=0.5e-12)
+    assert delays[15] == pytest.approx(25e-12, abs=0.5e-12)
+
+
+def test_buffer_delays_wrong_polarity_fails():
+    # an even stage output that rises has no falling launched edge
+    outputs = [ramp(TIME, 2e-9, 100e-12)]
+    taps = [ramp(TIME, 2.04e-9, 60e-12)]
+    with pytest.raises(WaveformError):
+        timing.buffer_delays(TIME, outputs, taps, [16], 0.6, 1e-9)
+
+
+def test_buffer_delays_missing_tap_edge_fails():
+    outputs = [ramp(TIME, 2e-9, 100e-12, rising=False)]
+    with pytest.raises(WaveformError):
+        timing.buffer_delays(TIME, outputs, [np.zeros_like(TIME)], [16], 0.6, 1e-9)
