@@ -89,21 +89,23 @@ xbuffer_dummy out_dummy tap_dummy vdd vss delay_line_buffer
 .ends
 
 .subckt delay_line_stage in out vbn vbp vdd vss
-* starve PMOS: 2.15 times the DAC's 4u PMOS diode; 8.6u against the 3.7u NMOS makes the rising
-* and the falling stage delays equal at tt (8u left odd steps 0.13 step long)
-xstarve_p source_p vbp vdd vdd sg13_lv_pmos w=8.6u l=0.13u ng=4
+* starve pmos at the length of the dac's pmos diode and copy, so that it copies them at every
+* corner; 0.26 um put 2.8 times the gate area on vbp, which then took too long to settle
+xstarve_p source_p vbp vdd vdd sg13_lv_pmos w=9.2u l=0.2u ng=4
 * switches well above the starve current, so the starve devices alone set the delay
 xswitch_p out in source_p vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
 xswitch_n out in source_n vss sg13_lv_nmos w=1u l=0.13u ng=1
-* starve NMOS: 1.85 times the DAC's 2u/0.26u NMOS diode; twice the minimum length for output
-* resistance and matching
+* starve nmos at the length of the dac's nmos diode, twice the minimum for output resistance
+* and matching
 xstarve_n source_n vbn vss vss sg13_lv_nmos w=3.7u l=0.26u ng=4
 .ends
 
 .subckt delay_line_buffer in out vdd vss
-* small tap buffer: isolates the stage node from the mux load at little added gate load
-xp out in vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
-xn out in vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
+* the stage output ramps slowly, so the buffer delay falls only as the square root of its width;
+* this size halves the delay, the load sensitivity and the mismatch of a 0.4/0.2 um buffer, and a
+* wider one costs the fast end of the range
+xp out in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xn out in vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 .ends
 
 .subckt delay_line_inv y a vdd vss

@@ -50,15 +50,15 @@ xnc y c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * starved stage and tap buffer of the line: device for device the line's own, sizes included,
 * since the replica stands for the lead-in ahead of tap 0
 .subckt phase_detector_stage in out vbn vbp vdd vss
-xstarve_p source_p vbp vdd vdd sg13_lv_pmos w=8.6u l=0.13u ng=4
+xstarve_p source_p vbp vdd vdd sg13_lv_pmos w=9.2u l=0.2u ng=4
 xswitch_p out in source_p vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
 xswitch_n out in source_n vss sg13_lv_nmos w=1u l=0.13u ng=1
 xstarve_n source_n vbn vss vss sg13_lv_nmos w=3.7u l=0.26u ng=4
 .ends phase_detector_stage
 
 .subckt phase_detector_buffer in out vdd vss
-xp out in vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
-xn out in vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
+xp out in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xn out in vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 .ends phase_detector_buffer
 
 * one receiver of the gate former with its mux leaf, switched off
