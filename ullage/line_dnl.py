@@ -23,10 +23,10 @@ def operate_edges(code, folder, name):
 
 # first guesses of the trim search by corner, near the codes that the search has found there;
 # they set only how many runs the search takes
-GUESSES = {"tt": (14, 15), "ss_hot": (30, 31), "ss_cold": (38, 39), "ff_cold": (8, 9)}
+GUESSES = {"tt": (16, 17), "ss_hot": (31, 32), "ss_cold": (33, 34), "ff_cold": (14, 15)}
 # span step per code near those codes (gate bench, nominal devices); a mismatch sample starts from
 # the first guess and the code that this step predicts
-STEPS = {"tt": -69e-12, "ss_hot": -30e-12, "ss_cold": -34e-12, "ff_cold": -89e-12}
+STEPS = {"tt": -68e-12, "ss_hot": -31e-12, "ss_cold": -25e-12, "ff_cold": -77e-12}
 
 
 def trimmed_code(folder):
