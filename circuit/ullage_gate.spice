@@ -74,10 +74,13 @@ xwtap29 tap29 vss cparasitic c=4f
 xwtap30 tap30 vss cparasitic c=4f
 xwtap31 tap31 vss cparasitic c=4f
 
-* rclk and tap 32 reach the detector over routes of one length; with the detector's own wiring
-* on each they carry the 4 fF route of tap 0 to the gate former
-xwrclk rclk vss cparasitic c=0.96f
-xwtap32 tap32 vss cparasitic c=0.96f
+* rclk and tap 32 reach the detector over routes of one length, and each carries a receiver of the
+* gate former with its leaves held low, so that both load their tap buffers as tap 0 does; with the
+* detector's own 0.94 fF the routes make up tap 0's 4 fF
+xrclk_receiver rclk rclk_leaf_b rclk_leaf_t vdd_gate vdd_gate vdd_gate vss gate_former_receiver
+xtap32_receiver tap32 tap32_leaf_b tap32_leaf_t vdd_gate vdd_gate vdd_gate vss gate_former_receiver
+xwrclk rclk vss cparasitic c=3.06f
+xwtap32 tap32 vss cparasitic c=3.06f
 
 * gate and front end
 xgate tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31

@@ -3,6 +3,7 @@ detector bench: phase detector alone, tap-32 edge swept against the replica cloc
 .include ../circuit/phase_detector.spice
 .include ../circuit/starve_dac.spice
 .include stage_copy.spice
+.include tap_load.spice
 
 * early is read where the logic reads it, 1.5 periods after the sampling edge
 .param period=3.2n t_ref=1n t_read={t_ref + 1.5*period} t_stop={t_read + 20p}
@@ -40,8 +41,9 @@ r_ref ref_source ref_in 50
 xref_stage ref_in ref_stage vbn vbp vdd_bench 0 copy_stage
 xref_stage_next ref_stage ref_stage_next vbn vbp vdd_bench 0 copy_stage
 xref_buffer ref_stage rclk vdd_bench 0 copy_buffer
-* the replica tap's wiring in the line and its route to the detector
-xwrclk rclk 0 cparasitic c=1.37f
+* the replica tap's wiring in the line, and its receiver and route outside the detector
+xwrclk rclk 0 cparasitic c=0.41f
+xload_rclk rclk vdd_bench 0 detector_tap_load
 
 * en rises and clear falls ahead of the sampling edge; en falls at the next falling reference
 * edge, as the logic drives it, so the reference edge after the sample reaches no decision
@@ -56,8 +58,9 @@ r_tap tap_source tap_in 50
 xstage tap_in stage vbn vbp vdd_bench 0 copy_stage
 xstage_next stage stage_next vbn vbp vdd_bench 0 copy_stage
 xtap_buffer stage tap32 vdd_bench 0 copy_buffer
-* tap 32's wiring in the line and its route to the detector
-xwtap tap32 0 cparasitic c=1.37f
+* tap 32's wiring in the line, and its receiver and route outside the detector
+xwtap tap32 0 cparasitic c=0.41f
+xload_tap32 tap32 vdd_bench 0 detector_tap_load
 
 * device under test, early into a logic input
 xdet rclk tap32 en clear early vdd_det 0 phase_detector

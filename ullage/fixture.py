@@ -115,8 +115,8 @@ def calibration_loop():
     lines.append("xline ref refb ref refb arm disarm op en clear vbn vbp " + taps() + " rclk vdd 0 delay_line")
     lines.append("xdet rclk tap32 en clear early vdd 0 phase_detector")
     lines += [f"xload{k} tap{k} vdd 0 tap_load" for k in range(TAPS - 1)]
-    # the routes of rclk and tap 32 to the detector, as in the top
-    lines += ["xwrclk rclk 0 cparasitic c=0.96f", "xwtap32 tap32 0 cparasitic c=0.96f"]
+    # rclk and tap 32 outside the detector, as in the top
+    lines += ["xload_rclk rclk vdd 0 detector_tap_load", "xload32 tap32 vdd 0 detector_tap_load"]
     return "\n".join(lines)
 
 

@@ -21,3 +21,9 @@ def test_tap_load_is_the_gate_former_tap():
     gate_former = tap_devices("circuit/gate_former.spice", "gate_former_receiver", "gate_former_detector_input")
     assert len(gate_former) == 4
     assert tap_devices("tb/tap_load.spice", "tap_load") == gate_former
+
+
+def test_detector_tap_load_is_the_gate_former_receiver():
+    receiver = tap_devices("circuit/gate_former.spice", "gate_former_receiver")
+    assert len(receiver) == 2
+    assert tap_devices("tb/tap_load.spice", "detector_tap_load") == receiver
