@@ -26,7 +26,7 @@ module ullage_model #(
 
   // Times are in ns and currents in uA. a and c are the fixed parts of a stage and of the lead-in,
   // b and d their starved parts (ns x uA). The defaults are the fit at tt.
-  localparam real UNIT = 0.44;
+  localparam real UNIT = 0.89;
 
   real a = A;
   real b = B;
@@ -45,8 +45,8 @@ module ullage_model #(
     if ($value$plusargs("iref_scale=%g", iref_scale)) ;
   end
 
-  // starve dac: base branch 33 units, 2 units an lsb, half-lsb branch on fine, quarter-lsb on done
-  assign current = UNIT * iref_scale * (33.0 + 2.0 * code + fine + 0.5 * done);
+  // starve dac: base branch 33 units, 2 units an lsb, half-lsb branch on fine, three eighths of an lsb on done
+  assign current = UNIT * iref_scale * (33.0 + 2.0 * code + fine + 0.75 * done);
 
   // stage and lead-in laws
   assign step = a + b / current;

@@ -248,7 +248,7 @@ def model_fit(folder):
 
 
 def model_span(parameters, code):
-    """Launch span in ns at a code that counts the fine bit as a half and done as a quarter."""
+    """Launch span in ns at a code that counts the fine bit as a half and done as three eighths."""
     return STAGES * (parameters["a"] + parameters["b"] / model.current(code))
 
 
@@ -593,7 +593,7 @@ def span_plot(run, target):
         except MissingInput as missing:
             notes.append(f"{missing}, so no range end is drawn.")
         for (code, fine, done), (kind, delay) in spans.items():
-            axis.plot(code + fine / 2 + done / 4, delay, markers[kind][0], color=colour, markersize=4, fillstyle="none")
+            axis.plot(code + fine / 2 + done * 3 / 8, delay, markers[kind][0], color=colour, markersize=4, fillstyle="none")
             kinds.add(kind)
             plotted += 1
         axis.plot([], [], color=colour, linewidth=1, label=name)
@@ -604,7 +604,7 @@ def span_plot(run, target):
         if kind in kinds:
             axis.plot([], [], marker, color="black", fillstyle="none", markersize=4, linestyle="none", label=label)
     axis.axhline(fixture.PERIOD * 1e9, color="grey", linewidth=0.8)
-    axis.set_xlabel("code (fine bit a half, done a quarter)")
+    axis.set_xlabel("code (fine bit a half, done three eighths)")
     axis.set_ylabel("span, tap 0 to tap 32 (ns)")
     axis.set_title("Launch span against code", fontsize=10)
     axis.legend(fontsize=6, ncol=2)
@@ -748,7 +748,7 @@ def document(runs, rows, curves):
     named = ", ".join(f"`{shown(path)}`" for path in runs)
     conditions, conditions_note = conditions_table(run)
     netlists, netlists_note = netlist_table(run)
-    law = f"I = {model.UNIT_UA:g} uA x (33 + 2 code + fine + done/2)"
+    law = f"I = {model.UNIT_UA:g} uA x (33 + 2 code + fine + 3 done/4)"
     layout = DOC / "layout_core.png"
     text = [
         "# ullage-gate datasheet", "",

@@ -13,11 +13,11 @@ from .cal import SPAN_RELTOL
 from .fixture import ROOT
 
 # dac unit current at the nominal 20 uA reference (uA)
-UNIT_UA = 0.44
+UNIT_UA = 0.89
 # taps recorded on the transistors: tap 0, inner taps of both polarities and tap 32
 RECORDED = (0, 1, 8, 15, 16, 24, 31, 32)
 # settings as (code, fine, done)
-# The held-out settings use bit 4 alone, and bits 5, 3, 1 and 0 with the half-LSB and quarter-LSB
+# The held-out settings use bit 4 alone, and bits 5, 3, 1 and 0 with the half-LSB and centring
 # branches, none of which the fit settings use, so a wrong branch weight shows as a model error.
 FIT = ((4, 0, 0), (64, 0, 0))
 HELD_OUT = ((16, 0, 0), (43, 1, 1))
@@ -33,7 +33,7 @@ class ModelError(RuntimeError):
 
 def current(code, fine=0, done=0, iref_scale=1.0):
     """DAC output current in uA by the model's law."""
-    return UNIT_UA * iref_scale * (33 + 2 * code + fine + 0.5 * done)
+    return UNIT_UA * iref_scale * (33 + 2 * code + fine + 0.75 * done)
 
 
 def fit(currents, delays):

@@ -41,7 +41,7 @@ def test_rows_kept_to_their_corners():
     assert datasheet.at_corners({}, measured) == measured
 
 
-KNOWN = {"a": 0.034, "b": 1.74, "c": 0.425, "d": 2.71}
+KNOWN = {"a": 0.034, "b": 3.48, "c": 0.425, "d": 5.42}
 
 
 def bench_file(run, bench, where, name, text):
@@ -116,16 +116,16 @@ def test_model_fit_and_transistor_spans(tmp_path):
         (4, 0, 0): "fit", (64, 0, 0): "fit", (16, 0, 0): "held out", (43, 1, 1): "held out"}
     for setting, (_, delay) in spans.items():
         assert delay == pytest.approx(span_ns(*setting), abs=1e-5)
-        assert datasheet.model_span(parameters, setting[0] + setting[1] / 2 + setting[2] / 4) == pytest.approx(delay, abs=1e-5)
+        assert datasheet.model_span(parameters, setting[0] + setting[1] / 2 + setting[2] * 3 / 8) == pytest.approx(delay, abs=1e-5)
 
 
 def test_model_span_follows_the_dac_law():
-    assert datasheet.model_span(KNOWN, 0) == pytest.approx(32 * (0.034 + 1.74 / (0.44 * 33)))
+    assert datasheet.model_span(KNOWN, 0) == pytest.approx(32 * (0.034 + 3.48 / (0.89 * 33)))
     assert datasheet.model_span(KNOWN, 127) < datasheet.model_span(KNOWN, 0)
 
 
 def test_garbled_or_short_model_log_fails(tmp_path):
-    for text in (model_log().replace("b_ns_ua = 1.740000", "b_ns_ua = x"),
+    for text in (model_log().replace("b_ns_ua = 3.480000", "b_ns_ua = x"),
                  model_log().replace("span ", "span x", 1),
                  "\n".join(line for line in model_log().splitlines() if "tap 32" not in line),
                  "\n".join(line for line in model_log().splitlines() if not line.startswith("fit code  64"))):

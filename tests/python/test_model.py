@@ -8,7 +8,7 @@ from ullage import model
 from ullage.model import (ModelError, committed_fit, current, fit, fit_drift, law_taps, line_parameters, parse_launches,
                           read_fit, simulate, tap_errors, worst_error)
 
-KNOWN = {"a": 0.034, "b": 1.74, "c": 0.425, "d": 2.71}
+KNOWN = {"a": 0.034, "b": 3.48, "c": 0.425, "d": 5.42}
 
 
 def line(setting, parameters=KNOWN, taps=range(33)):
@@ -26,11 +26,11 @@ def launch_line(code, fine=0, done=0, delays=None):
 
 
 def test_dac_law_units():
-    assert current(0) == pytest.approx(33 * 0.44)
-    assert current(1) - current(0) == pytest.approx(2 * 0.44)
-    assert current(0, fine=1) - current(0) == pytest.approx(0.44)
-    assert current(0, done=1) - current(0) == pytest.approx(0.22)
-    assert current(127, 1, 1, iref_scale=1.1) == pytest.approx(1.1 * 0.44 * (33 + 254 + 1.5))
+    assert current(0) == pytest.approx(33 * 0.89)
+    assert current(1) - current(0) == pytest.approx(2 * 0.89)
+    assert current(0, fine=1) - current(0) == pytest.approx(0.89)
+    assert current(0, done=1) - current(0) == pytest.approx(0.75 * 0.89)
+    assert current(127, 1, 1, iref_scale=1.1) == pytest.approx(1.1 * 0.89 * (33 + 254 + 1.75))
 
 
 def test_fit_returns_known_stage_law():
@@ -136,7 +136,7 @@ def test_missing_or_garbled_fit_fails(tmp_path):
     log.write_text("a_ns = 0.034\nb_ns_ua = nan\nc_ns = 0.425\nd_ns_ua = 2.71\n")
     with pytest.raises(ModelError):
         read_fit(log)
-    log.write_text("a_ns = 0.034\nb_ns_ua = 1.74\nc_ns = 0.425\nd_ns_ua = 2.71\n")
+    log.write_text("a_ns = 0.034\nb_ns_ua = 3.48\nc_ns = 0.425\nd_ns_ua = 5.42\n")
     assert read_fit(log) == pytest.approx(KNOWN)
 
 
@@ -202,7 +202,7 @@ def test_drift_without_settings_fails():
 
 def test_committed_fit_of_one_corner(tmp_path):
     path = tmp_path / "fits.csv"
-    path.write_text(FITS_HEADER + "tt,0.034,1.74,0.425,2.71\nss_hot,0.052,1.93,0.677,2.97\n")
+    path.write_text(FITS_HEADER + "tt,0.034,3.48,0.425,5.42\nss_hot,0.052,1.93,0.677,2.97\n")
     assert committed_fit("tt", path) == pytest.approx(KNOWN)
     assert committed_fit("ss_hot", path)["c"] == pytest.approx(0.677)
 

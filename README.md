@@ -6,10 +6,12 @@ SG13G2. It opens a sub-nanosecond gate on one SPAD pixel and places it in 100 ps
 pixel needs no TDC. A 32-stage current-starved delay line is calibrated once at start-up by a
 successive-approximation search of a 7-bit starve DAC against a bang-bang phase detector, so that
 its 32 stages span one reference period. The search settles a half-LSB branch of the DAC as an
-eighth decision, and a quarter-LSB branch turned on with `done` centres the result. Two 32:1 muxes
-pick the OPEN and CLOSE taps, each tap through a receiver of its own, a pulse former makes the gate,
-and an HV front end arms the SPAD for the gate and latches a photon. The delay line and the phase
-detector are drawn by one klayout.db script.
+eighth decision, and a branch of three eighths of an LSB turned on with `done` centres the result on
+the span in operation. Every tap drives one receiver, which sets the event's polarity ahead of the
+two 32:1 muxes that pick the OPEN and CLOSE taps, a pulse former makes the gate, and an HV front end
+arms the SPAD for the gate and latches a photon. The delay line, with the detector's replica of its
+head drawn as a second head of its own row, and the phase detector are drawn by one klayout.db
+script.
 
 ```
                  iref   code[6:0], fine, done
@@ -21,16 +23,16 @@ detector are drawn by one klayout.db script.
                     v
  ref_clk --->+----------------------------+ tap0..tap31 +--------------+  gate  +----------------+
  arm, disarm | delay_line                 |------------>| gate_former  |------->| spad_frontend  |--> count
- op -------->| launch latch, lead-in,     |             | 2 x 32:1 TG  |        | 2 level shift, |
-             | 32 starved stages, buffers |             | receivers,   |        | recharge, HV   |<-> spad
-             +-------------+--------------+             | muxes, pulse |        | disarm, count  |
-                           | tap32                      | former       |        +-------^--------+
-                           |                            +------^-------+                |
-                           v                                   | osel, csel             | clr
- ref_clk --->+-------------------------+  early   +-------------------+
- vbn, vbp -->| phase_detector          |--------->| ullage_logic (SV) |--> code, fine, done, arm,
- en, clear ->| replica ahead of tap 0, |          | SAR calibration   |    disarm, op, en, clear
-             | ramp-compare StrongARM, |          +-------------------+<-- rst_n, start, ref_clk
+ op -------->| launch latch, lead-in,     |             | receivers,   |        | 2 level shift, |
+ en, clear ->| 32 starved stages, buffers,|             | 2 x 32:1 TG  |        | recharge, HV   |<-> spad
+             | replica head (mirrored)    |             | muxes, pulse |        | disarm, count  |
+             +------+-------------+-------+             | former       |        +-------^--------+
+                    | rclk        | tap32               +------^-------+                |
+                    v             v                            | osel, csel             | clr
+             +-------------------------+  early   +-------------------+
+   en, clear | phase_detector          |--------->| ullage_logic (SV) |--> code, fine, done, arm,
+ ----------->| enable gates, ramp-     |          | SAR calibration   |    disarm, op, en, clear
+             | compare StrongARM,      |          +-------------------+<-- rst_n, start, ref_clk
              | output latch            |
              +-------------------------+
 ```
@@ -42,84 +44,106 @@ detector are drawn by one klayout.db script.
 After reset the logic holds code 64, `fine` low, the launch latch reset and the detector's output
 latch cleared. Eight reference cycles after `start` the search makes eight decisions, one for every
 four reference periods, most significant bit first, with the half-LSB branch as the eighth trial
-bit. Each slot launches one pulse a period wide at a rising edge, and the detector samples tap 32 at
-the next rising edge through its replica of everything ahead of tap 0. The decision is taken 1.5
-periods after the sample, since the detector takes up to 1.9 ns from the sampling edge to `early` at
-ss_cold, and the bias then settles for 1.5 periods before the next launch. A high `early` (the
-line is shorter than a period) clears the trial bit. After the eighth decision `done` turns on the
-quarter-LSB branch, which centres the one-sided result, the detector's clock is gated off and the
-line carries the reference.
+bit. Each slot launches one pulse a period wide at a rising edge (R0), and the detector compares tap
+32 with the replica clock `rclk` at the next rising edge (R1). The decision is taken 1.5 periods
+after the sample, since the detector takes up to 1.2 ns from the replica edge to `early` at the slow
+corners, and the bias then settles for 1.5 periods before the next launch. A high `early` (the line
+is shorter than a period) clears the trial bit. After the eighth decision `done` turns on the
+centring branch, the detector's clock is gated off and the line carries the reference.
 
 | Quantity | Value |
 |---|---|
-| DAC law | I = I0 + code x Ilsb + fine x Ilsb/2 + done x Ilsb/4 |
-| Unit current at 20 uA `iref` | 0.44 uA; Ilsb is 2 units, I0 is 33 units |
-| Starve current, stage | 2.15 (PMOS) and 1.85 (NMOS) times the DAC's diode current |
+| DAC law | I = I0 + code x Ilsb + fine x Ilsb/2 + done x 3 Ilsb/8 |
+| Unit current at 20 uA `iref` | 0.89 uA; Ilsb is 2 units, I0 is 33 units |
 | Decisions | 8, four reference periods each |
 | Reference cycles from `start` to `done` | 44.0 (`top`, every corner) |
 
-The unstarved part of a stage is the intrinsic gate delay of the process, 45 to 57 ps a stage at
-ss_cold against 77 ps a stage at the fast end of the range, so the DAC needs a current ratio near 7
-and the step at the calibrated code reaches 89 ps at ff_cold (`gate`), more with `iref` 1.1. The
-searched half-LSB bit and the quarter-LSB centring keep the quantisation to a quarter step. The
-design failures give the stages that were tried.
+The unstarved part of a stage is the intrinsic gate delay of the process, so the DAC needs a current
+ratio near 5 and the step at the calibrated code reaches about 77 ps at ff_cold (`gate`). The searched
+half-LSB bit leaves a one-sided error within half a step. The launched edge of the search runs from
+an idle line, while in operation every stage has switched half a period earlier, and the span in
+operation comes out 0.07 to 0.22 step longer than the launched span at the same setting (`gate`,
+`operation_shift_ps`). The centring branch of three eighths of an LSB takes out half the
+quantisation and the typical part of that shift. When `done` rises, every switched-off branch is
+stopped at its mirror gate, which leaves the shared gate line and is grounded, so the off branches
+draw no current in operation and the on branches do not move.
 
 ### Phase detector
 
-The detector's clock passes a replica of everything ahead of tap 0 (the clock gate, the launch latch
-set path, a starved lead-in stage on `vbn` and `vbp`, and a loaded tap buffer), so its replica clock
-`rclk` rises one period after the launch exactly when tap 0 did. `rclk` and tap 32 then pass two
-identical chains, an enable gate (`en`) followed by a ramp inverter onto one input of a StrongARM
-amplifier and a clock inverter. The `rclk` chain's clock inverter clocks the amplifier, and the tap-32
-chain's drives an identical dummy load. The amplifier compares the two rising ramps, so the one
-ahead wins whatever its exact sampling instant, as long as the clock lands while the ramps rise.
-Nothing in the decision depends on copying the amplifier's own delay, which is what keeps the offset
-flat over the corners. Its outputs set or reset a NOR latch, which `clear` resets and the logic reads
-1.5 periods after the sample.
+The detector's clock `rclk` comes from a replica of the line's head: the last cells of the line's row
+are a second copy of the clock gates, the set and reset gates, the launch latch, the pass dummy, the
+lead-in stage and its load stage, drawn from the same cells in the same placement and mirrored, so
+that the two end dummies abut. `en` sets the replica where `arm` sets the line, `clear` resets it
+where `disarm` resets the line, and its `op` input is grounded. The logic raises `en` on the falling
+edge after a launch and drops it on the next, so the replica latch sets at R1 in the state that the
+line's latch had at R0, and `rclk` rises through the gates that launched tap 0 one period earlier.
+`clear` resets the replica at R3 of every slot and throughout reset.
+
+`rclk` and tap 32 pass two identical chains in the detector, an enable gate (`en`) followed by a
+ramp inverter onto one input of a StrongARM amplifier and a clock inverter. The `rclk` chain's clock
+inverter clocks the amplifier, and the tap-32 chain's drives an identical dummy load. The amplifier
+compares the two rising ramps, so the one ahead wins whatever its exact sampling instant, as long as
+the clock lands while the ramps rise. Its outputs set or reset a NOR latch, which `clear` resets and
+the logic reads 1.5 periods after the sample.
 
 ### Tap loads
 
-Every tap of the line drives one receiver (an inverter, NMOS 0.3/0.13 um, PMOS 0.6/0.13 um) for each
-mux, and only the receiver drives the mux leaf, so no select changes the load on a tap buffer. Every
-tap also carries a copy of the tap-side pair of the detector's enable gate. Tap 32 carries the same
-receiver pair and the enable gate itself inside the detector, and so does the detector's replica of
-tap 0, whose drawn wire equals tap 0's wiring in the line and its route to the gate former.
+Every tap of the line drives one receiver of the gate former (an inverter of 1.2/0.6 um in two
+fingers) and a copy of the tap-side pair of the detector's enable gate. Behind the receiver an
+inverter and an always-on transmission gate give each mux a leaf with its own edge direction, so
+the OPEN mux sees every event as a falling leaf and the CLOSE mux as a rising one, and no polarity
+correction follows the muxes. The leaves outside the selected block of four taps are held low, so
+only four leaves a mux switch. `rclk` and tap 32 each carry the same receiver, with its leaves held
+low, and the enable gate inside the detector. The schematic receivers on `rclk` and tap 32 matter:
+extracted devices are modelled with a third less gate overlap than schematic ones, and the
+detector's own receiver copies made `rclk` 17 ps fast at ss_cold.
+
+The tap buffer is a 1.0/0.6 um inverter: at tt it takes about 90 ps on the slow starved edge and
+moves by 4.4 ps a femtofarad of tap load (`gate`), a third of the former 0.4/0.2 um buffer's
+sensitivity. The starve PMOS devices of the stages and the DAC's PMOS diode and copy are drawn at
+0.2 um, the starve NMOS devices and the NMOS diode at 0.26 um, and the copy and both diodes carry
+the whole branch current, so that their share of the mismatch is small against the stages' own.
 
 ### Layout
 
 `layout/ullage_layout.py` draws the delay line and the phase detector with klayout.db, taking every
 device size from the SPICE subcircuits. The 33 stages and the load dummy are one two-row cell (PMOS
 over NMOS, 5.2 um pitch) placed in one row in the same orientation, with dummies at both ends. The
-detector's launch latch, lead-in stage and its load are drawn as the line's own, and its sense block
-is drawn mirrored about the amplifier's cross-coupled pair, the replica clock's chain on one side and
-tap 32's on the other, with every matched pair within 0.16 fF in the extraction. Both cells pass the kit's DRC with no
-error and match their schematics in LVS. The line's schematic carries no wire estimates. The
-detector's schematic keeps its own for reference, and LVS compares its drawing with the copy that
-`make layout` writes without them.
+replica head is the line's head placed again, mirrored, after the line's end dummy: its gate blocks
+take the device order found for the line's, its set and reset joins run at the same heights, and its
+bias bars meet the line's where the two end dummies abut. In the extraction every net of the replica
+head up to `rclk` is within 0.03 fF of its twin in the line's head. The detector is its sense block
+alone, mirrored about the amplifier's cross-coupled pair, with `rclk` entering on one side and tap 32
+on the other (0.94 fF each). Both cells pass the kit's DRC with no error and match their schematics in
+LVS.
 
 | Cell | Size | Area |
 |---|---|---|
-| `delay_line` | 241.5 x 7.1 um | 1712 um2 |
-| `phase_detector` | 194.2 x 7.1 um | 1377 um2 |
+| `delay_line` | 314.1 x 7.1 um | 2243 um2 |
+| `phase_detector` | 102.8 x 7.1 um | 729 um2 |
 
 ![Start of the drawn delay line: launch latch, end dummy, stages 0 and 1](doc/layout_core.png)
 
 ### Behavioural model
 
 `rtl/ullage_model.sv` is a real-number SystemVerilog model of the core that the calibration logic
-drives. The DAC gives `I = 0.44 uA x iref_scale x (33 + 2 code + fine + done/2)`, a stage delays by
+drives. The DAC gives `I = 0.89 uA x iref_scale x (33 + 2 code + fine + 3 done/4)`, a stage delays by
 `a + b/I` and the lead-in (reference edge to tap 0) by `c + d/I`, tap k follows the launch latch by
 the lead-in and k stages, and the detector compares tap 32 with the replica clock, tap 0's instant one
 period after the launch, plus an offset. The `model` bench launches the extracted line with the
 schematic DAC at codes 4 and 64 at each corner, fits `a` to `d`, runs the model in Icarus at two
 settings that the fit did not use (code 16, and code 43 with the fine bit and `done`, which together
 use every DAC branch that the fit settings leave off), and prints the worst error of its tap delays
-(taps 0, 1, 8, 15, 16, 24, 31 and 32) against the transistors as `tap_delay_error_pct`: 1.76, 0.83,
-1.19 and 1.82 percent at tt, ss_hot, ss_cold and ff_cold in the CI run named below. The stage law
-bows slightly between the fit codes, so the error is largest at tap 32 at code 16. A planted DAC
+(taps 0, 1, 8, 15, 16, 24, 31 and 32) against the transistors as `tap_delay_error_pct`. A planted DAC
 fault (`tests/faults/dac_bit4_fingers_halved.patch`, bit 4's mirror drawn with bit 3's 16 unit fingers)
 must fail the model's agreement; it is judged at typical in a project row of its own,
 `model_tap_delay_typ`, so that the fault costs one model run.
+
+The logic bench runs on the fits that `make model` writes to `tests/cases/model_fits.csv`. The `model`
+bench reads the committed row of its corner before it simulates and prints `fit_drift_pct`, the worst
+difference of the model's tap delays at the fit and held-out settings with the committed parameters
+against its own fit, held to 2 percent by the project row `model_fit_drift`. A change to the line or
+the DAC therefore fails CI until `make model` has renewed the committed fits.
 
 `make model` fits the four corners and writes, under `build/model/`, the tap delays of every code and
 fine bit at each corner and the model's calibration over `iref` from 0.9 to 1.1 in steps of 0.05.
