@@ -262,3 +262,67 @@ in ``signoff/pending`` and does not yet bind.
      - minor
      - Not built; each goes into the plan before it is built.
      - row ``logic_bench``, pending
+   * - R33
+     - The plan's span budget counted the quantisation as a quarter of a step without saying that the
+       search settles the half-LSB bit, and at ff_cold, where a step is 77 to 89 ps, the quantisation
+       alone then nearly fills 30 ps; the difference between the launched span and the span in
+       operation was not measured.
+     - serious
+     - The search does settle the half-LSB bit, so the one-sided error is within half a step. The
+       ``gate`` bench now prints the operation shift (the span in operation less the launched span at
+       the same setting), 0.07 to 0.22 step longer in operation, and the centring branch on ``done``
+       is three eighths of an LSB, which centres both. A ninth decision was not needed at the
+       measured figures and is not built.
+     - ``top`` row ``span_error`` and the span budget table by part at every corner
+   * - R34
+     - Stopping the off branches at their drains when ``done`` rises takes their mirrors out of
+       saturation, which pulls charge from the shared gate line and moves every on branch until the
+       line recovers.
+     - major
+     - Seen in a run: the span in operation came out 0.34 to 0.90 ns long 17 ns after ``done``.
+       Off branches are stopped at their mirror and cascode gates instead, which leave their lines
+       through pass devices that open two gate delays before the gates are grounded.
+     - ``top`` rows ``span_error`` and ``core_power`` at every corner; DAC step probe in the design
+       failures
+   * - R35
+     - The first replica head took ``en`` on its reset gate where the line takes ``op``, so the edge
+       that set it also released its reset, unlike the line's launch.
+     - major
+     - The replica takes ``en`` where the line takes ``arm``, ``clear`` where it takes ``disarm``, and
+       ground where it takes ``op``; ``clear`` resets it at the end of every slot and in reset.
+     - ``top`` replica error at every corner
+   * - R36
+     - The starve family at one longer length loads ``vbp`` with up to 2.8 times the gate area, against
+       the bias settling after a code step, and the worst steps are the large ones early in the search.
+     - major
+     - The PMOS family is drawn at 0.2 um, not 0.26 um, with the DAC's units doubled; settling probes
+       at ss_cold and ff_cold are in the design failures.
+     - ``top`` and ``cal`` rows; settling probes
+   * - R37
+     - Receivers with a stage added behind every tap switch on every tap in operation and raise the gate
+       former's power.
+     - major
+     - One receiver a tap feeds both muxes, and the leaf drivers outside the selected block of four
+       taps are held low, so only four leaves a mux switch.
+     - ``top`` power by block at tt
+   * - R38
+     - A wider tap buffer loads every stage node and draws short-circuit current on the slow starved
+       edge.
+     - minor
+     - The buffer is 1.0/0.6 um, which halves its delay and load sensitivity; the range rows and the
+       line's power were run again.
+     - ``dac_range`` rows; ``top`` power by block
+   * - R39
+     - With the replica head at the start of the row, ``rclk`` leaves about 250 um from ``tap32``, so
+       no two routes of one length reach the detector with tap 0's load.
+     - minor
+     - The replica head is drawn mirrored after the line's end dummy, so ``rclk`` leaves about 26 um
+       from ``tap32``; both carry a gate former receiver and routes of one length.
+     - ``top`` replica error at every corner
+   * - R40
+     - The span budget left out the switching of ``done`` itself and the core supply.
+     - minor
+     - The first is part of the operation shift and the centring. The bench supply is ideal, so the
+       supply's share is given by the frozen-code drift run (about 2 to 5 ps a millivolt), not by
+       ``top``.
+     - ``gate`` operation shift; ``make drift``

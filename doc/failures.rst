@@ -152,6 +152,18 @@ Slow end at 3.71 ns at ff_cold on the extracted line
    to 33 units: 4.01 ns there, 7.54 ns at code 0 and 2.27 ns at code 127 at ss_cold with ``iref``
    0.9.
 
+Off branches stopped at their drains
+   Turning off both steering devices of every off branch when ``done`` rose cut the DAC's current in
+   operation, but ``top`` then read span errors of +335 to +904 ps over the corners, 17 ns after
+   ``done``: the off mirrors left saturation and pulled charge from the shared gate line, and the on
+   branches stayed short until it recovered. The branches were then stopped at their mirror gates,
+   which left the span at ss_hot 46 ps short and the DAC drawing about 100 uA more than its static
+   value in the power window: each off cascode pushed its channel charge into the cascode line, which
+   reaches the gate line through the bias resistor. Off branches now leave both lines through pass
+   devices and are grounded two gate delays later; in a probe of the DAC alone at ss_hot (code 31,
+   fine bit set, 0.6 pF on ``vbp``) the gate line then dips 0.14 mV and ``vbp`` is within 0.23 mV of
+   its final value 17.6 ns after ``done``, against a centring step of 1.22 mV.
+
 Phase detector
 --------------
 
