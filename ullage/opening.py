@@ -85,9 +85,8 @@ def main():
     if not 0 < lead < fixture.PERIOD:
         raise WaveformError(f"tap 0 lags its reference edge by {lead * 1e9:.3f} ns")
 
-    # a select step that flips the OPEN parity reaches the gate through the polarity correction
-    # long before the new tap's level crosses the mux, so it can open the gate itself where the
-    # mux is slow (ss corners); an opening sooner than the tap's own gate delay is refused
+    # an opening sooner than the tap's own gate delay was made by a select step, not by the tap,
+    # and is refused
     delay = gate_delay(code, lead, folder, vdd)
     gates, open_steps, close_steps, stop = plan(lead, step)
     deck = "\n".join([ngspice.signoff_includes(), fixture.line_and_dac(code, True, "operate", loaded=[32]),
