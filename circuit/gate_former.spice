@@ -178,8 +178,9 @@ xrx30 tap30 open30 close30 open_off7 close_off7 vdd vss gate_former_receiver
 xrx31 tap31 close31 open31 close_off7 open_off7 vdd vss gate_former_receiver
 
 * block decoders. Each mux holds its leaves outside the selected block of four low, to save their
-* switching, so a select step that changes the block must fall while the old and the new leaf are
-* both low, or the mux output can pulse
+* switching. A select step that changes the block must fall after the old tap's edge has left the
+* mux and while the old and the new leaf are both low, since the mux output otherwise takes the new
+* block's held level at once or pulses
 xdo osel2 osel3 osel4 open_off0 open_off1 open_off2 open_off3 open_off4 open_off5 open_off6
 + open_off7 vdd vss gate_former_decode
 xdc csel2 csel3 csel4 close_off0 close_off1 close_off2 close_off3 close_off4 close_off5 close_off6
