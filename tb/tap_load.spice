@@ -4,8 +4,8 @@ xreceiver_p rx tap vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=2
 xreceiver_n rx tap vss vss sg13_lv_nmos w=0.6u l=0.13u ng=2
 
 * the inverter, pass gate and switched-off leaf drivers behind the receiver as one estimate. Their
-* devices in place of it move the tap events by under 0.11 ps at tt, ss_cold and ff_cold, and make a
-* line bench about half as slow again
+* devices in its place move no tap event by more than 0.16 ps at tt, ss_cold and ff_cold, and cost a
+* line bench about half its time again
 xrx rx vss cparasitic c=3.2f
 
 * the tap-side pair of the detector's enable gate
