@@ -104,3 +104,43 @@ and the same for ``ss_bcs`` and ``ff_wcs``.
 
 Every block works at the three crossings and every row that its bench carries is met there, so no
 crossing is kept as a row of its own. The whole circuit (``top``) was not run at the crossings.
+
+Skewed devices
+--------------
+
+The corners of the sign-off pair NMOS and PMOS of one speed. At the skewed corners (sf and fs, 27 C,
+1.2 V, typical passives) the rise and fall of every stage and tap buffer differ, which makes the odd
+and even steps alternate. The calibrated line was run once at each with nominal devices
+(``line_dnl`` trim, then two periods in operation, extracted line with the 1.0/0.6 um tap buffer and
+schematic DAC; scratch configuration with the two corners added), and a probe of the same line read
+the tap buffer's delay from the stage output to the tap for rising and falling taps. The line was
+that of this release before its replica head and the DAC's gate cut, which do not change a tap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tap DNL (step)
+     - Stage outputs alone (step)
+     - Odd and even step difference (step)
+     - Tap buffer, rising and falling tap (ps)
+   * - tt
+     - 0.025
+     - 0.045
+     - -0.036
+     - 90.2, 96.2
+   * - sf
+     - 0.127
+     - 0.109
+     - -0.240
+     - 82.1, 104.7
+   * - fs
+     - 0.088
+     - 0.034
+     - +0.154
+     - 98.5, 88.3
+
+With the former 0.4/0.2 um tap buffer the same runs gave 0.199 step at sf and 0.251 step at fs, with
+the buffer taking 139 and 168 ps (sf) and 165 and 140 ps (fs) for rising and falling taps. Both
+skewed corners now stay under 0.15 step. At sf most of what remains comes from the stages
+themselves, whose rise and fall differ through their switches, not from the buffer.

@@ -422,6 +422,45 @@ Implant gap at the joint of a dummy and a block
    reaches 80 nm past its side and the block's first PMOS implant starts 350 nm inside it. The gate
    blocks of both heads take a margin of 700 nm.
 
+Gate former
+-----------
+
+Pass gate straight onto the leaf
+   In the first cut of the receivers that set the polarity, one leaf of each tap was fed through an
+   always-on transmission gate and the other through an inverter. The leaf crossings matched within
+   4 ps, but odd OPEN values still opened 16.5 ps early and odd CLOSE values closed 65 ps late at tt,
+   and the gate former's current rose to 269 uA: the pass gate put the leaf and the first two mux
+   levels behind the receiver as one RC ladder, so the leaf crossing did not predict the mux output.
+   A leaf driver now follows both sides, and the pass gate drives only that driver's gate.
+
+Every leaf switched whatever the selects
+   All leaves, every block's first two mux levels and all 16 four-way restoring inverters (61 uA on
+   their own) switched every period. The leaf drivers are NOR gates held low outside the block of
+   four taps that each mux selects: 179.6 uA against 234.9 uA at tt with OPEN 10 and CLOSE 16.
+
+Inverter side's rise ahead of the pass side
+   With the inverter behind the receiver at 0.6 um PMOS, odd OPEN values opened 4.1 ps late at tt and
+   7.8 ps late at ss_cold. At 0.53 um the odd and even paths from tap event to SPAD node differ by
+   +0.3, +1.8 and +2.0 ps at tt, ss_cold and ff_cold.
+
+Operating point lost at sf
+   The gate-chain deck at sf with OPEN 11 and CLOSE 17 failed gmin and source stepping and then the
+   transient operating point: the switched-off leaf drivers and the block decoders leave series nodes
+   that only leakage defines at DC. ``option rshunt=1e12`` converged with identical timing in a
+   scratch deck. Open; no sign-off corner failed.
+
+Tap loads compared at a 10 ps print step
+   The benches' tap load against the gate former, and one select setting against another, seemed
+   about 1 ps apart and drifting along the line. At a 1 ps step both are under 0.01 ps: the 1 ps was
+   interpolation of the saved waveform.
+
+A block change with the opening edge in flight
+   In the opening sweep at ss_cold the step from OPEN 15 to 16 falls 11 steps after the tap-15 event,
+   while that edge is still in the mux (it leaves 1.31 ns after the event). The new block's held-low
+   leaf takes over at once, so OPEN 15 opens 0.50 step early. A block change must fall after the old
+   tap's edge has left the mux and while both leaves are low. Open in the sweep, whose step comes
+   after 11 taps; about 14 are needed at ss_cold.
+
 Opening bench
 -------------
 

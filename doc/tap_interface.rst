@@ -5,7 +5,12 @@ This is the plan of a change to the delay line, the starve DAC, the phase detect
 former. It keeps the architecture of the macro (a 32-stage current-starved line calibrated once by
 a successive-approximation search against a bang-bang detector, two 32:1 muxes, a pulse former and
 the front end) and changes how the taps are taken off the line, how the stages are biased, where
-the detector's replica of the lead-in lives, and what the DAC draws in operation.
+the detector's replica of the lead-in lives, and what the DAC draws in operation. Its review (R33 to
+R40 in the design review) changed three points before they were built: the off branches of the DAC
+are stopped at their mirror and cascode gates, not at their drains; one receiver a tap feeds both
+muxes through an inverter side and a pass side, with the leaves outside the selected block held
+low; and the centring branch is three eighths of an LSB, since the span in operation runs longer than
+the launched span. The README describes the design as built.
 
 The design before the change (extracted line and detector, schematic DAC and gate former) measured:
 

@@ -486,15 +486,15 @@ def power_table(run):
 
 def span_budget(found):
     """Span error parts at one corner in ps: replica, detector offset, operation shift, and the rest that the
-    quantisation and the bias settling leave, with the quarter step that bounds the quantisation."""
+    quantisation and the bias settling leave, with the half step that the searched result may lie within."""
     known = found["replica_error_ps"] + found["offset_ps"] + found["operation_shift_ps"]
     return {"replica": found["replica_error_ps"], "offset": found["offset_ps"], "shift": found["operation_shift_ps"],
-            "rest": found["span_error_ps"] - known, "quarter": found["step_at_code_ps"] / 4, "span": found["span_error_ps"]}
+            "rest": found["span_error_ps"] - known, "half": found["step_at_code_ps"] / 2, "span": found["span_error_ps"]}
 
 
 def budget_table(run):
     lines = ["| Corner | Replica (ps) | Detector offset (ps) | Operation shift (ps) | Quantisation and settling (ps) "
-             "| Quarter step (ps) | Span error (ps) |", "|---|---|---|---|---|---|---|"]
+             "| Half step (ps) | Span error (ps) |", "|---|---|---|---|---|---|---|"]
     notes = []
     for corner in corners():
         try:
@@ -507,7 +507,7 @@ def budget_table(run):
             continue
         part = span_budget(found)
         lines.append(f"| {corner['name']} | {part['replica']:+.1f} | {part['offset']:+.1f} | {part['shift']:+.1f} | "
-                     f"{part['rest']:+.1f} | {part['quarter']:.1f} | {part['span']:+.1f} |")
+                     f"{part['rest']:+.1f} | {part['half']:.1f} | {part['span']:+.1f} |")
     return ("\n".join(lines) if len(lines) > 2 else ""), " ".join(notes)
 
 
@@ -793,8 +793,9 @@ def document(runs, rows, curves):
         "reference periods. A pulse one period wide is launched at a rising edge, the detector samples tap 32 at the",
         "next rising edge through its replica of the path ahead of tap 0, and the logic reads `early` 1.5 periods",
         "after the sample. A high `early` means that the line is shorter than a period and clears the trial bit.",
-        "After the eighth decision `done` is asserted, which turns on the quarter-LSB branch to centre the",
-        "one-sided result. The detector's clock is then gated off and the line carries the reference.", "",
+        "After the eighth decision `done` is asserted, which turns on the centring branch of three eighths of an",
+        "LSB and stops the branches that are off. The detector's clock is then gated off and the line carries the",
+        "reference.", "",
         "| Phase | Reference periods | Action |", "|---|---|---|",
         "| Reset | while `rst_n` is low | code 64, `disarm` and `clear` high |",
         "| Settle | 8 | DAC settles at code 64 |",
@@ -810,8 +811,8 @@ def document(runs, rows, curves):
         "The span error is kept by part. The search sets tap 32 against the replica clock plus the detector's",
         "offset, so the replica error and the offset pass into the span. The operation shift is the span in",
         "operation less the launched span at the same setting with `done` high (`gate` bench). What remains is",
-        "the quantisation of the search after the quarter-LSB centring, which lies within a quarter of the step",
-        "at the calibrated code, and the bias settling before the last launch.", "",
+        "the quantisation of the search, whose result lies within half a step at the calibrated code before the",
+        "centring branch takes three eighths of a step off, and the bias settling before the last launch.", "",
         *table_block(budget_table(run)),
         "The span at the frozen code moves with the core supply and the temperature, and the line must be",
         "calibrated again before either has used up the margin of the span error. The `drift` bench launches the",

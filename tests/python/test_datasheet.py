@@ -242,7 +242,7 @@ def test_span_budget_parts_add_to_the_span_error():
              "step_at_code_ps": 88.0}
     part = datasheet.span_budget(found)
     assert part["rest"] == pytest.approx(8.5)
-    assert part["quarter"] == pytest.approx(22.0)
+    assert part["half"] == pytest.approx(44.0)
     assert part["replica"] + part["offset"] + part["shift"] + part["rest"] == pytest.approx(part["span"])
     # a part of the other sign changes the rest by twice its size
     flipped = datasheet.span_budget(dict(found, replica_error_ps=4.0))
@@ -256,7 +256,7 @@ def test_span_budget_table_needs_every_bench(tmp_path):
     assert table == "" and "no `detector` bench" in note
     bench_file(tmp_path, "detector", "tt", "run.log", "offset_ps = 1.5\n")
     table, note = datasheet.budget_table(tmp_path)
-    assert "| tt | -4.0 | +1.5 | +6.0 | +8.5 | 22.0 | +12.0 |" in table
+    assert "| tt | -4.0 | +1.5 | +6.0 | +8.5 | 44.0 | +12.0 |" in table
 
 
 def test_drift_table_from_the_run_that_holds_it(tmp_path):

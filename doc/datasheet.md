@@ -18,16 +18,16 @@ arms the SPAD for the gate and latches a photon.
                     v
  ref_clk --->+----------------------------+ tap0..tap31 +--------------+  gate  +----------------+
  arm, disarm | delay_line                 |------------>| gate_former  |------->| spad_frontend  |--> count
- op -------->| launch latch, lead-in,     |             | 2 x 32:1 TG  |        | 2 level shift, |
-             | 32 starved stages, buffers |             | receivers,   |        | recharge, HV   |<-> spad
-             +-------------+--------------+             | muxes, pulse |        | disarm, count  |
-                           | tap32                      | former       |        +-------^--------+
-                           |                            +------^-------+                |
-                           v                                   | osel, csel             | clr
- ref_clk --->+-------------------------+  early   +-------------------+
- vbn, vbp -->| phase_detector          |--------->| ullage_logic (SV) |--> code, fine, done, arm,
- en, clear ->| replica ahead of tap 0, |          | SAR calibration   |    disarm, op, en, clear
-             | ramp-compare StrongARM, |          +-------------------+<-- rst_n, start, ref_clk
+ op -------->| launch latch, lead-in,     |             | receivers,   |        | 2 level shift, |
+ en, clear ->| 32 starved stages, buffers,|             | 2 x 32:1 TG  |        | recharge, HV   |<-> spad
+             | replica head (mirrored)    |             | muxes, pulse |        | disarm, count  |
+             +------+-------------+-------+             | former       |        +-------^--------+
+                    | rclk        | tap32               +------^-------+                |
+                    v             v                            | osel, csel             | clr
+             +-------------------------+  early   +-------------------+
+   en, clear | phase_detector          |--------->| ullage_logic (SV) |--> code, fine, done, arm,
+ ----------->| enable gates, ramp-     |          | SAR calibration   |    disarm, op, en, clear
+             | compare StrongARM,      |          +-------------------+<-- rst_n, start, ref_clk
              | output latch            |
              +-------------------------+
 ```
@@ -81,7 +81,7 @@ reference current range.
 
 ## Delay line and starve DAC
 
-The starve DAC sets the stage current `I = 0.44 uA x (33 + 2 code + fine + done/2)` at the nominal
+The starve DAC sets the stage current `I = 0.89 uA x (33 + 2 code + fine + 3 done/4)` at the nominal
 reference current and scales with it. A stage delays by `a + b/I`, and the lead-in from the reference
 edge to tap 0 by `c + d/I`. The `model` bench fits the four parameters at each corner from launches of
 the line and DAC on transistors at two codes, then compares the model with two launches at settings that
@@ -89,10 +89,10 @@ the fit did not use. The behavioural model `rtl/ullage_model.sv` uses these laws
 
 | Corner | a (ps) | b (ns x uA) | c (ps) | d (ns x uA) | Worst tap delay error (%) |
 |---|---|---|---|---|---|
-| tt | 33.8 | 1.736 | 424.9 | 2.709 | -1.76 |
-| ss_hot | 52.0 | 1.926 | 677.2 | 2.973 | +0.83 |
-| ss_cold | 47.0 | 2.541 | 667.2 | 3.857 | +1.19 |
-| ff_cold | 23.9 | 1.612 | 290.9 | 2.229 | -1.82 |
+| tt | 36.2 | 3.667 | 376.4 | 4.736 | +0.39 |
+| ss_hot | 60.0 | 3.444 | 602.7 | 4.356 | +0.79 |
+| ss_cold | 56.1 | 4.026 | 597.8 | 5.068 | +1.35 |
+| ff_cold | 22.4 | 4.188 | 258.2 | 4.590 | -1.48 |
 
 ![Launch span against code at each corner, model law and transistor launches](span_vs_code.png)
 
@@ -115,8 +115,9 @@ significant bit first, with the half-LSB branch (`fine`) as the eighth trial bit
 reference periods. A pulse one period wide is launched at a rising edge, the detector samples tap 32 at the
 next rising edge through its replica of the path ahead of tap 0, and the logic reads `early` 1.5 periods
 after the sample. A high `early` means that the line is shorter than a period and clears the trial bit.
-After the eighth decision `done` is asserted, which turns on the quarter-LSB branch to centre the
-one-sided result. The detector's clock is then gated off and the line carries the reference.
+After the eighth decision `done` is asserted, which turns on the centring branch of three eighths of an
+LSB and stops the branches that are off. The detector's clock is then gated off and the line carries the
+reference.
 
 | Phase | Reference periods | Action |
 |---|---|---|
@@ -134,19 +135,58 @@ would give in the same period.
 
 | Corner | Code, fine bit | Cycles from `start` to `done` | Span error before (ps) | Span error after (ps) | Replica error (ps) | Insertion delay (ns) | Core power (uW) |
 |---|---|---|---|---|---|---|---|
-| tt | 14, 0 | 43.98 | -1332.4 | +4.2 | -19.7 | 2.11 | 973 |
-| ss_hot | 30, 1 | 43.98 | -648.8 | -42.9 | -41.5 | 3.30 | 813 |
-| ss_cold | 39, 0 | 43.98 | -532.9 | -46.9 | -39.2 | 3.27 | 811 |
-| ff_cold | 7, 1 | 43.98 | -1706.7 | +30.3 | -8.9 | 1.46 | 1184 |
+| tt | 15, 1 | 43.98 | -1215.0 | +21.6 | -3.5 | 1.94 | 914 |
+| ss_hot | 31, 1 | 43.98 | -481.2 | -10.4 | -8.1 | 3.03 | 815 |
+| ss_cold | 34, 0 | 43.98 | -480.5 | -15.0 | -9.0 | 3.00 | 827 |
+| ff_cold | 13, 1 | 43.98 | -1547.9 | -0.7 | -1.8 | 1.34 | 1105 |
+
+The span error is kept by part. The search sets tap 32 against the replica clock plus the detector's
+offset, so the replica error and the offset pass into the span. The operation shift is the span in
+operation less the launched span at the same setting with `done` high (`gate` bench). What remains is
+the quantisation of the search, whose result lies within half a step at the calibrated code before the
+centring branch takes three eighths of a step off, and the bias settling before the last launch.
+
+| Corner | Replica (ps) | Detector offset (ps) | Operation shift (ps) | Quantisation and settling (ps) | Half step (ps) | Span error (ps) |
+|---|---|---|---|---|---|---|
+| tt | -3.5 | -0.9 | +8.1 | +18.0 | 34.0 | +21.6 |
+| ss_hot | -8.1 | -1.2 | +2.0 | -3.1 | 15.4 | -10.4 |
+| ss_cold | -9.0 | -1.3 | +1.9 | -6.6 | 12.8 | -15.0 |
+| ff_cold | -1.8 | -0.3 | +16.5 | -15.1 | 38.6 | -0.7 |
+
+The span at the frozen code moves with the core supply and the temperature, and the line must be
+calibrated again before either has used up the margin of the span error. The `drift` bench launches the
+line at the trimmed code at 10 mV and 5 K either side of each corner. The interval columns give the
+change that moves the span by 20 ps.
+
+From `build/signoff/drift`:
+
+| Corner | Span per mV of core supply (ps) | Span per kelvin (ps) | Supply change for 20 ps (mV) | Temperature change for 20 ps (K) |
+|---|---|---|---|---|
+| tt | -1.74 | -1.79 | 11.5 | 11.2 |
+| ss_hot | -4.49 | -1.03 | 4.5 | 19.4 |
+| ss_cold | -5.11 | -0.26 | 3.9 | 75.6 |
+| ff_cold | +0.02 | -1.87 | 1273.1 | 10.7 |
+
+## Power
+
+The core power is read in `top` over one period of operation with no photons, by block from the
+macro's supply monitors. Only the typical corner is bound by the limit of 1000 uW.
+
+| Corner | DAC | Delay line and replica | Phase detector | Gate former | Front end, core side | Reference and logic buffers | Reference current and rest | Core power |
+|---|---|---|---|---|---|---|---|---|
+| tt | 145 | 400 | 0 | 220 | 93 | 31 | 24 | 914 |
+| ss_hot | 191 | 325 | 0 | 178 | 74 | 25 | 22 | 815 |
+| ss_cold | 204 | 325 | 0 | 179 | 71 | 25 | 22 | 827 |
+| ff_cold | 145 | 506 | 0 | 271 | 118 | 38 | 27 | 1105 |
 
 The calibration proof (`cal`) runs the same search on the line, DAC and detector at the typical corner
 and compares its result with the best setting from the launch spans around it.
 
 | Point | Searched code, fine bit | Best code, fine bit | Code error (LSB) | Currents rising | Cycles |
 |---|---|---|---|---|---|
-| tt, iref_scale 0.9 | 17, 0 | 17, 0 | 0.0 | yes | 44.00 |
-| tt, iref_scale 1.0 | 14, 0 | 14, 0 | 0.0 | yes | 44.00 |
-| tt, iref_scale 1.1 | 11, 1 | 11, 1 | 0.0 | yes | 44.00 |
+| tt, iref_scale 0.9 | 18, 1 | 19, 0 | 0.5 | yes | 44.00 |
+| tt, iref_scale 1.0 | 15, 1 | 16, 0 | 0.5 | yes | 44.00 |
+| tt, iref_scale 1.1 | 13, 0 | 13, 1 | 0.5 | yes | 44.00 |
 
 ## Gate and photon detection
 
@@ -155,12 +195,12 @@ gate once per period. The front end passes both edges through matched level shif
 the opening and disarms it at the closing, and its count latch listens only while the SPAD is armed.
 The `gate` bench trims the line, then runs the gate chain with taps six apart.
 
-| Corner | Trimmed code | Step at that code (ps) | Odd and even step difference (step) | Gate width at the SPAD node (ns) |
-|---|---|---|---|---|
-| tt | 14 | 69.4 | -0.064 | 0.608 |
-| ss_hot | 30 | 29.9 | -0.081 | 0.625 |
-| ss_cold | 38 | 33.6 | -0.105 | 0.627 |
-| ff_cold | 8 | 88.6 | +0.126 | 0.592 |
+| Corner | Trimmed code | Step at that code (ps) | Odd and even step difference (step) | Tap buffer, rising and falling tap (ps) | Tap buffer load sensitivity, rising and falling (ps/fF) | Gate width at the SPAD node (ns) |
+|---|---|---|---|---|---|---|
+| tt | 16 | 67.9 | +0.034 | 89.2, 94.9 | 4.34, 4.56 | 0.599 |
+| ss_hot | 31 | 30.8 | +0.052 | 110.5, 114.9 | 6.27, 6.22 | 0.605 |
+| ss_cold | 33 | 25.6 | +0.094 | 108.1, 115.2 | 5.95, 5.96 | 0.587 |
+| ff_cold | 14 | 77.2 | +0.077 | 68.4, 77.4 | 3.20, 3.69 | 0.588 |
 
 ![Gate width at the SPAD node over corners, gate bench](gate_width.png)
 
@@ -179,41 +219,42 @@ two-row cell placed in one row with dummies at both ends.
 
 ## Results
 
-Generated by `make datasheet` (`ullage/datasheet.py`) from `build/signoff/ullage_gate`,
-which ended with verdict OPEN in signoff 1.6c. A later run replaces the rows that it measured.
+Generated by `make datasheet` (`ullage/datasheet.py`) from `build/signoff/ullage_gate`, `build/signoff/drift`,
+which ended with verdict PASS in signoff 1.6c. A later run replaces the rows that it measured.
 Every figure comes from ngspice, Icarus or the OpenROAD flow. The source column gives the netlists of
 the bench behind each row, and `model` marks the model's agreement with the transistors. Rows that are
 missed or not measured are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Values | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| range_fast_end | at most 2.6 | 2.264 | ns | ss_cold iref_scale=0.9 | 12 | met | extracted and schematic | `build/signoff/ullage_gate` |
-| range_slow_end | at least 3.8 | 3.991 | ns | ff_cold iref_scale=1.1 | 12 | met | extracted and schematic | `build/signoff/ullage_gate` |
-| slowest_line | at most 8 | 7.516 | ns | ss_cold iref_scale=0.9 | 12 | met | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl | at most 0.3 | 0.3992 | step | tt sample 1 | 20 | missed | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | at most 0.15 | 0.3992 | step | tt sample 1 | 20 | missed (stretch) | extracted and schematic | `build/signoff/ullage_gate` |
-| span_error | at least -50, at most 50 | -46.9 | ps | ss_cold | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
+| range_fast_end | at most 2.6 | 2.433 | ns | ss_hot iref_scale=0.9 | 12 | met | extracted and schematic | `build/signoff/ullage_gate` |
+| range_slow_end | at least 3.8 | 4.793 | ns | tt iref_scale=1.1 | 12 | met | extracted and schematic | `build/signoff/ullage_gate` |
+| slowest_line | at most 8 | 6.617 | ns | ss_cold iref_scale=0.9 | 12 | met | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl | at most 0.3 | 0.1664 | step | tt sample 13 | 20 | met | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | at most 0.15 | 0.1664 | step | tt sample 13 | 20 | missed (stretch) | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error | at least -50, at most 50 | 21.6 | ps | tt | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | cal_cycles | at most 100 | 43.98 | cycles | ss_cold | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | function_typ | at least 1 | 1 |  | tt | 1 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | function | at least 1 | 1 |  | tt | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
-| core_power | at most 1000 | 973.3 | uW | tt | 1 | met | extracted and schematic | `build/signoff/ullage_gate` |
-| gate_width | at least 0.4, at most 0.8 | 0.6272 | ns | ss_cold | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
+| core_power | at most 1000 | 913.7 | uW | tt | 1 | met | extracted and schematic | `build/signoff/ullage_gate` |
+| gate_width | at least 0.4, at most 0.8 | 0.5865 | ns | ss_cold | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | photon_outside | at most 0 | 0 |  | tt | 4 | met | schematic | `build/signoff/ullage_gate` |
 | photon_inside | at most 0 | 0 |  | tt | 4 | met | schematic | `build/signoff/ullage_gate` |
-| cal_code_error | at most 1 | 0 | LSB | tt iref_scale=0.9 | 3 | met | extracted and schematic | `build/signoff/ullage_gate` |
-| model_tap_delay | at most 5 | 1.823 | % | ff_cold | 4 | met | model | `build/signoff/ullage_gate` |
+| cal_code_error | at most 1 | 0.5 | LSB | tt iref_scale=0.9 | 3 | met | extracted and schematic | `build/signoff/ullage_gate` |
+| model_tap_delay | at most 5 | 1.475 | % | ff_cold | 4 | met | model | `build/signoff/ullage_gate` |
 | logic_bench | at most 0 | 0 |  | tt | 1 | met | logic | `build/signoff/ullage_gate` |
 | logic_reset | at most 0 | 0 |  | tt | 1 | met | logic | `build/signoff/ullage_gate` |
 | flow_setup_slack | at least 0 | 0.1215 | ns | tt | 1 | met | logic | `build/signoff/ullage_gate` |
 | flow_hold_slack | at least 0 | 0.0649 | ns | tt | 1 | met | logic | `build/signoff/ullage_gate` |
 | flow_violations | at most 0 | 0 |  | tt | 1 | met | logic | `build/signoff/ullage_gate` |
-| tap32_jitter | at most 5 | 2.14 | ps | tt | 1 | met (stretch) | extracted and schematic | `build/signoff/ullage_gate` |
-| detector_offset | at least -8, at most 8 | -4.555 | ps | ss_cold | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
-| cal_half_step | at most 0.5 | 0 | LSB | tt iref_scale=0.9 | 3 | met | extracted and schematic | `build/signoff/ullage_gate` |
+| tap32_jitter | at most 5 | 2.059 | ps | tt | 1 | met (stretch) | extracted and schematic | `build/signoff/ullage_gate` |
+| detector_offset | at least -8, at most 8 | -1.307 | ps | ss_cold | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
+| cal_half_step | at most 0.5 | 0.5 | LSB | tt iref_scale=0.9 | 3 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | cal_currents_monotonic | at least 1 | 1 |  | tt iref_scale=0.9 | 3 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | dac_monotonic | at least 1 | 1 |  | tt | 4 | met | schematic | `build/signoff/ullage_gate` |
 | dac_monotonic_typ | at least 1 | 1 |  | tt | 1 | met | schematic | `build/signoff/ullage_gate` |
-| model_tap_delay_typ | at most 5 | 1.759 | % | tt | 1 | met | model | `build/signoff/ullage_gate` |
+| model_tap_delay_typ | at most 5 | 0.392 | % | tt | 1 | met | model | `build/signoff/ullage_gate` |
+| model_fit_drift | at most 2 | 0.001 | % | tt | 4 | met | model | `build/signoff/ullage_gate` |
 
 The netlists of each bench in the run, of the project's own cells (kit standard cells are not listed):
 
@@ -236,86 +277,86 @@ The netlists of each bench in the run, of the project's own cells (kit standard 
 
 | Row | Corner or point | Value | Unit | Source | Run |
 |---|---|---|---|---|---|
-| range_fast_end | tt iref_scale=0.9 | 1.552 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| range_fast_end | tt iref_scale=1.0 | 1.504 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| range_fast_end | tt iref_scale=1.1 | 1.464 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| range_fast_end | ss_hot iref_scale=0.9 | 2.222 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| range_fast_end | ss_hot iref_scale=1.0 | 2.173 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| range_fast_end | ss_hot iref_scale=1.1 | 2.135 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| range_fast_end | ss_cold iref_scale=0.9 | 2.264 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| range_fast_end | ss_cold iref_scale=1.0 | 2.202 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| range_fast_end | ss_cold iref_scale=1.1 | 2.153 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| range_fast_end | ff_cold iref_scale=0.9 | 1.183 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| range_fast_end | ff_cold iref_scale=1.0 | 1.137 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| range_fast_end | ff_cold iref_scale=1.1 | 1.1 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| range_slow_end | tt iref_scale=0.9 | 5.119 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| range_slow_end | tt iref_scale=1.0 | 4.795 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| range_slow_end | tt iref_scale=1.1 | 4.519 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| range_slow_end | ss_hot iref_scale=0.9 | 6.193 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| range_slow_end | ss_hot iref_scale=1.0 | 5.798 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| range_slow_end | ss_hot iref_scale=1.1 | 5.473 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| range_slow_end | ss_cold iref_scale=0.9 | 7.516 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| range_slow_end | ss_cold iref_scale=1.0 | 6.982 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| range_slow_end | ss_cold iref_scale=1.1 | 6.523 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| range_slow_end | ff_cold iref_scale=0.9 | 4.54 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| range_slow_end | ff_cold iref_scale=1.0 | 4.241 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| range_slow_end | ff_cold iref_scale=1.1 | 3.991 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| slowest_line | tt iref_scale=0.9 | 5.119 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| slowest_line | tt iref_scale=1.0 | 4.795 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| slowest_line | tt iref_scale=1.1 | 4.519 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| slowest_line | ss_hot iref_scale=0.9 | 6.193 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| slowest_line | ss_hot iref_scale=1.0 | 5.798 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| slowest_line | ss_hot iref_scale=1.1 | 5.473 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| slowest_line | ss_cold iref_scale=0.9 | 7.516 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| slowest_line | ss_cold iref_scale=1.0 | 6.982 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| slowest_line | ss_cold iref_scale=1.1 | 6.523 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| slowest_line | ff_cold iref_scale=0.9 | 4.54 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| slowest_line | ff_cold iref_scale=1.0 | 4.241 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| slowest_line | ff_cold iref_scale=1.1 | 3.991 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 1 | 0.3992 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 2 | 0.2575 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 3 | 0.2055 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 4 | 0.3377 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 5 | 0.3386 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 6 | 0.3508 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 7 | 0.2198 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 8 | 0.173 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 9 | 0.2299 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 10 | 0.2399 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 11 | 0.1828 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 12 | 0.2849 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 13 | 0.1914 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 14 | 0.2757 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 15 | 0.247 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 16 | 0.3471 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 17 | 0.1857 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 18 | 0.2239 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 19 | 0.3416 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl | tt sample 20 | 0.1743 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 1 | 0.3992 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 2 | 0.2575 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 3 | 0.2055 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 4 | 0.3377 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 5 | 0.3386 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 6 | 0.3508 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 7 | 0.2198 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 8 | 0.173 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 9 | 0.2299 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 10 | 0.2399 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 11 | 0.1828 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 12 | 0.2849 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 13 | 0.1914 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 14 | 0.2757 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 15 | 0.247 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 16 | 0.3471 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 17 | 0.1857 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 18 | 0.2239 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 19 | 0.3416 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| tap_dnl_stretch | tt sample 20 | 0.1743 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| span_error | tt | 4.2 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| span_error | ss_hot | -42.9 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| span_error | ss_cold | -46.9 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| span_error | ff_cold | 30.3 | ps | extracted and schematic | `build/signoff/ullage_gate` |
+| range_fast_end | tt iref_scale=0.9 | 1.69 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| range_fast_end | tt iref_scale=1.0 | 1.648 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| range_fast_end | tt iref_scale=1.1 | 1.615 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| range_fast_end | ss_hot iref_scale=0.9 | 2.433 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| range_fast_end | ss_hot iref_scale=1.0 | 2.398 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| range_fast_end | ss_hot iref_scale=1.1 | 2.372 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| range_fast_end | ss_cold iref_scale=0.9 | 2.413 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| range_fast_end | ss_cold iref_scale=1.0 | 2.37 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| range_fast_end | ss_cold iref_scale=1.1 | 2.337 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| range_fast_end | ff_cold iref_scale=0.9 | 1.309 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| range_fast_end | ff_cold iref_scale=1.0 | 1.265 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| range_fast_end | ff_cold iref_scale=1.1 | 1.228 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| range_slow_end | tt iref_scale=0.9 | 5.454 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| range_slow_end | tt iref_scale=1.0 | 5.095 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| range_slow_end | tt iref_scale=1.1 | 4.793 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| range_slow_end | ss_hot iref_scale=0.9 | 6.013 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| range_slow_end | ss_hot iref_scale=1.0 | 5.641 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| range_slow_end | ss_hot iref_scale=1.1 | 5.332 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| range_slow_end | ss_cold iref_scale=0.9 | 6.617 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| range_slow_end | ss_cold iref_scale=1.0 | 6.171 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| range_slow_end | ss_cold iref_scale=1.1 | 5.79 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| range_slow_end | ff_cold iref_scale=0.9 | 5.687 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| range_slow_end | ff_cold iref_scale=1.0 | 5.271 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| range_slow_end | ff_cold iref_scale=1.1 | 4.918 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| slowest_line | tt iref_scale=0.9 | 5.454 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| slowest_line | tt iref_scale=1.0 | 5.095 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| slowest_line | tt iref_scale=1.1 | 4.793 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| slowest_line | ss_hot iref_scale=0.9 | 6.013 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| slowest_line | ss_hot iref_scale=1.0 | 5.641 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| slowest_line | ss_hot iref_scale=1.1 | 5.332 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| slowest_line | ss_cold iref_scale=0.9 | 6.617 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| slowest_line | ss_cold iref_scale=1.0 | 6.171 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| slowest_line | ss_cold iref_scale=1.1 | 5.79 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| slowest_line | ff_cold iref_scale=0.9 | 5.687 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| slowest_line | ff_cold iref_scale=1.0 | 5.271 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| slowest_line | ff_cold iref_scale=1.1 | 4.918 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 1 | 0.1334 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 2 | 0.1019 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 3 | 0.1481 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 4 | 0.1505 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 5 | 0.1365 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 6 | 0.1482 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 7 | 0.1419 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 8 | 0.132 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 9 | 0.1543 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 10 | 0.1243 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 11 | 0.1135 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 12 | 0.0893 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 13 | 0.1664 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 14 | 0.0931 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 15 | 0.1552 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 16 | 0.1219 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 17 | 0.1004 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 18 | 0.1307 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 19 | 0.1453 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl | tt sample 20 | 0.118 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 1 | 0.1334 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 2 | 0.1019 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 3 | 0.1481 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 4 | 0.1505 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 5 | 0.1365 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 6 | 0.1482 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 7 | 0.1419 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 8 | 0.132 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 9 | 0.1543 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 10 | 0.1243 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 11 | 0.1135 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 12 | 0.0893 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 13 | 0.1664 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 14 | 0.0931 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 15 | 0.1552 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 16 | 0.1219 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 17 | 0.1004 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 18 | 0.1307 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 19 | 0.1453 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| tap_dnl_stretch | tt sample 20 | 0.118 | step | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error | tt | 21.6 | ps | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error | ss_hot | -10.4 | ps | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error | ss_cold | -15 | ps | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error | ff_cold | -0.7 | ps | extracted and schematic | `build/signoff/ullage_gate` |
 | cal_cycles | tt | 43.98 | cycles | extracted and schematic | `build/signoff/ullage_gate` |
 | cal_cycles | ss_hot | 43.98 | cycles | extracted and schematic | `build/signoff/ullage_gate` |
 | cal_cycles | ss_cold | 43.98 | cycles | extracted and schematic | `build/signoff/ullage_gate` |
@@ -325,11 +366,11 @@ The netlists of each bench in the run, of the project's own cells (kit standard 
 | function | ss_hot | 1 |  | extracted and schematic | `build/signoff/ullage_gate` |
 | function | ss_cold | 1 |  | extracted and schematic | `build/signoff/ullage_gate` |
 | function | ff_cold | 1 |  | extracted and schematic | `build/signoff/ullage_gate` |
-| core_power | tt | 973.3 | uW | extracted and schematic | `build/signoff/ullage_gate` |
-| gate_width | tt | 0.6075 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| gate_width | ss_hot | 0.6253 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| gate_width | ss_cold | 0.6272 | ns | extracted and schematic | `build/signoff/ullage_gate` |
-| gate_width | ff_cold | 0.5921 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| core_power | tt | 913.7 | uW | extracted and schematic | `build/signoff/ullage_gate` |
+| gate_width | tt | 0.5989 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| gate_width | ss_hot | 0.6045 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| gate_width | ss_cold | 0.5865 | ns | extracted and schematic | `build/signoff/ullage_gate` |
+| gate_width | ff_cold | 0.5881 | ns | extracted and schematic | `build/signoff/ullage_gate` |
 | photon_outside | tt | 0 |  | schematic | `build/signoff/ullage_gate` |
 | photon_outside | ss_hot | 0 |  | schematic | `build/signoff/ullage_gate` |
 | photon_outside | ss_cold | 0 |  | schematic | `build/signoff/ullage_gate` |
@@ -338,26 +379,26 @@ The netlists of each bench in the run, of the project's own cells (kit standard 
 | photon_inside | ss_hot | 0 |  | schematic | `build/signoff/ullage_gate` |
 | photon_inside | ss_cold | 0 |  | schematic | `build/signoff/ullage_gate` |
 | photon_inside | ff_cold | 0 |  | schematic | `build/signoff/ullage_gate` |
-| cal_code_error | tt iref_scale=0.9 | 0 | LSB | extracted and schematic | `build/signoff/ullage_gate` |
-| cal_code_error | tt iref_scale=1.0 | 0 | LSB | extracted and schematic | `build/signoff/ullage_gate` |
-| cal_code_error | tt iref_scale=1.1 | 0 | LSB | extracted and schematic | `build/signoff/ullage_gate` |
-| model_tap_delay | tt | 1.759 | % | model | `build/signoff/ullage_gate` |
-| model_tap_delay | ss_hot | 0.833 | % | model | `build/signoff/ullage_gate` |
-| model_tap_delay | ss_cold | 1.192 | % | model | `build/signoff/ullage_gate` |
-| model_tap_delay | ff_cold | 1.823 | % | model | `build/signoff/ullage_gate` |
+| cal_code_error | tt iref_scale=0.9 | 0.5 | LSB | extracted and schematic | `build/signoff/ullage_gate` |
+| cal_code_error | tt iref_scale=1.0 | 0.5 | LSB | extracted and schematic | `build/signoff/ullage_gate` |
+| cal_code_error | tt iref_scale=1.1 | 0.5 | LSB | extracted and schematic | `build/signoff/ullage_gate` |
+| model_tap_delay | tt | 0.392 | % | model | `build/signoff/ullage_gate` |
+| model_tap_delay | ss_hot | 0.79 | % | model | `build/signoff/ullage_gate` |
+| model_tap_delay | ss_cold | 1.352 | % | model | `build/signoff/ullage_gate` |
+| model_tap_delay | ff_cold | 1.475 | % | model | `build/signoff/ullage_gate` |
 | logic_bench | tt | 0 |  | logic | `build/signoff/ullage_gate` |
 | logic_reset | tt | 0 |  | logic | `build/signoff/ullage_gate` |
 | flow_setup_slack | tt | 0.1215 | ns | logic | `build/signoff/ullage_gate` |
 | flow_hold_slack | tt | 0.0649 | ns | logic | `build/signoff/ullage_gate` |
 | flow_violations | tt | 0 |  | logic | `build/signoff/ullage_gate` |
-| tap32_jitter | tt | 2.14 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| detector_offset | tt | -1.019 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| detector_offset | ss_hot | -3.757 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| detector_offset | ss_cold | -4.555 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| detector_offset | ff_cold | -0.43 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| cal_half_step | tt iref_scale=0.9 | 0 | LSB | extracted and schematic | `build/signoff/ullage_gate` |
-| cal_half_step | tt iref_scale=1.0 | 0 | LSB | extracted and schematic | `build/signoff/ullage_gate` |
-| cal_half_step | tt iref_scale=1.1 | 0 | LSB | extracted and schematic | `build/signoff/ullage_gate` |
+| tap32_jitter | tt | 2.059 | ps | extracted and schematic | `build/signoff/ullage_gate` |
+| detector_offset | tt | -0.948 | ps | extracted and schematic | `build/signoff/ullage_gate` |
+| detector_offset | ss_hot | -1.183 | ps | extracted and schematic | `build/signoff/ullage_gate` |
+| detector_offset | ss_cold | -1.307 | ps | extracted and schematic | `build/signoff/ullage_gate` |
+| detector_offset | ff_cold | -0.33 | ps | extracted and schematic | `build/signoff/ullage_gate` |
+| cal_half_step | tt iref_scale=0.9 | 0.5 | LSB | extracted and schematic | `build/signoff/ullage_gate` |
+| cal_half_step | tt iref_scale=1.0 | 0.5 | LSB | extracted and schematic | `build/signoff/ullage_gate` |
+| cal_half_step | tt iref_scale=1.1 | 0.5 | LSB | extracted and schematic | `build/signoff/ullage_gate` |
 | cal_currents_monotonic | tt iref_scale=0.9 | 1 |  | extracted and schematic | `build/signoff/ullage_gate` |
 | cal_currents_monotonic | tt iref_scale=1.0 | 1 |  | extracted and schematic | `build/signoff/ullage_gate` |
 | cal_currents_monotonic | tt iref_scale=1.1 | 1 |  | extracted and schematic | `build/signoff/ullage_gate` |
@@ -366,4 +407,8 @@ The netlists of each bench in the run, of the project's own cells (kit standard 
 | dac_monotonic | ss_cold | 1 |  | schematic | `build/signoff/ullage_gate` |
 | dac_monotonic | ff_cold | 1 |  | schematic | `build/signoff/ullage_gate` |
 | dac_monotonic_typ | tt | 1 |  | schematic | `build/signoff/ullage_gate` |
-| model_tap_delay_typ | tt | 1.759 | % | model | `build/signoff/ullage_gate` |
+| model_tap_delay_typ | tt | 0.392 | % | model | `build/signoff/ullage_gate` |
+| model_fit_drift | tt | 0.001 | % | model | `build/signoff/ullage_gate` |
+| model_fit_drift | ss_hot | 0 | % | model | `build/signoff/ullage_gate` |
+| model_fit_drift | ss_cold | 0 | % | model | `build/signoff/ullage_gate` |
+| model_fit_drift | ff_cold | 0 | % | model | `build/signoff/ullage_gate` |
