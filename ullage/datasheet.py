@@ -718,11 +718,27 @@ def table_block(result):
     return ([table, ""] if table else []) + ([note, ""] if note else [])
 
 
+def recalibration(run):
+    """The smallest supply and temperature changes over the corners that use up the drift margin."""
+    found = []
+    for corner in corners():
+        try:
+            found.append(figures(point(run, "drift", corner["name"]) / "command.log", ["recal_supply_mv", "recal_temp_k"]))
+        except MissingInput:
+            continue
+    if not found:
+        return []
+    supply, temp = min(f["recal_supply_mv"] for f in found), min(f["recal_temp_k"] for f in found)
+    return [f"The line must therefore be calibrated again when the core supply has moved by {supply:.1f} mV or the",
+            f"temperature by {temp:.1f} K since the last calibration, the smallest of these changes over the corners.",
+            "The bench's reference current is ideal, so the drift of `iref` itself comes on top.", ""]
+
+
 def drift_block(runs):
     table, note, run = drift_table(runs)
     if run is None:
         return [note, ""]
-    return [f"From `{shown(run)}`:", "", *table_block((table, note))]
+    return [f"From `{shown(run)}`:", "", *table_block((table, note)), *recalibration(run)]
 
 
 def block_diagram():

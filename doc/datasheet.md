@@ -167,6 +167,10 @@ From `build/signoff/drift`:
 | ss_cold | -5.11 | -0.26 | 3.9 | 75.6 |
 | ff_cold | +0.02 | -1.87 | 1273.1 | 10.7 |
 
+The line must therefore be calibrated again when the core supply has moved by 3.9 mV or the
+temperature by 10.7 K since the last calibration, the smallest of these changes over the corners.
+The bench's reference current is ideal, so the drift of `iref` itself comes on top.
+
 ## Power
 
 The core power is read in `top` over one period of operation with no photons, by block from the
