@@ -33,7 +33,7 @@ def searched_value(folder):
 
 
 def launch_span(value, folder, done=False):
-    """Tap 0 to tap 32 on the first launched edge, quarter branch off unless done, the run ending once tap 32
+    """Tap 0 to tap 32 on the first launched edge, centring branch off unless done, the run ending once tap 32
     is high."""
     deck = "\n".join([ngspice.signoff_includes(), fixture.line_and_dac(value >> 1, done, "first", fine=bool(value & 1))])
     name = f"span{value}" + ("_done" if done else "")

@@ -58,7 +58,7 @@ def analysis_temperature(log, wanted):
 
 
 def span_at(code, vdd, temp, folder, name):
-    """Tap 0 to tap 32 on the first launched edge at one code, fine bit and quarter branch off, at one
+    """Tap 0 to tap 32 on the first launched edge at one code, fine bit and centring branch off, at one
     supply and temperature."""
     # these follow the sign-off header because the last .param and .temp of a deck win. A later
     # .options temp leaves the header's .temp in force

@@ -60,7 +60,7 @@ def main():
                                    vdd / 2, start)
     rising_per_ff, falling_per_ff = load_sensitivity(code, folder, vdd, start)
 
-    # the launched span with the quarter branch on, against the span in operation at the same setting
+    # the launched span with the centring branch on, against the span in operation at the same setting
     launched = launch_span(2 * code, folder, done=True)
     span = edges[-1] - edges[0]
     print(f"trim_code = {code}")

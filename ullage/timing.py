@@ -109,7 +109,7 @@ def buffer_delays(time, outputs, taps, numbers, level, after):
     """Stage output to tap delay of the launched edge at each tap number: even stage outputs fall and
     their taps rise, odd ones rise and their taps fall."""
     delays = {}
-    for number, output, tap in zip(numbers, outputs, taps):
+    for number, output, tap in zip(numbers, outputs, taps, strict=True):
         edge, other = ("fall", "rise") if number % 2 == 0 else ("rise", "fall")
         start = first_crossing(time, output, level, edge, after)
         delays[number] = first_crossing(time, tap, level, other, start) - start
