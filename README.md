@@ -273,6 +273,10 @@ The runs behind these figures:
   for the buffer's sensitivity and a launch with `done` high); the `model_fit_drift` figure, which
   costs no simulation. Nothing was cut to pay for them; the whole run is 120.2 CPU minutes.
 - The frozen-code drift (`make drift`, outside CI) was run once at the four corners for the datasheet.
+- `top` at tt with a relative tolerance of 1e-4 in place of the 1e-3 of CI (scratch run) calibrated to
+  the same code and fine bit and read a span error of +12.6 ps and a replica error of -0.1 ps, against
+  +21.6 and -3.5 ps: the tolerance moves these readings by 9.0 and 3.4 ps, more than the 2 ps aimed at
+  (see the open items).
 - The crossings of supply, temperature and passives against transistors, each block's shortest
   bench once outside CI, are in `doc/crossings.rst`: every bench met its rows there.
 - The opening sweep (`signoff sim tests/cases/opening.toml opening`, outside CI), with the receivers
