@@ -264,8 +264,9 @@ The runs behind these figures:
   `signoff/ullage_gate.toml` (26 of 26 rows met, the three planted faults caught) and `SIGNOFF OPEN`
   for `signoff/delay_line.toml` and `signoff/phase_detector.toml`, whose analog rows wait for a drawn
   DAC (see the open items); the layout fault was caught by LVS of the delay line. The commits after it
-  change only comments, the README, the datasheet and the wording and one column of its generator
-  (pytest run again), the design notes and the open items. The CPU time
+  change only comments, the README, the datasheet and the wording, one column and one sentence of its
+  generator, a length check in `timing.buffer_delays` (pytest run again), the design notes and the
+  open items. The CPU time
   was measured on this session's machine; the same `.ci/run` has taken between 59.5 and 145.5 CPU
   minutes on other machines.
 - The changes of this release add to CI: a second head in the line and the gate former's receivers
