@@ -164,6 +164,13 @@ Off branches stopped at their drains
    fine bit set, 0.6 pF on ``vbp``) the gate line then dips 0.14 mV and ``vbp`` is within 0.23 mV of
    its final value 17.6 ns after ``done``, against a centring step of 1.22 mV.
 
+Bias slow to recover when done falls
+   With the off branches stopped at their gates, a fall of ``done`` (a new calibration after a reset)
+   reconnects grounded mirror and cascode gates to the shared lines, which charge them: in a scratch run
+   of a similar cut at tt the stage current dipped to about 22 percent 20 ns later and was still 0.6
+   percent low after 180 ns. The first calibration after power-up starts with ``done`` low and is not
+   affected. Open: the logic must wait about 100 reference cycles before a recalibration decides.
+
 Phase detector
 --------------
 

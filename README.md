@@ -247,8 +247,9 @@ runs on the line of this release before its replica head), the worst sample was:
 | stage switches | 0.360 | 0.198 |
 | tap buffers | 0.247 | 0.117 |
 
-The tap buffers still carry the largest share, then the DAC and the stage starve devices about
-equally.
+Switching one group's mismatch off changes every later random draw, so each row is a sample set of
+its own, not the same samples with one group fixed. The tap buffers still carry the largest share,
+then the DAC and the stage starve devices about equally.
 
 The calibration proof (`cal`) sweeps the starve currents over all 256 settings of code and fine bit
 from operating points, then simulates the line's span at the five settings around the searched one.
