@@ -8,7 +8,8 @@ half-LSB bit with quarter-LSB centring, four periods a decision) that answered R
 from the review of the changed phase detector, which compares the two edges as ramps, before it was
 drawn. R28 to R32 come from the review of the plan of the gate-control logic (``doc/gate_control.rst``),
 which is not built. R33 to R40 come from the review of the plan of the tap interface and bias
-(``doc/tap_interface.rst``), before it was built. Each row gives the failing case, its severity, the fix and the test or run that covers it. "Pending" means the covering check is listed
+(``doc/tap_interface.rst``), before it was built. R41 comes from the review of the recovery wait
+after ``done``, before it was built. Each row gives the failing case, its severity, the fix and the test or run that covers it. "Pending" means the covering check is listed
 in ``signoff/pending`` and does not yet bind.
 
 .. list-table::
@@ -326,3 +327,10 @@ in ``signoff/pending`` and does not yet bind.
        supply's share is given by the frozen-code drift run (about 2 to 5 ps a millivolt), not by
        ``top``.
      - ``gate`` operation shift; ``make drift``
+   * - R41
+     - ``done`` cuts the off branches, whose pass devices pull the DAC's shared lines down: span error
+       +77 ps at ff_cold in the first periods. The wait's review added bench length and cut-off
+       events.
+     - serious
+     - ``op`` rises 16 periods after ``done``, the line cleared until then.
+     - ``top`` row ``span_error_operation``; reset test

@@ -164,6 +164,17 @@ Off branches stopped at their drains
    fine bit set, 0.6 pF on ``vbp``) the gate line then dips 0.14 mV and ``vbp`` is within 0.23 mV of
    its final value 17.6 ns after ``done``, against a centring step of 1.22 mV.
 
+Span long for 35 ns after done at ff_cold
+   The pass devices that cut the off branches when ``done`` rises leave their channel charge on the
+   shared gate and cascode lines, which fell 2.5 and 3.3 mV at ff_cold with code 13 and recovered
+   through the input loop in about 35 ns. ``top`` read the span once, 17.6 ns after ``done``, and
+   passed. Read in every period from the first after ``done`` at a relative tolerance of 1e-4, the
+   span error was +55.8, +76.8, +71.0, +57.2, +47.7 and +41.5 ps (``top`` at ff_cold, searched to
+   13, 0, scratch run). The logic now holds the line cleared for 16 periods after ``done`` and raises
+   ``op`` after them; the worst period then read +35.4 ps at ff_cold, -18.3 ps at ss_hot, -14.1 ps at
+   ss_cold and +15.6 ps at tt (scratch runs of ``top``). The off branches are still cut at ``done``,
+   since they would draw about 240 uW in operation.
+
 Bias slow to recover when done falls
    With the off branches stopped at their gates, a fall of ``done`` (a new calibration after a reset)
    reconnects grounded mirror and cascode gates to the shared lines, which charge them: in a scratch run
@@ -553,6 +564,14 @@ Span error outside 50 ps at three corners
    answers the coarse step. On the drawn line and detector (the CI run of this release) the span
    error is -19.4 ps at tt, -94.2 ps at ss_hot, -135.3 ps at ss_cold and +34.7 ps at ff_cold; the
    slow corners follow the drawn detector's own offset (see the phase detector). Open.
+
+Span reading moved by the tolerance
+   At the relative tolerance of 1e-3 that ``top`` used, the Newton tolerance on the DAC's bias lines
+   is about 0.3 mV, and a millivolt there moves the span by up to 30 ps at ff_cold: the same run read
+   +25.1 ps in the period where 1e-4 read +76.8 ps, and searched to 13, 1 rather than 13, 0. ``top``
+   now runs at 1e-4, with ``xtrtol`` setting trtol back to 7 where XSPICE parts had cut it to 1;
+   against a run at 1e-4 with a 5 ps step its readings moved by at most 4.1 ps (scratch runs at
+   ff_cold, 926 CPU seconds against 1495).
 
 Gate read while a count clear was high
    With the whole-circuit run one period shorter, the inside photon's ``clr`` pulse fell while the

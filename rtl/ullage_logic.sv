@@ -13,7 +13,7 @@ module ullage_logic (
   output logic       clear
 );
 
-  typedef enum logic [1:0] {IDLE, SETTLE, SEARCH, OPERATE} state_t;
+  typedef enum logic [2:0] {IDLE, SETTLE, SEARCH, RECOVER, OPERATE} state_t;
 
   // Every flop is clocked on the falling reference edge, so that the outputs
   // move half a period away from the rising edges that they gate.
@@ -22,7 +22,7 @@ module ullage_logic (
   logic       reset_n;
   logic [1:0] start_sync;
   state_t     state;
-  logic [2:0] count;
+  logic [3:0] count;
   logic       decide;
   logic       finished;
 
@@ -43,7 +43,7 @@ module ullage_logic (
       start_sync <= {start_sync[0], start};
 
   // successive approximation register
-  assign decide = state == SEARCH && count == 3'd2;
+  assign decide = state == SEARCH && count == 4'd2;
 
   ullage_sar sar (
     .ref_clk  (ref_clk),
@@ -59,7 +59,7 @@ module ullage_logic (
   always_ff @(negedge ref_clk or negedge reset_n)
     if (!reset_n) begin
       state  <= IDLE;
-      count  <= 3'd0;
+      count  <= 4'd0;
       done   <= 1'b0;
       arm    <= 1'b0;
       disarm <= 1'b1;
@@ -71,14 +71,14 @@ module ullage_logic (
         IDLE:
           if (start_sync[1]) begin
             state <= SETTLE;
-            count <= 3'd0;
+            count <= 4'd0;
           end
 
         SETTLE: begin
-          count <= count + 3'd1;
-          if (count == 3'd7) begin
+          count <= count + 4'd1;
+          if (count == 4'd7) begin
             state  <= SEARCH;
-            count  <= 3'd0;
+            count  <= 4'd0;
             arm    <= 1'b1;
             disarm <= 1'b0;
             clear  <= 1'b0;
@@ -91,29 +91,41 @@ module ullage_logic (
         // slow corners, and the bias then settles for one and a half periods before the next
         // launch.
         SEARCH: begin
-          count <= count == 3'd3 ? 3'd0 : count + 3'd1;
+          count <= count == 4'd3 ? 4'd0 : count + 4'd1;
           case (count)
-            3'd0: begin
+            4'd0: begin
               arm    <= 1'b0;
               disarm <= 1'b1;
               en     <= 1'b1;
             end
-            3'd1:
+            4'd1:
               en <= 1'b0;
-            3'd2:
+            4'd2:
               clear <= 1'b1;
-            3'd3: begin
-              clear  <= 1'b0;
-              disarm <= 1'b0;
-              arm    <= 1'b1;
+            4'd3:
               if (finished) begin
-                state <= OPERATE;
+                state <= RECOVER;
                 done  <= 1'b1;
-                op    <= 1'b1;
+              end else begin
+                clear  <= 1'b0;
+                disarm <= 1'b0;
+                arm    <= 1'b1;
               end
-            end
             default: ;
           endcase
+        end
+
+        // done stops the DAC's off branches, whose switches kick the shared bias lines; the line
+        // stays cleared for 16 periods while the bias recovers, then carries the reference
+        RECOVER: begin
+          count <= count + 4'd1;
+          if (count == 4'd15) begin
+            state  <= OPERATE;
+            clear  <= 1'b0;
+            disarm <= 1'b0;
+            arm    <= 1'b1;
+            op     <= 1'b1;
+          end
         end
 
         OPERATE: ;

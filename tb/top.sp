@@ -7,9 +7,10 @@ ullage-gate whole circuit: calibration with the logic, then operation with two p
 .param open_tap=10 close_tap=16 photon_time=1.2n
 .param period=3.2n step={period/32} v_bd=20 v_ex=2.5
 
-* schedule: reset, start, then operation from t_run on; done comes 44 periods after start,
-* near 142.8 ns, whatever the corner, since the logic counts reference cycles
-.param t_start=2n t_run=144.4n
+* schedule: reset, start, then operation from t_run on; done comes 44 periods after start, near
+* 142.8 ns, and op 16 periods later, near 194.0 ns, whatever the corner, since the logic counts
+* reference cycles
+.param t_start=2n t_run=195.6n
 .param t_inside={t_run + 4*period} t_outside={t_run + 6*period}
 
 * supplies and the reference
@@ -108,20 +109,21 @@ vclose_tap close_tap_value 0 {close_tap}
 * batch mode.
 .control
 set num_threads=1
-save vdd ref_clk start done early clr count spad photon xdut.tap0 xdut.tap32 i(vdd) fine
+save vdd ref_clk start done op early clr count spad photon xdut.tap0 xdut.tap32 i(vdd) fine
 + xdut.arm_b xdut.rclk
 + v.xdut.vsupply_dac#branch v.xdut.vsupply_line#branch v.xdut.vsupply_detector#branch
 + v.xdut.vsupply_gate#branch v.xdut.vsupply_front#branch v.xdut.vsupply_buffers#branch
 + code6 code5 code4 code3 code2 code1 code0 open_tap_value close_tap_value
 let period = 3.2e-9
-let t_run = 144.4e-9
+let t_run = 195.6e-9
 let t_stop = t_run + 6.5*period + 0.6e-9
 * the operating point goes straight to gmin stepping: the direct Newton start found no
 * solution for the whole circuit at ss_cold
 option noopiter
-* a relative tolerance of 1e-3 halves the run: the calibration compares edges of one line and its
-* replica under the same numerical error, and the span is read as a difference of two such edges
-option reltol=1e-3
+* the bias lines need a relative tolerance of 1e-4, since a millivolt on them moves the span by up to
+* 30 ps at ff_cold. ngspice cuts trtol to 1 where XSPICE parts are present, and xtrtol sets it back
+* to 7, which moved the span readings by at most 4 ps at ff_cold and shortened the run by 31 percent
+option reltol=1e-4 xtrtol=7
 tran 50p $&t_stop
 
 let vdd_level = v(vdd)[0]
@@ -149,6 +151,8 @@ let t_out_read = t_outside + period/2
 meas tran t_started when v(start)=$&half rise=1
 meas tran t_done when v(done)=$&half rise=1
 let cal_cycles = (t_done - t_started)/period
+meas tran t_op when v(op)=$&half rise=1
+let operation_cycles = (t_op - t_started)/period
 
 * span before calibration, on the first launch at code 64, and after it, in operation
 meas tran t_tap0_first when v(xdut.tap0)=$&half rise=1
@@ -157,6 +161,34 @@ let span_error_before_ps = (t_tap32_first - t_tap0_first - period)*1e12
 meas tran t_tap0 when v(xdut.tap0)=$&half rise=1 td=$&t_span
 meas tran t_tap32 when v(xdut.tap32)=$&half rise=1 td=$&t_span_late
 let span_error_ps = (t_tap32 - t_tap0 - period)*1e12
+
+* span in every period of operation, from the first launch after op rises to the end of the run;
+* a missed edge leaves the count short, which its own row catches
+let t_from = t_op
+let span_periods = 0
+let span_error_operation_ps = 0
+let t_last = t_stop - period - 0.3e-9
+while t_from lt t_last
+  meas tran t_period_tap0 when v(xdut.tap0)=$&half rise=1 td=$&t_from
+  if t_period_tap0 le t_from
+    break
+  end
+  if t_period_tap0 gt t_last
+    break
+  end
+  let t_period_from = t_period_tap0 + period/2
+  meas tran t_period_tap32 when v(xdut.tap32)=$&half rise=1 td=$&t_period_from
+  if t_period_tap32 le t_period_from
+    break
+  end
+  let period_error_ps = (t_period_tap32 - t_period_tap0 - period)*1e12
+  echo span period $&span_periods error $&period_error_ps ps at $&t_period_tap0
+  if abs(period_error_ps) gt abs(span_error_operation_ps)
+    let span_error_operation_ps = period_error_ps
+  end
+  let span_periods = span_periods + 1
+  let t_from = t_period_from
+end
 
 * replica clock against tap 0 on the last launch of the search (the eighth), each from its own
 * reference edge
@@ -225,10 +257,13 @@ let lead = (offset - period*(1 - in_gate))*1e9
 let lag = (width - offset)*1e9
 let expected = (lead ge 0.19) and (lag ge 0.19)
 let decided = expected or ((lead le -0.19) and (lag le -0.19))
-let function_ok = (t_done lt t_run) and decided and (photon_counted eq expected) and not idle_counted and not outside_counted
+let function_ok = (t_op lt t_run) and decided and (photon_counted eq expected) and not idle_counted and not outside_counted
 print cal_cycles
+print operation_cycles
 print span_error_before_ps
 print span_error_ps
+print span_error_operation_ps
+print span_periods
 print replica_error_ps
 print spad_gate_ns
 print insertion_delay_ns

@@ -14,7 +14,7 @@ CYCLE_LIMIT = 100
 
 def judge(record):
     """Failed checks of one search on the model: the searched setting within one LSB of the model's
-    best setting, and done within the cycle limit."""
+    best setting, and op within the cycle limit."""
     try:
         error = float(record["code_error_lsb"])
         cycles = float(record["cycles"])

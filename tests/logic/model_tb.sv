@@ -124,13 +124,14 @@ module model_calibration_tb;
     #(3.7 * PERIOD) start = 1'b1;
     started = $realtime;
 
+    // the gate is in use from op, which follows done once the bias has recovered
     fork
-      @(posedge done);
+      @(posedge op);
       #(CYCLE_LIMIT * PERIOD);
     join_any
     disable fork;
-    if (done !== 1'b1)
-      $fatal(1, "no done within %0d cycles", CYCLE_LIMIT);
+    if (op !== 1'b1 || done !== 1'b1)
+      $fatal(1, "no op within %0d cycles", CYCLE_LIMIT);
 
     $display("cycles = %.3f", ($realtime - started) / PERIOD);
     $display("searched_code = %0d", code);

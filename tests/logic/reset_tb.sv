@@ -54,6 +54,7 @@ module reset_tb;
   task automatic calibrate(input logic [7:0] goal);
     realtime started;
     real     cycles;
+    realtime done_at;
 
     target = goal;
     #(2.3 * PERIOD) rst_n = 1'b1;
@@ -77,6 +78,7 @@ module reset_tb;
     join_any
     disable fork;
     cycles = ($realtime - started) / PERIOD;
+    done_at = $realtime;
 
     if (done !== 1'b1)
       fail($sformatf("no done within %0d cycles", CYCLE_LIMIT));
@@ -84,7 +86,21 @@ module reset_tb;
       fail($sformatf("code %0d fine %0d, expected %0d half steps", code, fine, goal));
     $display("target %0d half steps: code %0d fine %0d, done %0.2f cycles after start", goal, code, fine, cycles);
 
-    repeat (8) @(ref_clk);
+    repeat (30) begin
+      @(ref_clk);
+      if (op !== 1'b0 || arm !== 1'b0 || disarm !== 1'b1)
+        fail("line in use while the bias recovers");
+    end
+    fork
+      @(posedge op);
+      #(4 * PERIOD);
+    join_any
+    disable fork;
+    if ($realtime - done_at < 15.9 * PERIOD || $realtime - done_at > 16.1 * PERIOD)
+      fail($sformatf("op %0.2f periods after done, expected 16", ($realtime - done_at) / PERIOD));
+    if ($realtime - started > CYCLE_LIMIT * PERIOD)
+      fail($sformatf("op %0.2f cycles after start, over %0d", ($realtime - started) / PERIOD, CYCLE_LIMIT));
+    repeat (2) @(ref_clk);
     if ({op, arm, disarm, en, clear, done} !== 6'b110001)
       fail("operation outputs");
     if ({code, fine} !== goal)

@@ -48,8 +48,10 @@ bit. Each slot launches one pulse a period wide at a rising edge (R0), and the d
 32 with the replica clock `rclk` at the next rising edge (R1). The decision is taken 1.5 periods
 after the sample, since the detector takes up to 1.2 ns from the replica edge to `early` at the slow
 corners, and the bias then settles for 1.5 periods before the next launch. A high `early` (the line
-is shorter than a period) clears the trial bit. After the eighth decision `done` turns on the
-centring branch, the detector's clock is gated off and the line carries the reference.
+is shorter than a period) clears the trial bit. After the eighth decision `done` freezes the code and
+turns on the centring branch. The line stays cleared for 16 more periods while the DAC's bias recovers
+from `done` (see below), then `op` rises, the detector's clock is gated off and the line carries the
+reference. The gate is in use from the rise of `op`.
 
 | Quantity | Value |
 |---|---|
@@ -57,6 +59,7 @@ centring branch, the detector's clock is gated off and the line carries the refe
 | Unit current at 20 uA `iref` | 0.89 uA; Ilsb is 2 units, I0 is 33 units |
 | Decisions | 8, four reference periods each |
 | Reference cycles from `start` to `done` | 44.0 (`top`, every corner) |
+| Reference cycles from `start` to `op` | 60.0 (`top`, every corner) |
 
 The unstarved part of a stage is the intrinsic gate delay of the process, so the DAC needs a current
 ratio near 5 and the step at the calibrated code reaches about 77 ps at ff_cold (`gate`). The searched
@@ -65,8 +68,12 @@ an idle line, while in operation every stage has switched half a period earlier,
 operation comes out 0.07 to 0.22 step longer than the launched span at the same setting (`gate`,
 `operation_shift_ps`). The centring branch of three eighths of an LSB takes out half the
 quantisation and the typical part of that shift. When `done` rises, every switched-off branch is
-stopped at its mirror gate, which leaves the shared gate line and is grounded, so the off branches
-draw no current in operation and the on branches do not move.
+stopped at its mirror and cascode gates, which leave the shared lines and are grounded, so the off
+branches draw no current in operation. The pass devices that cut them leave their channel charge on
+the shared lines, which fall by 2 to 3 mV at ff_cold and recover through the input loop in about
+35 ns. In that time the span error reached +80 ps at ff_cold (`top` searched to 13, 0 in a scratch
+run before the recovery wait), so the logic keeps the line out of use for 16 periods (51.2 ns) after
+`done`.
 
 ### Phase detector
 
@@ -275,10 +282,10 @@ The runs behind these figures:
   for the buffer's sensitivity and a launch with `done` high); the `model_fit_drift` figure, which
   costs no simulation. Nothing was cut to pay for them; the whole run is 120.2 CPU minutes.
 - The frozen-code drift (`make drift`, outside CI) was run once at the four corners for the datasheet.
-- `top` at tt with a relative tolerance of 1e-4 in place of the 1e-3 of CI (scratch run) calibrated to
-  the same code and fine bit and read a span error of +12.6 ps and a replica error of -0.1 ps, against
-  +21.6 and -3.5 ps: the tolerance moves these readings by 9.0 and 3.4 ps, more than the 2 ps aimed at
-  (see the open items).
+- `top` runs at a relative tolerance of 1e-4 with trtol set back to 7 for its XSPICE parts. At ff_cold
+  its readings lay 2.8 to 4.1 ps above a run at trtol 1 with a 5 ps step, while a run at 1e-3 searched
+  to 13, 1 rather than 13, 0 and read the periods after `done` up to 52 ps lower (scratch runs before
+  the recovery wait; see the open items).
 - The crossings of supply, temperature and passives against transistors, each block's shortest
   bench once outside CI, are in `doc/crossings.rst`: every bench met its rows there.
 - The opening sweep (`signoff sim tests/cases/opening.toml opening`, outside CI), with the receivers
