@@ -8,7 +8,7 @@ OPEN ?= 10
 CLOSE ?= 16
 PHOTON ?= 1.2n
 
-.PHONY: all rtl logic flow typ corners mc cal opening drift layout extract model datasheet test
+.PHONY: all rtl logic logic-netlist flow typ corners mc cal opening drift layout extract model datasheet test
 
 all: rtl
 
@@ -20,6 +20,16 @@ logic: rtl
 
 flow:
 	flow/run.sh
+
+# the logic mapped onto the kit cells by Yosys, for the transistor run of its power in top; the
+# committed copy in circuit/ must equal the one built from the RTL
+LOGIC_NETLIST := build/logic/ullage_logic.spice
+
+$(LOGIC_NETLIST): rtl/ullage_logic.sv rtl/ullage_sar.sv ullage/logic_netlist.py
+	$(PYTHON) -m ullage.logic_netlist $@
+
+logic-netlist: $(LOGIC_NETLIST)
+	cp $(LOGIC_NETLIST) circuit/ullage_logic.spice
 
 TYP_OUT := build/signoff/typ_$(OPEN)_$(CLOSE)_$(PHOTON)
 
@@ -70,7 +80,7 @@ RUNS ?= build/signoff/ullage_gate
 datasheet:
 	$(PYTHON) -m ullage.datasheet $(RUNS)
 
-test: rtl layout
+test: rtl layout $(LOGIC_NETLIST)
 	$(PYTHON) -m pytest -q tests/python
 	$(MAKE) -C rtl reset-test
 	for config in signoff/*.toml; do \

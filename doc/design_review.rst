@@ -9,7 +9,8 @@ from the review of the changed phase detector, which compares the two edges as r
 drawn. R28 to R32 come from the review of the plan of the gate-control logic (``doc/gate_control.rst``),
 which is not built. R33 to R40 come from the review of the plan of the tap interface and bias
 (``doc/tap_interface.rst``), before it was built. R41 comes from the review of the recovery wait
-after ``done``, before it was built. Each row gives the failing case, its severity, the fix and the test or run that covers it. "Pending" means the covering check is listed
+after ``done``, before it was built. R42 records a fault found after landing, the logic's power in
+operation. Each row gives the failing case, its severity, the fix and the test or run that covers it. "Pending" means the covering check is listed
 in ``signoff/pending`` and does not yet bind.
 
 .. list-table::
@@ -334,3 +335,9 @@ in ``signoff/pending`` and does not yet bind.
      - serious
      - ``op`` rises 16 periods after ``done``, the line cleared until then.
      - ``top`` row ``span_error_operation``; reset test
+   * - R42
+     - The logic's flops stayed clocked in operation and no bench counted them: 314.6 uW on the kit
+       cells at tt, core power 1227 uW.
+     - serious
+     - A kit clock gate stops all flops but the five edge-gating outputs once ``op`` is set.
+     - ``top`` post step, row ``core_power``; ``flow`` slack

@@ -598,6 +598,28 @@ Stray file in the project root after a control script
    In an ngspice control block ``>`` redirects output, so ``let x = (a > 0.6)`` wrote a file named
    ``0.6)``. Control scripts compare with ``gt``.
 
+Logic power left out of the core power
+   ``top`` ran the logic in Icarus and summed only the macro's supply monitors and the reference
+   current, while every flop of the logic stayed clocked in operation. On the kit cells' transistor
+   netlists at tt the logic drew 314.6 uW in operation (post step of ``top``, scratch run), which
+   with the macro's 912.7 uW makes 1227 uW against 1000 uW. The post step of ``top`` now adds the
+   logic's power, and a kit clock gate stops the clock of every flop but five in operation.
+
+Clock gate made the outputs late
+   One ``sg13g2_lgcp_1`` ahead of all 34 flops put 0.61 ns of gate and tree between ``ref_clk`` and
+   the flops, and every output missed its half-period budget at the slow corner (worst setup slack
+   -0.149 ns; -0.152 ns with ``sg13g2_buf_16`` in the tree). Five gates of at most eight flops each
+   were worse (-0.298 ns): the tree was built behind every gate. With the five edge-gating outputs on
+   the ungated clock the tree tool delayed that branch to match the gated one (-0.378 ns). These five
+   now stay ungated, the tree is built without that insertion-delay matching, and ``code``, ``fine``
+   and ``done``, which set the DAC 1.5 periods ahead of the next launch, have a period more: setup
+   slack +0.189 ns, hold +0.073 ns. The logic then draws about 54 uW in operation.
+
+No operating point for the logic's kit cells with KLU
+   The first transistor run of the logic found no operating point (a singular matrix at a PSP noise
+   node) and then crawled, 0.3 ns of transient in 29 s. With Sparse 1.3 in place of KLU the same
+   deck took 8 s for 10 ns.
+
 Behavioural model
 -----------------
 

@@ -24,9 +24,13 @@ export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(FLOW_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_ROOT)/flow/fastroute.tcl
 
-# clock tree: the Liberty fanout limit of 8 binds the tree too
+# clock tree: the Liberty fanout limit of 8 binds the tree too. The ungated branch that clocks the
+# five edge-gating outputs is not delayed to match the branch behind the clock gate, whose outputs
+# have a period more (constraint.sdc)
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
+  -sink_clustering_size $(CTS_CLUSTER_SIZE) -no_insertion_delay
 
 # fill without decaps, placed ahead of detailed routing
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

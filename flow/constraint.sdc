@@ -26,3 +26,8 @@ set_input_delay -clock ref_clk -clock_fall -min 0.3 $synchronous_inputs
 set_input_delay -clock ref_clk 0.0 $asynchronous_inputs
 set_max_delay 1.6 -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs
+
+# code, fine and done set the DAC, whose bias settles for 1.5 periods before the next launch, and
+# gate no reference edge, so they have a period more than the other outputs
+set_multicycle_path -setup 2 -to [get_ports {code[*] fine done}]
+set_multicycle_path -hold 1 -to [get_ports {code[*] fine done}]

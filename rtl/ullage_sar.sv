@@ -1,5 +1,5 @@
 module ullage_sar (
-  input  logic       ref_clk,
+  input  logic       clock,
   input  logic       reset_n,
   input  logic       decide,
   input  logic       early,
@@ -12,7 +12,7 @@ module ullage_sar (
   logic [7:0] trial;
 
   // a high early clears the trial bit, then the next bit is tried
-  always_ff @(negedge ref_clk or negedge reset_n)
+  always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
       code  <= 7'd64;
       fine  <= 1'b0;

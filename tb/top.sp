@@ -208,9 +208,10 @@ meas tran t_closing when v(spad)=1.25 rise=1 td=$&t_opening
 let spad_gate_ns = (t_closing - t_opening)*1e9
 let insertion_delay_ns = (t_opening - open_tap*(t_tap32 - t_tap0)/32 - t_ref)*1e9
 
-* core power over one idle period, ahead of the first clr pulse
+* power of the macro and the reference current over one idle period, ahead of the first clr pulse;
+* the bench's post step adds the logic's own, from a run of its kit cells, to make the core power
 meas tran core_current avg i(vdd) from=$&t_power to=$&t_power_end
-let core_power_uw = -core_current*vdd_level*1e6
+let analog_power_uw = -core_current*vdd_level*1e6
 * by block, from the macro's supply monitors; the rest of the core power is the reference
 * current iref, which the bench draws from vdd
 meas tran dac_current avg i(v.xdut.vsupply_dac) from=$&t_power to=$&t_power_end
@@ -267,7 +268,7 @@ print span_periods
 print replica_error_ps
 print spad_gate_ns
 print insertion_delay_ns
-print core_power_uw
+print analog_power_uw
 print power_dac_uw
 print power_line_uw
 print power_detector_uw

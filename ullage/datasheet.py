@@ -455,10 +455,10 @@ def calibration_table(run):
                ("Worst span error in operation (ps)", lambda f: f"{f['span_error_operation_ps']:+.1f}"),
                ("Replica error (ps)", lambda f: f"{f['replica_error_ps']:+.1f}"),
                ("Insertion delay (ns)", lambda f: f"{f['insertion_delay_ns']:.2f}"),
-               ("Core power (uW)", lambda f: f"{f['core_power_uw']:.0f}")]
+               ("Macro and reference power (uW)", lambda f: f"{f['analog_power_uw']:.0f}")]
     names = ["code_value", "fine_value", "cal_cycles", "operation_cycles", "span_error_before_ps", "span_error_ps",
              "span_error_operation_ps", "replica_error_ps",
-             "insertion_delay_ns", "core_power_uw"]
+             "insertion_delay_ns", "analog_power_uw"]
     return per_corner(run, "top", "run.log", names, columns)
 
 
@@ -482,9 +482,21 @@ POWER_BLOCKS = (("DAC", "power_dac_uw"), ("Delay line and replica", "power_line_
 
 def power_table(run):
     columns = [(heading, lambda f, name=name: f"{f[name]:.0f}") for heading, name in POWER_BLOCKS]
-    columns += [("Reference current and rest", lambda f: f"{f['core_power_uw'] - sum(f[n] for _, n in POWER_BLOCKS):.0f}"),
-                ("Core power", lambda f: f"{f['core_power_uw']:.0f}")]
-    return per_corner(run, "top", "run.log", ["core_power_uw", *(name for _, name in POWER_BLOCKS)], columns)
+    columns += [("Reference current and rest", lambda f: f"{f['analog_power_uw'] - sum(f[n] for _, n in POWER_BLOCKS):.0f}"),
+                ("Macro and reference", lambda f: f"{f['analog_power_uw']:.0f}")]
+    return per_corner(run, "top", "run.log", ["analog_power_uw", *(name for _, name in POWER_BLOCKS)], columns)
+
+
+def logic_power_table(run):
+    """The logic's power and the core power, from the post step of top at the typical corner."""
+    try:
+        found = figures(point(run, "top", "tt") / "post.log", ["power_logic_uw", "core_power_uw"])
+    except MissingInput as missing:
+        return "", f"{missing}."
+    lines = ["| Corner | Macro and reference (uW) | Calibration logic (uW) | Core power (uW) |", "|---|---|---|---|",
+             f"| tt | {found['core_power_uw'] - found['power_logic_uw']:.0f} | {found['power_logic_uw']:.1f} | "
+             f"{found['core_power_uw']:.0f} |"]
+    return "\n".join(lines), ""
 
 
 def span_budget(found):
@@ -844,9 +856,15 @@ def document(runs, rows, curves):
         "change that moves the span by 20 ps.", "",
         *drift_block(runs),
         "## Power", "",
-        "The core power is read in `top` over one period of operation with no photons, by block from the",
-        "macro's supply monitors. Only the typical corner is bound by the limit of 1000 uW.", "",
+        "The power of the macro and the reference current is read in `top` over one period of operation with",
+        "no photons, by block from the macro's supply monitors.", "",
         *table_block(power_table(run)),
+        "The calibration logic runs on the core supply too. Its clock gate stops every flop but the five that",
+        "gate reference edges once `op` is set. The post step of `top` runs the logic, mapped by Yosys onto the",
+        "kit's cells, on their transistor netlists at the typical corner, from reset through its search with",
+        "`early` held low to operation, and reads its power over four periods of operation at 312.5 MHz.",
+        "The core power is the sum, and only the typical corner is bound by the limit of 1000 uW.", "",
+        *table_block(logic_power_table(run)),
         "The calibration proof (`cal`) runs the same search on the line, DAC and detector at the typical corner",
         "and compares its result with the best setting from the launch spans around it.", "",
         *table_block(proof_table(run)),

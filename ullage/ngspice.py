@@ -39,18 +39,28 @@ def run(deck, folder, name):
     return log
 
 
-def transient(deck_body, nodes, stop, folder, name, step="10p", until="", options=()):
-    """Run a transient and return the saved node voltages by name.
+def transient(deck_body, nodes, stop, folder, name, step="10p", until="", options=(), currents=()):
+    """Run a transient and return the saved node voltages by name, and the currents of the named
+    voltage sources as i(source).
 
     until is a condition such as 'v(tap32) > 1' that ends the run early; options are further
     option lines for this run alone.
     """
     data = f"{name}.dat"
+    vectors = [f"v({node})" for node in nodes] + [f"i({source})" for source in currents]
     control = "\n".join([
         # noopiter: the operating point goes straight to gmin stepping, since the direct Newton
         # start left the whole gate chain without a solution at ss_cold
-        ".control", "option noopiter", *[f"option {line}" for line in options], "set wr_singlescale", "set wr_vecnames", f"save {' '.join(f'v({node})' for node in nodes)}",
-        *([f"stop when {until}"] if until else []), f"tran {step} {stop}", f"wrdata {data} {' '.join(f'v({node})' for node in nodes)}", ".endc"])
+        ".control", "option noopiter", *[f"option {line}" for line in options], "set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}",
+        *([f"stop when {until}"] if until else []), f"tran {step} {stop}", f"wrdata {data} {' '.join(vectors)}", ".endc"])
     run(f"* {name}\n{deck_body}\n{control}\n.end\n", folder, name)
     columns = read_wrdata(Path(folder) / data)
-    return {key.removeprefix("v(").removesuffix(")"): value for key, value in columns.items()}
+    waves = {(key[2:-1] if key.startswith("v(") else key): value for key, value in columns.items()}
+    for source in currents:
+        key = source.lower()
+        for written in (f"i({key})", f"{key}#branch"):
+            if written in waves:
+                waves[f"i({key})"] = waves.pop(written)
+        if f"i({key})" not in waves:
+            raise SimulationError(f"{name}: no current of {source} in {data}")
+    return waves
