@@ -46,7 +46,7 @@ PINS = {
     "clr": ("in", "Clears the count latch"),
     "early": ("out", "Phase detector decision, high when the line is shorter than a period"),
     "count": ("out", "High when a photon was detected inside a gate since the last `clr`"),
-    "spad": ("inout", "SPAD anode, from ground to `vddh`"),
+    "spad": ("inout", "SPAD anode, from ground to `vddh`; photon rows measured with the bench SPAD at 20 V breakdown and 2.5 V excess bias"),
     "vdd": ("supply", "Core supply"),
     "vddh": ("supply", "Front-end supply"),
     "vss": ("supply", "Ground"),
@@ -526,23 +526,52 @@ def budget_table(run):
     return ("\n".join(lines) if len(lines) > 2 else ""), " ".join(notes)
 
 
-DRIFT = ("span_ps_per_mv", "span_ps_per_k", "recal_supply_mv", "recal_temp_k")
+DRIFT = ("span_ps_per_mv", "span_ps_per_k")
+SPAN_LIMIT_PS = 50.0
+
+
+def search_margin(run, corner):
+    """Span error that the search can leave at a corner, in ps: the worst period of operation in top plus one
+    half-LSB setting (half the step at the calibrated code, gate bench), since the last decision may fall
+    either way; and what remains of the span limit."""
+    found = figures(point(run, "top", corner) / "run.log", ["span_error_operation_ps"])
+    found.update(figures(point(run, "gate", corner) / "command.log", ["step_at_code_ps"]))
+    left = abs(found["span_error_operation_ps"]) + found["step_at_code_ps"] / 2
+    return left, SPAN_LIMIT_PS - left
+
+
+def drift_intervals(run, drift_run):
+    """Per corner: drift rates, the span error the search can leave, and the supply and temperature changes that
+    use up the rest of the limit."""
+    rows, notes = [], []
+    for corner in corners():
+        name = corner["name"]
+        try:
+            rates = figures(point(drift_run, "drift", name) / "command.log", list(DRIFT))
+            left, margin = search_margin(run, name)
+        except MissingInput as missing:
+            notes.append(f"{missing}.")
+            continue
+        supply = margin / abs(rates["span_ps_per_mv"]) if rates["span_ps_per_mv"] else math.inf
+        temp = margin / abs(rates["span_ps_per_k"]) if rates["span_ps_per_k"] else math.inf
+        rows.append({"corner": name, **rates, "left": left, "margin": margin, "supply": supply, "temp": temp})
+    return rows, notes
 
 
 def drift_table(runs):
-    """The frozen-code drift from the first run that holds the drift bench."""
-    for run in runs:
+    """The frozen-code drift from the first run that holds the drift bench, against the margin of the main run."""
+    for drift_run in runs:
         try:
-            bench_folder(run, "drift")
+            bench_folder(drift_run, "drift")
         except MissingInput:
             continue
-        columns = [("Span per mV of core supply (ps)", lambda f: f"{f['span_ps_per_mv']:+.2f}"),
-                   ("Span per kelvin (ps)", lambda f: f"{f['span_ps_per_k']:+.2f}"),
-                   ("Supply change for 20 ps (mV)", lambda f: f"{f['recal_supply_mv']:.1f}"),
-                   ("Temperature change for 20 ps (K)", lambda f: f"{f['recal_temp_k']:.1f}")]
-        table, note = per_corner(run, "drift", "command.log", list(DRIFT), columns)
-        return table, note, run
-    return "", "No run holds the drift bench (`make drift`), so the drift at the frozen code is not listed.", None
+        rows, notes = drift_intervals(runs[0], drift_run)
+        lines = ["| Corner | Span per mV of core supply (ps) | Span per kelvin (ps) | Span error the search can leave (ps) "
+                 "| Supply change to the limit (mV) | Temperature change to the limit (K) |", "|---|---|---|---|---|---|"]
+        lines += [f"| {row['corner']} | {row['span_ps_per_mv']:+.2f} | {row['span_ps_per_k']:+.2f} | {row['left']:.1f} | "
+                  f"{row['supply']:.1f} | {row['temp']:.1f} |" for row in rows]
+        return ("\n".join(lines) if rows else ""), " ".join(notes), drift_run, rows
+    return "", "No run holds the drift bench (`make drift`), so the drift at the frozen code is not listed.", None, []
 
 
 def proof_table(run):
@@ -733,27 +762,25 @@ def table_block(result):
     return ([table, ""] if table else []) + ([note, ""] if note else [])
 
 
-def recalibration(run):
-    """The smallest supply and temperature changes over the corners that use up the drift margin."""
-    found = []
-    for corner in corners():
-        try:
-            found.append(figures(point(run, "drift", corner["name"]) / "command.log", ["recal_supply_mv", "recal_temp_k"]))
-        except MissingInput:
-            continue
-    if not found:
+def recalibration(rows):
+    """The smallest supply and temperature changes over the corners that use up the span limit."""
+    if not rows:
         return []
-    supply, temp = min(f["recal_supply_mv"] for f in found), min(f["recal_temp_k"] for f in found)
+    supply, temp = min(row["supply"] for row in rows), min(row["temp"] for row in rows)
     return [f"The line must therefore be calibrated again when the core supply has moved by {supply:.1f} mV or the",
             f"temperature by {temp:.1f} K since the last calibration, the smallest of these changes over the corners.",
-            "The bench's reference current is ideal, so the drift of `iref` itself comes on top.", ""]
+            "The bench's reference current is ideal, so the drift of `iref` itself comes on top. A second",
+            "calibration is not supported yet: after a reset from operation, `done` falls and the stopped DAC",
+            "branches rejoin the shared bias lines, which take on the order of 100 reference cycles to recover,",
+            "and the logic does not wait for them. Only the first calibration after power-up is specified.", ""]
 
 
 def drift_block(runs):
-    table, note, run = drift_table(runs)
+    table, note, run, rows = drift_table(runs)
     if run is None:
         return [note, ""]
-    return [f"From `{shown(run)}`:", "", *table_block((table, note)), *recalibration(run)]
+    return [f"From `{shown(run)}`, with the span error of `{shown(runs[0])}`:", "", *table_block((table, note)),
+            *recalibration(rows)]
 
 
 def block_diagram():
@@ -831,11 +858,17 @@ def document(runs, rows, curves):
         "line carries the reference. The gate is in use from the rise of `op`.", "",
         "| Phase | Reference periods | Action |", "|---|---|---|",
         "| Reset | while `rst_n` is low | code 64, `disarm` and `clear` high |",
-        "| Settle | 8 | DAC settles at code 64 |",
+        "| Settle | 8 | DAC moves to code 64 from a bias already settled since power-up |",
         "| Decisions 1 to 7 | 4 each | code bits 6 to 0 |",
         "| Decision 8 | 4 | `fine` |",
         "| Recover | 16 | `done` high, line cleared while the DAC bias recovers |",
         "| Operation | | `op` high, detector clock gated |", "",
+        "The bias must have settled from power-up before `start` rises, because the DAC's shared gate line",
+        "charges from the reference current alone. `start` may rise no earlier than 350 ns after the core supply",
+        "and `iref` are within their ranges. From a 5 ns ramp of both, the stage currents of the DAC with the",
+        "line and replica on its outputs came within 0.1 % of their final values 224, 262, 331 and 344 ns after",
+        "the ramp at ff_cold, tt, ss_cold and ss_hot (`signoff sim tests/cases/powerup.toml powerup`, schematic",
+        "DAC, extracted line).", "",
         "The whole-circuit bench (`top`) calibrates at each corner with the logic in Icarus and then runs the gate.",
         "The span error before calibration is that of the first launch, at code 64. The span error after it is",
         "read in the fifth period of operation, and the worst span error over every period of operation from the",
@@ -852,8 +885,9 @@ def document(runs, rows, curves):
         *table_block(budget_table(run)),
         "The span at the frozen code moves with the core supply and the temperature, and the line must be",
         "calibrated again before either has used up the margin of the span error. The `drift` bench launches the",
-        "line at the trimmed code at 10 mV and 5 K either side of each corner. The interval columns give the",
-        "change that moves the span by 20 ps.", "",
+        "line at the trimmed code at 10 mV and 5 K either side of each corner. The margin is what the span limit",
+        "leaves of the span error that the search can leave: the worst period of operation in `top` plus one",
+        "half-LSB setting, since the last decision of the search may fall either way.", "",
         *drift_block(runs),
         "## Power", "",
         "The power of the macro and the reference current is read in `top` over one period of operation with",
@@ -869,6 +903,8 @@ def document(runs, rows, curves):
         "and compares its result with the best setting from the launch spans around it.", "",
         *table_block(proof_table(run)),
         "## Gate and photon detection", "",
+        "The photon figures hold for the bench SPAD at 20 V breakdown and 2.5 V excess bias, the bias of the",
+        "`photon` and `top` benches. Other excess biases were not run.", "",
         "The gate former selects tap OPEN with one mux and tap CLOSE with the other, and the pulse former makes the",
         "gate once per period. The front end passes both edges through matched level shifters, arms the SPAD at",
         "the opening and disarms it at the closing, and its count latch listens only while the SPAD is armed.",

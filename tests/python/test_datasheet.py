@@ -261,12 +261,22 @@ def test_span_budget_table_needs_every_bench(tmp_path):
 
 def test_drift_table_from_the_run_that_holds_it(tmp_path):
     main, drift = tmp_path / "main", tmp_path / "drift"
-    table, note, run = datasheet.drift_table([main, drift])
+    table, note, run, rows = datasheet.drift_table([main, drift])
     assert run is None and "make drift" in note
-    bench_file(drift, "drift", "tt", "command.log",
-               "span_ps_per_mv = -2.156\nspan_ps_per_k = -3.263\nrecal_supply_mv = 9.28\nrecal_temp_k = 6.13\n")
-    table, note, run = datasheet.drift_table([main, drift])
-    assert run == drift and "| tt | -2.16 | -3.26 | 9.3 | 6.1 |" in table
+    bench_file(drift, "drift", "tt", "command.log", "span_ps_per_mv = -2.156\nspan_ps_per_k = -3.263\n")
+    bench_file(main, "top", "tt", "run.log", "span_error_operation_ps = -20.0\n")
+    bench_file(main, "gate", "tt", "command.log", "step_at_code_ps = 40.0\n")
+    table, note, run, rows = datasheet.drift_table([main, drift])
+    # 50 ps less 20 ps and a half step of 20 ps leaves 10 ps
+    assert run == drift and "| tt | -2.16 | -3.26 | 40.0 | 4.6 | 3.1 |" in table
+    assert datasheet.recalibration(rows)[0].endswith("4.6 mV or the")
+
+
+def test_search_margin_takes_the_magnitude_of_either_sign(tmp_path):
+    bench_file(tmp_path, "gate", "tt", "command.log", "step_at_code_ps = 40.0\n")
+    for error in ("+25.0", "-25.0"):
+        bench_file(tmp_path, "top", "tt", "run.log", f"span_error_operation_ps = {error}\n")
+        assert datasheet.search_margin(tmp_path, "tt") == pytest.approx((45.0, 5.0))
 
 
 def test_dnl_steps_and_dac_currents(tmp_path):

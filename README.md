@@ -53,6 +53,15 @@ turns on the centring branch. The line stays cleared for 16 more periods while t
 from `done` (see below), then `op` rises, the detector's clock is gated off and the line carries the
 reference. The gate is in use from the rise of `op`.
 
+The DAC's shared gate line charges from the reference current alone, so the bias must have settled
+from power-up before `start` rises: `start` may rise no earlier than 350 ns after the core supply and
+`iref` are within their ranges. From a 5 ns ramp of both, the stage currents of the DAC with the line
+and replica on its outputs came within 0.1 % of their final values 224, 262, 331 and 344 ns after the
+ramp at ff_cold, tt, ss_cold and ss_hot (`signoff sim tests/cases/powerup.toml powerup`, schematic DAC,
+extracted line). Only the first calibration after power-up is supported: after a reset from
+operation, `done` falls and the stopped DAC branches rejoin the shared lines, which take on the order
+of 100 reference cycles to recover, and the logic does not wait for them (see the open items).
+
 | Quantity | Value |
 |---|---|
 | DAC law | I = I0 + code x Ilsb + fine x Ilsb/2 + done x 3 Ilsb/8 |
@@ -233,7 +242,7 @@ search. The operation shift is the span in operation less the launched span at t
 | ss_cold | 34, 0 | -15.0 | -9.0 | -1.3 | +1.9 | 25.6 | 108.1, 115.2 | 827 |
 | ff_cold | 13, 1 | -0.7 | -1.8 | -0.3 | +16.5 | 77.2 | 68.4, 77.4 | 1105 |
 
-Every corner keeps at least 28 ps of the 50 ps span limit. The replica error is within 5 ps at tt and
+The replica error is within 5 ps at tt and
 ff_cold but reaches -8 to -9 ps at the slow corners, where `rclk` and tap 32 still run ahead of tap 0
 (see the open items). Core power at tt is 914 uW: DAC 145, line and replica 400, gate former 220,
 front end 93, interface buffers 31 and the reference current 24 uW (`top`, by block). `top` reads the
