@@ -531,9 +531,9 @@ SPAN_LIMIT_PS = 50.0
 
 
 def search_margin(run, corner):
-    """Span error that the search can leave at a corner, in ps: the worst period of operation in top plus one
-    half-LSB setting (half the step at the calibrated code, gate bench), since the last decision may fall
-    either way; and what remains of the span limit."""
+    """Span error that the search can leave at a corner, in ps, and what remains of the span limit: the worst
+    period of operation in top plus one half-LSB setting (half the step at the calibrated code, gate bench),
+    since a decision near the period may end the search one setting either side."""
     found = figures(point(run, "top", corner) / "run.log", ["span_error_operation_ps"])
     found.update(figures(point(run, "gate", corner) / "command.log", ["step_at_code_ps"]))
     left = abs(found["span_error_operation_ps"]) + found["step_at_code_ps"] / 2
@@ -552,8 +552,8 @@ def drift_intervals(run, drift_run):
         except MissingInput as missing:
             notes.append(f"{missing}.")
             continue
-        supply = margin / abs(rates["span_ps_per_mv"]) if rates["span_ps_per_mv"] else math.inf
-        temp = margin / abs(rates["span_ps_per_k"]) if rates["span_ps_per_k"] else math.inf
+        supply = max(margin, 0.0) / abs(rates["span_ps_per_mv"]) if rates["span_ps_per_mv"] else math.inf
+        temp = max(margin, 0.0) / abs(rates["span_ps_per_k"]) if rates["span_ps_per_k"] else math.inf
         rows.append({"corner": name, **rates, "left": left, "margin": margin, "supply": supply, "temp": temp})
     return rows, notes
 
@@ -766,9 +766,18 @@ def recalibration(rows):
     """The smallest supply and temperature changes over the corners that use up the span limit."""
     if not rows:
         return []
-    supply, temp = min(row["supply"] for row in rows), min(row["temp"] for row in rows)
-    return [f"The line must therefore be calibrated again when the core supply has moved by {supply:.1f} mV or the",
-            f"temperature by {temp:.1f} K since the last calibration, the smallest of these changes over the corners.",
+    spent = [row["corner"] for row in rows if row["margin"] <= 0]
+    kept = [row for row in rows if row["margin"] > 0]
+    lines = []
+    if spent:
+        lines += [f"By this bound the span limit leaves no drift margin at {', '.join(spent)}, so no recalibration",
+                  "interval is given there."]
+    if kept:
+        supply, temp = min(row["supply"] for row in kept), min(row["temp"] for row in kept)
+        lines += [f"{'At the other corners the' if spent else 'The'} line must be calibrated again when the core supply has moved",
+                  f"by {supply:.1f} mV or the temperature by {temp:.1f} K since the last calibration, the smallest of these",
+                  "changes over those corners."]
+    return lines + [
             "The bench's reference current is ideal, so the drift of `iref` itself comes on top. A second",
             "calibration is not supported yet: after a reset from operation, `done` falls and the stopped DAC",
             "branches rejoin the shared bias lines, which take on the order of 100 reference cycles to recover,",
@@ -886,8 +895,12 @@ def document(runs, rows, curves):
         "The span at the frozen code moves with the core supply and the temperature, and the line must be",
         "calibrated again before either has used up the margin of the span error. The `drift` bench launches the",
         "line at the trimmed code at 10 mV and 5 K either side of each corner. The margin is what the span limit",
-        "leaves of the span error that the search can leave: the worst period of operation in `top` plus one",
-        "half-LSB setting, since the last decision of the search may fall either way.", "",
+        "leaves of the span error that the search can leave, taken as the worst period of operation in `top`",
+        "plus one half-LSB setting (half the step at the calibrated code): a decision that lies near the period",
+        "may end the search one setting either side of this run's result. Where that leaves no margin, the",
+        "interval is zero. The bound takes the worse side. At tt the `cal` bench shows which side it is: the",
+        "launched spans at 15, 1 and 16, 0 lie 27.6 ps above and 5.3 ps below the period, so the other result",
+        "there is 16, 0, whose span error is the searched one less a half step, about -18 ps.", "",
         *drift_block(runs),
         "## Power", "",
         "The power of the macro and the reference current is read in `top` over one period of operation with",

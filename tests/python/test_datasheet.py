@@ -267,16 +267,22 @@ def test_drift_table_from_the_run_that_holds_it(tmp_path):
     bench_file(main, "top", "tt", "run.log", "span_error_operation_ps = -20.0\n")
     bench_file(main, "gate", "tt", "command.log", "step_at_code_ps = 40.0\n")
     table, note, run, rows = datasheet.drift_table([main, drift])
-    # 50 ps less 20 ps and a half step of 20 ps leaves 10 ps
+    # 20 ps and a half step of 20 ps leave 10 ps of the limit
     assert run == drift and "| tt | -2.16 | -3.26 | 40.0 | 4.6 | 3.1 |" in table
-    assert datasheet.recalibration(rows)[0].endswith("4.6 mV or the")
+    assert "by 4.6 mV or the temperature by 3.1 K" in " ".join(datasheet.recalibration(rows))
 
 
-def test_search_margin_takes_the_magnitude_of_either_sign(tmp_path):
+def test_search_margin_takes_either_sign_and_clips_the_interval(tmp_path):
     bench_file(tmp_path, "gate", "tt", "command.log", "step_at_code_ps = 40.0\n")
     for error in ("+25.0", "-25.0"):
         bench_file(tmp_path, "top", "tt", "run.log", f"span_error_operation_ps = {error}\n")
         assert datasheet.search_margin(tmp_path, "tt") == pytest.approx((45.0, 5.0))
+    bench_file(tmp_path, "top", "tt", "run.log", "span_error_operation_ps = +35.0\n")
+    drift = tmp_path / "drift"
+    bench_file(drift, "drift", "tt", "command.log", "span_ps_per_mv = -2.0\nspan_ps_per_k = -1.0\n")
+    rows, notes = datasheet.drift_intervals(tmp_path, drift)
+    assert rows[0]["margin"] == pytest.approx(-5.0) and rows[0]["supply"] == 0.0 and rows[0]["temp"] == 0.0
+    assert "no drift margin at tt" in " ".join(datasheet.recalibration(rows))
 
 
 def test_dnl_steps_and_dac_currents(tmp_path):

@@ -54,7 +54,7 @@ and control inputs through kit buffers and reads `early`.
 | `clr` | in | Clears the count latch |
 | `early` | out | Phase detector decision, high when the line is shorter than a period |
 | `count` | out | High when a photon was detected inside a gate since the last `clr` |
-| `spad` | inout | SPAD anode, from ground to `vddh` |
+| `spad` | inout | SPAD anode, from ground to `vddh`; photon rows measured with the bench SPAD at 20 V breakdown and 2.5 V excess bias |
 | `vdd` | supply | Core supply |
 | `vddh` | supply | Front-end supply |
 | `vss` | supply | Ground |
@@ -115,30 +115,42 @@ significant bit first, with the half-LSB branch (`fine`) as the eighth trial bit
 reference periods. A pulse one period wide is launched at a rising edge, the detector samples tap 32 at the
 next rising edge through its replica of the path ahead of tap 0, and the logic reads `early` 1.5 periods
 after the sample. A high `early` means that the line is shorter than a period and clears the trial bit.
-After the eighth decision `done` is asserted, which turns on the centring branch of three eighths of an
-LSB and stops the branches that are off. The detector's clock is then gated off and the line carries the
-reference.
+After the eighth decision `done` is asserted, which freezes the code, turns on the centring branch of
+three eighths of an LSB and stops the branches that are off. The switches that stop them move the DAC's
+shared gate and cascode lines by a few millivolts, which the input loop takes about 35 ns to restore, so
+the line stays cleared for 16 more periods. Then `op` rises, the detector's clock is gated off and the
+line carries the reference. The gate is in use from the rise of `op`.
 
 | Phase | Reference periods | Action |
 |---|---|---|
 | Reset | while `rst_n` is low | code 64, `disarm` and `clear` high |
-| Settle | 8 | DAC settles at code 64 |
+| Settle | 8 | DAC moves to code 64 from a bias already settled since power-up |
 | Decisions 1 to 7 | 4 each | code bits 6 to 0 |
 | Decision 8 | 4 | `fine` |
-| Operation | | `done` high, detector clock gated, `op` high |
+| Recover | 16 | `done` high, line cleared while the DAC bias recovers |
+| Operation | | `op` high, detector clock gated |
+
+The bias must have settled from power-up before `start` rises, because the DAC's shared gate line
+charges from the reference current alone. `start` may rise no earlier than 350 ns after the core supply
+and `iref` are within their ranges. From a 5 ns ramp of both, the stage currents of the DAC with the
+line and replica on its outputs came within 0.1 % of their final values 224, 262, 331 and 344 ns after
+the ramp at ff_cold, tt, ss_cold and ss_hot (`signoff sim tests/cases/powerup.toml powerup`, schematic
+DAC, extracted line).
 
 The whole-circuit bench (`top`) calibrates at each corner with the logic in Icarus and then runs the gate.
-The span error before calibration is that of the first launch, at code 64. The replica error is the
+The span error before calibration is that of the first launch, at code 64. The span error after it is
+read in the fifth period of operation, and the worst span error over every period of operation from the
+first launch after `op` to the end of the run (six periods). The replica error is the
 replica clock's delay from its reference edge less that of tap 0, on the last launch of the search. The
 insertion delay runs from the reference edge to the window origin, the SPAD-node opening that OPEN = 0
 would give in the same period.
 
-| Corner | Code, fine bit | Cycles from `start` to `done` | Span error before (ps) | Span error after (ps) | Replica error (ps) | Insertion delay (ns) | Core power (uW) |
-|---|---|---|---|---|---|---|---|
-| tt | 15, 1 | 43.98 | -1215.0 | +21.6 | -3.5 | 1.94 | 914 |
-| ss_hot | 31, 1 | 43.98 | -481.2 | -10.4 | -8.1 | 3.03 | 815 |
-| ss_cold | 34, 0 | 43.98 | -480.5 | -15.0 | -9.0 | 3.00 | 827 |
-| ff_cold | 13, 1 | 43.98 | -1547.9 | -0.7 | -1.8 | 1.34 | 1105 |
+| Corner | Code, fine bit | Cycles from `start` to `done` | Cycles from `start` to `op` | Span error before (ps) | Span error after (ps) | Worst span error in operation (ps) | Replica error (ps) | Insertion delay (ns) | Macro and reference power (uW) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 15, 1 | 43.98 | 59.98 | -1219.2 | +14.8 | +15.6 | -2.8 | 1.94 | 913 |
+| ss_hot | 31, 1 | 43.98 | 59.98 | -490.9 | -16.6 | -18.3 | -7.4 | 3.03 | 814 |
+| ss_cold | 33, 1 | 43.98 | 59.98 | -491.3 | -12.5 | -14.1 | -7.0 | 3.00 | 825 |
+| ff_cold | 13, 0 | 43.98 | 59.98 | -1550.7 | +35.0 | +35.4 | -1.3 | 1.34 | 1100 |
 
 The span error is kept by part. The search sets tap 32 against the replica clock plus the detector's
 offset, so the replica error and the offset pass into the span. The operation shift is the span in
@@ -148,40 +160,61 @@ centring branch takes three eighths of a step off, and the bias settling before 
 
 | Corner | Replica (ps) | Detector offset (ps) | Operation shift (ps) | Quantisation and settling (ps) | Half step (ps) | Span error (ps) |
 |---|---|---|---|---|---|---|
-| tt | -3.5 | -0.9 | +8.1 | +18.0 | 34.0 | +21.6 |
-| ss_hot | -8.1 | -1.2 | +2.0 | -3.1 | 15.4 | -10.4 |
-| ss_cold | -9.0 | -1.3 | +1.9 | -6.6 | 12.8 | -15.0 |
-| ff_cold | -1.8 | -0.3 | +16.5 | -15.1 | 38.6 | -0.7 |
+| tt | -2.8 | -0.9 | +8.1 | +10.5 | 34.0 | +14.8 |
+| ss_hot | -7.4 | -1.2 | +2.0 | -10.0 | 15.4 | -16.6 |
+| ss_cold | -7.0 | -1.3 | +1.9 | -6.1 | 12.8 | -12.5 |
+| ff_cold | -1.3 | -0.3 | +16.5 | +20.1 | 38.6 | +35.0 |
 
 The span at the frozen code moves with the core supply and the temperature, and the line must be
 calibrated again before either has used up the margin of the span error. The `drift` bench launches the
-line at the trimmed code at 10 mV and 5 K either side of each corner. The interval columns give the
-change that moves the span by 20 ps.
+line at the trimmed code at 10 mV and 5 K either side of each corner. The margin is what the span limit
+leaves of the span error that the search can leave, taken as the worst period of operation in `top`
+plus one half-LSB setting (half the step at the calibrated code): a decision that lies near the period
+may end the search one setting either side of this run's result. Where that leaves no margin, the
+interval is zero. The bound takes the worse side. At tt the `cal` bench shows which side it is: the
+launched spans at 15, 1 and 16, 0 lie 27.6 ps above and 5.3 ps below the period, so the other result
+there is 16, 0, whose span error is the searched one less a half step, about -18 ps.
 
-From `build/signoff/drift`:
+From `build/signoff/drift`, with the span error of `build/signoff/ullage_gate`:
 
-| Corner | Span per mV of core supply (ps) | Span per kelvin (ps) | Supply change for 20 ps (mV) | Temperature change for 20 ps (K) |
-|---|---|---|---|---|
-| tt | -1.74 | -1.79 | 11.5 | 11.2 |
-| ss_hot | -4.49 | -1.03 | 4.5 | 19.4 |
-| ss_cold | -5.11 | -0.26 | 3.9 | 75.6 |
-| ff_cold | +0.02 | -1.87 | 1273.1 | 10.7 |
+| Corner | Span per mV of core supply (ps) | Span per kelvin (ps) | Span error the search can leave (ps) | Supply change to the limit (mV) | Temperature change to the limit (K) |
+|---|---|---|---|---|---|
+| tt | -1.74 | -1.79 | 49.6 | 0.3 | 0.3 |
+| ss_hot | -4.49 | -1.03 | 33.7 | 3.6 | 15.8 |
+| ss_cold | -5.11 | -0.26 | 26.9 | 4.5 | 87.3 |
+| ff_cold | +0.02 | -1.87 | 74.0 | 0.0 | 0.0 |
 
-The line must therefore be calibrated again when the core supply has moved by 3.9 mV or the
-temperature by 10.7 K since the last calibration, the smallest of these changes over the corners.
-The bench's reference current is ideal, so the drift of `iref` itself comes on top.
+By this bound the span limit leaves no drift margin at ff_cold, so no recalibration
+interval is given there.
+At the other corners the line must be calibrated again when the core supply has moved
+by 0.3 mV or the temperature by 0.3 K since the last calibration, the smallest of these
+changes over those corners.
+The bench's reference current is ideal, so the drift of `iref` itself comes on top. A second
+calibration is not supported yet: after a reset from operation, `done` falls and the stopped DAC
+branches rejoin the shared bias lines, which take on the order of 100 reference cycles to recover,
+and the logic does not wait for them. Only the first calibration after power-up is specified.
 
 ## Power
 
-The core power is read in `top` over one period of operation with no photons, by block from the
-macro's supply monitors. Only the typical corner is bound by the limit of 1000 uW.
+The power of the macro and the reference current is read in `top` over one period of operation with
+no photons, by block from the macro's supply monitors.
 
-| Corner | DAC | Delay line and replica | Phase detector | Gate former | Front end, core side | Reference and logic buffers | Reference current and rest | Core power |
+| Corner | DAC | Delay line and replica | Phase detector | Gate former | Front end, core side | Reference and logic buffers | Reference current and rest | Macro and reference |
 |---|---|---|---|---|---|---|---|---|
-| tt | 145 | 400 | 0 | 220 | 93 | 31 | 24 | 914 |
-| ss_hot | 191 | 325 | 0 | 178 | 74 | 25 | 22 | 815 |
-| ss_cold | 204 | 325 | 0 | 179 | 71 | 25 | 22 | 827 |
-| ff_cold | 145 | 506 | 0 | 271 | 118 | 38 | 27 | 1105 |
+| tt | 145 | 399 | 0 | 220 | 93 | 31 | 24 | 913 |
+| ss_hot | 192 | 324 | 0 | 178 | 74 | 25 | 22 | 814 |
+| ss_cold | 204 | 325 | -0 | 178 | 72 | 25 | 22 | 825 |
+| ff_cold | 145 | 501 | 0 | 270 | 118 | 39 | 27 | 1100 |
+
+The calibration logic runs on the core supply too. Its clock gate stops every flop but the five that
+gate reference edges once `op` is set. The post step of `top` runs the logic, mapped by Yosys onto the
+kit's cells, on their transistor netlists at the typical corner, from reset through its search with
+`early` held low to operation, and reads its power over four periods of operation at 312.5 MHz.
+The core power is the sum, and only the typical corner is bound by the limit of 1000 uW.
+
+| Corner | Macro and reference (uW) | Calibration logic (uW) | Core power (uW) |
+|---|---|---|---|
+| tt | 913 | 53.7 | 966 |
 
 The calibration proof (`cal`) runs the same search on the line, DAC and detector at the typical corner
 and compares its result with the best setting from the launch spans around it.
@@ -193,6 +226,9 @@ and compares its result with the best setting from the launch spans around it.
 | tt, iref_scale 1.1 | 13, 0 | 13, 1 | 0.5 | yes | 44.00 |
 
 ## Gate and photon detection
+
+The photon figures hold for the bench SPAD at 20 V breakdown and 2.5 V excess bias, the bias of the
+`photon` and `top` benches. Other excess biases were not run.
 
 The gate former selects tap OPEN with one mux and tap CLOSE with the other, and the pulse former makes the
 gate once per period. The front end passes both edges through matched level shifters, arms the SPAD at
@@ -236,11 +272,11 @@ missed or not measured are listed with their reasons in `signoff/pending`.
 | slowest_line | at most 8 | 6.617 | ns | ss_cold iref_scale=0.9 | 12 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | tap_dnl | at most 0.3 | 0.1664 | step | tt sample 13 | 20 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | tap_dnl_stretch | at most 0.15 | 0.1664 | step | tt sample 13 | 20 | missed (stretch) | extracted and schematic | `build/signoff/ullage_gate` |
-| span_error | at least -50, at most 50 | 21.6 | ps | tt | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
-| cal_cycles | at most 100 | 43.98 | cycles | ss_cold | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error | at least -50, at most 50 | 35 | ps | ff_cold | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
+| cal_cycles | at most 100 | 43.98 | cycles | tt | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | function_typ | at least 1 | 1 |  | tt | 1 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | function | at least 1 | 1 |  | tt | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
-| core_power | at most 1000 | 913.7 | uW | tt | 1 | met | extracted and schematic | `build/signoff/ullage_gate` |
+| core_power | at most 1000 | 966.4 | uW | tt | 1 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | gate_width | at least 0.4, at most 0.8 | 0.5865 | ns | ss_cold | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | photon_outside | at most 0 | 0 |  | tt | 4 | met | schematic | `build/signoff/ullage_gate` |
 | photon_inside | at most 0 | 0 |  | tt | 4 | met | schematic | `build/signoff/ullage_gate` |
@@ -248,10 +284,13 @@ missed or not measured are listed with their reasons in `signoff/pending`.
 | model_tap_delay | at most 5 | 1.475 | % | ff_cold | 4 | met | model | `build/signoff/ullage_gate` |
 | logic_bench | at most 0 | 0 |  | tt | 1 | met | logic | `build/signoff/ullage_gate` |
 | logic_reset | at most 0 | 0 |  | tt | 1 | met | logic | `build/signoff/ullage_gate` |
-| flow_setup_slack | at least 0 | 0.1215 | ns | tt | 1 | met | logic | `build/signoff/ullage_gate` |
-| flow_hold_slack | at least 0 | 0.0649 | ns | tt | 1 | met | logic | `build/signoff/ullage_gate` |
+| flow_setup_slack | at least 0 | 0.1891 | ns | tt | 1 | met | logic | `build/signoff/ullage_gate` |
+| flow_hold_slack | at least 0 | 0.0727 | ns | tt | 1 | met | logic | `build/signoff/ullage_gate` |
 | flow_violations | at most 0 | 0 |  | tt | 1 | met | logic | `build/signoff/ullage_gate` |
 | tap32_jitter | at most 5 | 2.059 | ps | tt | 1 | met (stretch) | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error_operation | at least -50, at most 50 | 35.4 | ps | ff_cold | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
+| span_periods | at least 6 | 6 |  | tt | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
+| operation_cycles | at most 100 | 59.98 | cycles | ss_cold | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | detector_offset | at least -8, at most 8 | -1.307 | ps | ss_cold | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | cal_half_step | at most 0.5 | 0.5 | LSB | tt iref_scale=0.9 | 3 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | cal_currents_monotonic | at least 1 | 1 |  | tt iref_scale=0.9 | 3 | met | extracted and schematic | `build/signoff/ullage_gate` |
@@ -357,10 +396,10 @@ The netlists of each bench in the run, of the project's own cells (kit standard 
 | tap_dnl_stretch | tt sample 18 | 0.1307 | step | extracted and schematic | `build/signoff/ullage_gate` |
 | tap_dnl_stretch | tt sample 19 | 0.1453 | step | extracted and schematic | `build/signoff/ullage_gate` |
 | tap_dnl_stretch | tt sample 20 | 0.118 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| span_error | tt | 21.6 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| span_error | ss_hot | -10.4 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| span_error | ss_cold | -15 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| span_error | ff_cold | -0.7 | ps | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error | tt | 14.8 | ps | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error | ss_hot | -16.6 | ps | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error | ss_cold | -12.5 | ps | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error | ff_cold | 35 | ps | extracted and schematic | `build/signoff/ullage_gate` |
 | cal_cycles | tt | 43.98 | cycles | extracted and schematic | `build/signoff/ullage_gate` |
 | cal_cycles | ss_hot | 43.98 | cycles | extracted and schematic | `build/signoff/ullage_gate` |
 | cal_cycles | ss_cold | 43.98 | cycles | extracted and schematic | `build/signoff/ullage_gate` |
@@ -370,7 +409,7 @@ The netlists of each bench in the run, of the project's own cells (kit standard 
 | function | ss_hot | 1 |  | extracted and schematic | `build/signoff/ullage_gate` |
 | function | ss_cold | 1 |  | extracted and schematic | `build/signoff/ullage_gate` |
 | function | ff_cold | 1 |  | extracted and schematic | `build/signoff/ullage_gate` |
-| core_power | tt | 913.7 | uW | extracted and schematic | `build/signoff/ullage_gate` |
+| core_power | tt | 966.4 | uW | extracted and schematic | `build/signoff/ullage_gate` |
 | gate_width | tt | 0.5989 | ns | extracted and schematic | `build/signoff/ullage_gate` |
 | gate_width | ss_hot | 0.6045 | ns | extracted and schematic | `build/signoff/ullage_gate` |
 | gate_width | ss_cold | 0.5865 | ns | extracted and schematic | `build/signoff/ullage_gate` |
@@ -392,10 +431,22 @@ The netlists of each bench in the run, of the project's own cells (kit standard 
 | model_tap_delay | ff_cold | 1.475 | % | model | `build/signoff/ullage_gate` |
 | logic_bench | tt | 0 |  | logic | `build/signoff/ullage_gate` |
 | logic_reset | tt | 0 |  | logic | `build/signoff/ullage_gate` |
-| flow_setup_slack | tt | 0.1215 | ns | logic | `build/signoff/ullage_gate` |
-| flow_hold_slack | tt | 0.0649 | ns | logic | `build/signoff/ullage_gate` |
+| flow_setup_slack | tt | 0.1891 | ns | logic | `build/signoff/ullage_gate` |
+| flow_hold_slack | tt | 0.0727 | ns | logic | `build/signoff/ullage_gate` |
 | flow_violations | tt | 0 |  | logic | `build/signoff/ullage_gate` |
 | tap32_jitter | tt | 2.059 | ps | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error_operation | tt | 15.6 | ps | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error_operation | ss_hot | -18.3 | ps | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error_operation | ss_cold | -14.1 | ps | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error_operation | ff_cold | 35.4 | ps | extracted and schematic | `build/signoff/ullage_gate` |
+| span_periods | tt | 6 |  | extracted and schematic | `build/signoff/ullage_gate` |
+| span_periods | ss_hot | 6 |  | extracted and schematic | `build/signoff/ullage_gate` |
+| span_periods | ss_cold | 6 |  | extracted and schematic | `build/signoff/ullage_gate` |
+| span_periods | ff_cold | 6 |  | extracted and schematic | `build/signoff/ullage_gate` |
+| operation_cycles | tt | 59.98 | cycles | extracted and schematic | `build/signoff/ullage_gate` |
+| operation_cycles | ss_hot | 59.98 | cycles | extracted and schematic | `build/signoff/ullage_gate` |
+| operation_cycles | ss_cold | 59.98 | cycles | extracted and schematic | `build/signoff/ullage_gate` |
+| operation_cycles | ff_cold | 59.98 | cycles | extracted and schematic | `build/signoff/ullage_gate` |
 | detector_offset | tt | -0.948 | ps | extracted and schematic | `build/signoff/ullage_gate` |
 | detector_offset | ss_hot | -1.183 | ps | extracted and schematic | `build/signoff/ullage_gate` |
 | detector_offset | ss_cold | -1.307 | ps | extracted and schematic | `build/signoff/ullage_gate` |
