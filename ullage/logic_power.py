@@ -3,11 +3,10 @@ import re
 import sys
 from pathlib import Path
 
-from . import ngspice
-from .fixture import ROOT
+from . import ngspice, timing
+from .fixture import PERIOD, ROOT
 from .logic_netlist import CELL_NETLIST
 
-PERIOD = 3.2e-9
 NETLIST = ROOT / "circuit" / "ullage_logic.spice"
 OUTPUTS = [f"code{bit}" for bit in range(7)] + ["fine", "done", "arm", "disarm", "op", "en", "clear"]
 # periods from the rise of op to the power window, and the window's length
@@ -99,13 +98,11 @@ def main():
                               folder, "logic_power", step="100p", options=["reltol=1e-3"],
                               currents=["vsupply_logic"])
     time, op, current = waves["time"], waves["op"], waves["i(vsupply_logic)"]
-    rises = [t for t, v0, v1 in zip(time[1:], op, op[1:]) if v0 < volts / 2 <= v1]
-    if not rises:
-        raise PowerError("op never rose: the logic did not reach operation")
-    start = rises[0] + WINDOW_DELAY * PERIOD
+    op_rise = timing.first_crossing(time, op, volts / 2, "rise")
+    start = op_rise + WINDOW_DELAY * PERIOD
     logic = average_power_uw(time, current, volts, start, start + WINDOW_PERIODS * PERIOD)
     print(f"power_logic_uw = {logic:.2f}")
-    print(f"op_rise_ns = {rises[0] * 1e9:.2f}")
+    print(f"op_rise_ns = {op_rise * 1e9:.2f}")
     print(f"core_power_uw = {analog + logic:.2f}")
     return 0
 
