@@ -297,7 +297,8 @@ The runs behind these figures:
   netlist equal to the one built) and `SIGNOFF OPEN` for `signoff/delay_line.toml` and
   `signoff/phase_detector.toml`, whose analog rows wait for a drawn DAC (see the open items); the
   layout fault was caught by LVS of the delay line. The commits after it change the datasheet, its
-  generator's drift table and the README (pytest run again), and the open items. The CPU time was
+  generator's drift table, the README, the open items, and the logic power step's crossing search,
+  which now uses the project's own (the same 53.67 uW from that run's waveform; pytest run again). The CPU time was
   measured on this session's machine; the same `.ci/run` has taken between 59.5 and 145.5 CPU minutes
   on other machines.
 - This release adds to CI: `top` at a relative tolerance of 1e-4 (was 1e-3) and 16 periods longer,
