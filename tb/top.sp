@@ -2,6 +2,7 @@ ullage-gate whole circuit: calibration with the logic, then operation with two p
 
 .include ../circuit/ullage_gate.spice
 .include spad.spice
+.include macro_bench.spice
 
 .param vdd=1.2 vddh=3.3 iref_scale=1.0
 .param open_tap=10 close_tap=16 photon_time=1.2n
@@ -12,15 +13,6 @@ ullage-gate whole circuit: calibration with the logic, then operation with two p
 * reference cycles
 .param t_start=2n t_run=195.6n
 .param t_inside={t_run + 4*period} t_outside={t_run + 6*period}
-
-* supplies and the reference
-vdd vdd 0 {vdd}
-vddh vddh 0 {vddh}
-vcathode cathode 0 {v_bd + v_ex}
-vref ref_source 0 pulse(0 {vdd} 0.2n 100p 100p 1.5n {period})
-rref ref_source ref_clk 50
-iref vdd iref {20u*iref_scale}
-rirefsource vdd iref 10meg
 
 * logic in Icarus
 vrst rst_source 0 pwl(0 0 1n 0 1.1n {vdd})
@@ -34,40 +26,11 @@ adac [d_clear d_en d_op d_disarm d_arm d_done d_fine d_code6 d_code5 d_code4 d_c
 + [clear en op disarm arm done fine code6 code5 code4 code3 code2 code1 code0] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p
 
-* tap selects, static
-vosel0 osel0_s 0 {vdd*(floor(open_tap/1) - 2*floor(open_tap/2))}
-rosel0 osel0_s osel0 1k
-vosel1 osel1_s 0 {vdd*(floor(open_tap/2) - 2*floor(open_tap/4))}
-rosel1 osel1_s osel1 1k
-vosel2 osel2_s 0 {vdd*(floor(open_tap/4) - 2*floor(open_tap/8))}
-rosel2 osel2_s osel2 1k
-vosel3 osel3_s 0 {vdd*(floor(open_tap/8) - 2*floor(open_tap/16))}
-rosel3 osel3_s osel3 1k
-vosel4 osel4_s 0 {vdd*(floor(open_tap/16) - 2*floor(open_tap/32))}
-rosel4 osel4_s osel4 1k
-vcsel0 csel0_s 0 {vdd*(floor(close_tap/1) - 2*floor(close_tap/2))}
-rcsel0 csel0_s csel0 1k
-vcsel1 csel1_s 0 {vdd*(floor(close_tap/2) - 2*floor(close_tap/4))}
-rcsel1 csel1_s csel1 1k
-vcsel2 csel2_s 0 {vdd*(floor(close_tap/4) - 2*floor(close_tap/8))}
-rcsel2 csel2_s csel2 1k
-vcsel3 csel3_s 0 {vdd*(floor(close_tap/8) - 2*floor(close_tap/16))}
-rcsel3 csel3_s csel3 1k
-vcsel4 csel4_s 0 {vdd*(floor(close_tap/16) - 2*floor(close_tap/32))}
-rcsel4 csel4_s csel4 1k
-
 * count clear: high until operation, then before each photon
 vclr clr_source 0 pwl(0 {vdd} {t_run} {vdd} {t_run + 100p} 0
 + {t_inside - 2*period} 0 {t_inside - 2*period + 100p} {vdd} {t_inside - 1.5*period} {vdd} {t_inside - 1.5*period + 100p} 0
 + {t_outside - 1.5*period} 0 {t_outside - 1.5*period + 100p} {vdd} {t_outside - period} {vdd} {t_outside - period + 100p} 0)
 rclr clr_source clr 200
-
-* the macro
-xdut ref_clk iref code0 code1 code2 code3 code4 code5 code6 fine done arm disarm op en clear
-+ osel0 osel1 osel2 osel3 osel4 csel0 csel1 csel2 csel3 csel4 clr early count spad vdd vddh 0 ullage_gate
-xwspad spad 0 cparasitic c=10f
-xspad cathode spad photon 0 spad_model v_bd={v_bd}
-xcount count_out count vdd 0 sg13g2_buf_1
 
 * photons, timed from the spad-node opening one period earlier: the origin lies open_tap
 * steps ahead of the opening, so a photon at origin + t lags that opening by
@@ -95,10 +58,6 @@ aphoton [photon_inside photon_outside] photon_d photon_or
 aphotonout [photon_d] [photon] photon_out
 .model photon_out dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
 rphoton photon 0 1k
-
-* both heads of the line start reset, which the logic's reset makes them anyway: without the hint
-* the operating point of the whole circuit found no solution
-.nodeset v(xdut.xline.q)=0 v(xdut.xline.qb)={vdd} v(xdut.xline.replica_q)=0 v(xdut.xline.replica_qb)={vdd}
 
 * the selected taps as node voltages, for the control block, which cannot read .param values
 vopen_tap open_tap_value 0 {open_tap}
@@ -200,6 +159,32 @@ meas tran t_sample when v(ref_clk)=$&half rise=1 td=$&t_sample_from
 meas tran t_rclk when v(xdut.rclk)=$&half rise=1 td=$&t_sample_from
 let replica_error_ps = ((t_rclk - t_sample) - (t_tap0_launch - t_launch))*1e12
 
+* every decision of the search: the setting launched, in half-LSB steps, its span, and tap 32 behind
+* rclk at the sample, negative where the detector sees a line shorter than a period. The other result
+* of the nearest decision is its own setting where the line came out short, else the setting below
+let setting_wave = (v(fine) gt half) + 2*(v(code0) gt half) + 4*(v(code1) gt half) + 8*(v(code2) gt half)
++ + 16*(v(code3) gt half) + 32*(v(code4) gt half) + 64*(v(code5) gt half) + 128*(v(code6) gt half)
+let launch = 1
+let nearest_margin_ps = 1e3
+let other_value = -1
+while launch le 8
+  meas tran t_decision_arm when v(xdut.arm_b)=$&half rise=$&launch
+  meas tran t_decision_launch when v(ref_clk)=$&half rise=1 td=$&t_decision_arm
+  meas tran t_decision_tap0 when v(xdut.tap0)=$&half rise=1 td=$&t_decision_arm
+  let t_decision_from = t_decision_launch + period/2
+  meas tran t_decision_rclk when v(xdut.rclk)=$&half rise=1 td=$&t_decision_from
+  meas tran t_decision_tap32 when v(xdut.tap32)=$&half rise=1 td=$&t_decision_from
+  meas tran decision_value find setting_wave at=$&t_decision_launch
+  let decision_span_ps = (t_decision_tap32 - t_decision_tap0 - period)*1e12
+  let decision_margin_ps = (t_decision_tap32 - t_decision_rclk)*1e12
+  echo decision $&launch setting $&decision_value span error $&decision_span_ps ps margin $&decision_margin_ps ps
+  if abs(decision_margin_ps) lt abs(nearest_margin_ps)
+    let nearest_margin_ps = decision_margin_ps
+    let other_value = decision_value - (decision_margin_ps ge 0)
+  end
+  let launch = launch + 1
+end
+
 * window origin and insertion delay from the reference edge that launched the tap 0 edge
 meas tran t_ref when v(ref_clk)=$&half rise=1 td=$&t_ref_from
 * the spad node crosses half the excess bias, v_ex/2
@@ -266,6 +251,8 @@ print span_error_ps
 print span_error_operation_ps
 print span_periods
 print replica_error_ps
+print nearest_margin_ps
+print other_value
 print spad_gate_ns
 print insertion_delay_ns
 print analog_power_uw
