@@ -8,7 +8,7 @@ OPEN ?= 10
 CLOSE ?= 16
 PHOTON ?= 1.2n
 
-.PHONY: all rtl logic logic-netlist flow typ corners mc cal opening drift layout extract model datasheet test
+.PHONY: all rtl logic logic-netlist flow typ corners mc cal opening drift held layout extract model datasheet test
 
 all: rtl
 
@@ -55,6 +55,10 @@ opening: rtl layout
 # the span's drift with supply and temperature at the frozen code at every corner, outside CI
 drift: layout
 	signoff sim tests/cases/drift.toml drift --out build/signoff/drift
+
+# the whole circuit held at each corner's other search result from done on, outside CI but for ff_cold
+held: layout
+	signoff sim tests/cases/held.toml held --out build/signoff/held
 
 layout:
 	$(PYTHON_EXE) layout/ullage_layout.py --schematics build/layout_work

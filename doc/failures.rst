@@ -170,10 +170,27 @@ Span long for 35 ns after done at ff_cold
    through the input loop in about 35 ns. ``top`` read the span once, 17.6 ns after ``done``, and
    passed. Read in every period from the first after ``done`` at a relative tolerance of 1e-4, the
    span error was +55.8, +76.8, +71.0, +57.2, +47.7 and +41.5 ps (``top`` at ff_cold, searched to
-   13, 0, scratch run). The logic now holds the line cleared for 16 periods after ``done`` and raises
-   ``op`` after them; the worst period then read +35.4 ps at ff_cold, -18.3 ps at ss_hot, -14.1 ps at
-   ss_cold and +15.6 ps at tt (scratch runs of ``top``). The off branches are still cut at ``done``,
-   since they would draw about 240 uW in operation.
+   13, 0, scratch run). The logic then held the line cleared for 16 periods after ``done`` and
+   raised ``op`` after them; the worst period read +35.4 ps at ff_cold, -18.3 ps at ss_hot, -14.1 ps
+   at ss_cold and +15.6 ps at tt (scratch runs of ``top``). That wait gave way to the sequence of
+   the next entry. The off branches are still cut at ``done``, since they would draw about 240 uW in
+   operation.
+
+Span short in the first periods after op
+   With the line cleared until ``op``, its stages started to switch all at once, and the charge that
+   the switching couples through the starve devices' gates moved ``vbp`` down and ``vbn`` up by 2 to
+   3 mV at ff_cold, which the DAC's output diodes restore in about three periods. The first period
+   after ``op`` came about 56 ps shorter than the settled one at ff_cold. ``top`` read every period,
+   but only at its searched result, 13, 0, which settles at +35 ps. The search's last decision there
+   launched 13, 1 and found tap 32 only 2.9 ps ahead of ``rclk``, so 13, 1 is the other result of
+   the same search. The whole circuit held at 13, 1 (``held``, ``done`` stepped and ``op`` 16 periods
+   later) read -64.9, -24.6, -11.1, -9.8 and -9.6 ps in the first periods after ``op`` (scratch run
+   at ff_cold). Decoupling the bias lines was not taken, since a capacitor shrinks the kick only by
+   the ratio of the capacitances and slows the DAC's settling after each code step of the search by
+   the same ratio. The logic now raises ``op`` with ``done``, so both the cut of the off branches and
+   the start of switching pass while the line runs, and the gate is in use from the 17th rising edge
+   after ``done``. Held at 13, 1 the worst period in use then read -9.5 ps at ff_cold, and the other
+   results at tt, ss_hot and ss_cold read -18.7, -2.2 and -23.0 ps (``make held``).
 
 Bias slow to recover when done falls
    With the off branches stopped at their gates, a fall of ``done`` (a new calibration after a reset)

@@ -90,7 +90,7 @@ passes a kit buffer, and ``count`` and ``window`` reach the logic through kit bu
      - out
      - 1
      - reference fall
-     - Holds the count latch clear from reset to ``done``
+     - Holds the count latch clear from reset until the gate is in use
    * - ``photon``
      - out
      - 1
@@ -138,17 +138,17 @@ Registers
      - 18
      - reference fall
      - 0
-     - Counts periods in operation, restarts at ``done``, at ``load`` and at each step
+     - Counts periods in operation, restarts when the gate comes in use, at ``load`` and at each step
    * - blank
      - 1
      - reference fall
      - 1
-     - High through reset and calibration, and for two periods from ``done`` and from each step
+     - High through reset and calibration until the gate is in use, and for two periods from each step
    * - ``clr``
      - 1
      - reference fall
      - 1
-     - Falls at ``done``
+     - Falls when the gate comes in use
    * - valid synchroniser
      - 2
      - ``window`` fall
@@ -295,8 +295,8 @@ Sliding mode
 ------------
 
 In sliding mode OPEN starts at ``open_tap`` and moves one tap every N periods, wraps from 31 to 0 and
-goes round until ``slide`` falls. The dwell count runs on the falling reference edge from ``done``,
-and a step is taken on the edge where it returns to 0.
+goes round until ``slide`` falls. The dwell count runs on the falling reference edge from the edge on
+which the gate comes in use, and a step is taken on the edge where it returns to 0.
 
 .. list-table::
    :header-rows: 1
@@ -333,10 +333,11 @@ is idle then (``disarm`` is high until the first launch eight periods later), so
 select change that no tap edge can meet. During SEARCH the launched pulses pass the muxes and make
 stray gates, ``clr`` holds the latch clear and blank keeps every capture not valid.
 
-On the edge that sets ``done``, ``clr`` falls and the dwell count starts. Blank falls two periods
-later, which covers the line filling with the reference (under a period) and the bias settling on the
-quarter-LSB branch (two periods). The first valid capture is the third window end after that, and the
-first step comes N periods after ``done``.
+On the edge that sets ``done`` the line starts to carry the reference, and the stage bias lines
+recover from the cut of the DAC's off branches and from the start of switching. The gate is in use
+from the period launched at the 17th rising edge after ``done``. On the falling edge 16 periods after
+``done``, ahead of that launch, ``clr`` and blank fall and the dwell count starts. The first valid
+capture is the third window end after that, and the first step comes N periods later.
 
 Changes to the core and the architecture
 ----------------------------------------
@@ -360,11 +361,11 @@ Verification
 
 The self-checking logic bench must show, after every falling reference edge, ``osel`` equal to OPEN
 and ``csel`` to OPEN + WIDTH modulo 32, select bits that change only on entry to SETTLE or on a step
-edge and then all on that edge, blank high for exactly two periods from ``done`` and from each step,
-no capture marked valid before the third window end after blank falls, a step every N periods with
-the wrap from 31 to 0, and the reset values above with no unknown output. The ``gate`` and ``photon``
-benches must be run again with the ``window`` load on the listen latch, and the photon bench must show
-the clear ended when the window opens at every corner. ``top`` reads its photons from ``photon`` and
-``valid``. The flow script takes ``window`` as a second clock, asynchronous to ``ref_clk``. The
-capture figures above are estimates from the kit's timing tables and the ``gate`` bench, and no run
-has simulated the window path yet.
+edge and then all on that edge, blank high until the gate is in use and for exactly two periods from
+each step, no capture marked valid before the third window end after blank falls, a step every N
+periods with the wrap from 31 to 0, and the reset values above with no unknown output. The ``gate``
+and ``photon`` benches must be run again with the ``window`` load on the listen latch, and the
+photon bench must show the clear ended when the window opens at every corner. ``top`` reads its
+photons from ``photon`` and ``valid``. The flow script takes ``window`` as a second clock,
+asynchronous to ``ref_clk``. The capture figures above are estimates from the kit's timing tables
+and the ``gate`` bench, and no run has simulated the window path yet.

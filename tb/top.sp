@@ -8,9 +8,9 @@ ullage-gate whole circuit: calibration with the logic, then operation with two p
 .param open_tap=10 close_tap=16 photon_time=1.2n
 .param period=3.2n step={period/32} v_bd=20 v_ex=2.5
 
-* schedule: reset, start, then operation from t_run on; done comes 44 periods after start, near
-* 142.8 ns, and op 16 periods later, near 194.0 ns, whatever the corner, since the logic counts
-* reference cycles
+* schedule: reset, start, then operation from t_run on; done and op come 44 periods after start,
+* near 142.8 ns, whatever the corner, since the logic counts reference cycles, and the gate is in use
+* from the 17th rising edge after done, near 195.45 ns
 .param t_start=2n t_run=195.6n
 .param t_inside={t_run + 4*period} t_outside={t_run + 6*period}
 
@@ -111,7 +111,8 @@ meas tran t_started when v(start)=$&half rise=1
 meas tran t_done when v(done)=$&half rise=1
 let cal_cycles = (t_done - t_started)/period
 meas tran t_op when v(op)=$&half rise=1
-let operation_cycles = (t_op - t_started)/period
+meas tran t_use when v(ref_clk)=$&half rise=17 td=$&t_done
+let operation_cycles = (t_use - t_started)/period
 
 * span before calibration, on the first launch at code 64, and after it, in operation
 meas tran t_tap0_first when v(xdut.tap0)=$&half rise=1
@@ -121,9 +122,9 @@ meas tran t_tap0 when v(xdut.tap0)=$&half rise=1 td=$&t_span
 meas tran t_tap32 when v(xdut.tap32)=$&half rise=1 td=$&t_span_late
 let span_error_ps = (t_tap32 - t_tap0 - period)*1e12
 
-* span in every period of operation, from the first launch after op rises to the end of the run;
+* span in every period in which the gate is in use, from its first launch to the end of the run;
 * a missed edge leaves the count short, which its own row catches
-let t_from = t_op
+let t_from = t_use
 let span_periods = 0
 let span_error_operation_ps = 0
 let t_last = t_stop - period - 0.3e-9
@@ -243,7 +244,7 @@ let lead = (offset - period*(1 - in_gate))*1e9
 let lag = (width - offset)*1e9
 let expected = (lead ge 0.19) and (lag ge 0.19)
 let decided = expected or ((lead le -0.19) and (lag le -0.19))
-let function_ok = (t_op lt t_run) and decided and (photon_counted eq expected) and not idle_counted and not outside_counted
+let function_ok = (t_op lt t_use) and (t_use lt t_run) and decided and (photon_counted eq expected) and not idle_counted and not outside_counted
 print cal_cycles
 print operation_cycles
 print span_error_before_ps

@@ -449,10 +449,10 @@ def model_table(run):
 def calibration_table(run):
     columns = [("Code, fine bit", lambda f: f"{f['code_value']:.0f}, {f['fine_value']:.0f}"),
                ("Cycles from `start` to `done`", lambda f: f"{f['cal_cycles']:.2f}"),
-               ("Cycles from `start` to `op`", lambda f: f"{f['operation_cycles']:.2f}"),
+               ("Cycles from `start` to the gate in use", lambda f: f"{f['operation_cycles']:.2f}"),
                ("Span error before (ps)", lambda f: f"{f['span_error_before_ps']:+.1f}"),
                ("Span error after (ps)", lambda f: f"{f['span_error_ps']:+.1f}"),
-               ("Worst span error in operation (ps)", lambda f: f"{f['span_error_operation_ps']:+.1f}"),
+               ("Worst span error in use (ps)", lambda f: f"{f['span_error_operation_ps']:+.1f}"),
                ("Replica error (ps)", lambda f: f"{f['replica_error_ps']:+.1f}"),
                ("Insertion delay (ns)", lambda f: f"{f['insertion_delay_ns']:.2f}"),
                ("Macro and reference power (uW)", lambda f: f"{f['analog_power_uw']:.0f}")]
@@ -530,17 +530,42 @@ DRIFT = ("span_ps_per_mv", "span_ps_per_k")
 SPAN_LIMIT_PS = 50.0
 
 
-def search_margin(run, corner):
-    """Span error that the search can leave at a corner, in ps, and what remains of the span limit: the worst
-    period of operation in top plus one half-LSB setting (half the step at the calibrated code, gate bench),
-    since a decision near the period may end the search one setting either side."""
-    found = figures(point(run, "top", corner) / "run.log", ["span_error_operation_ps"])
-    found.update(figures(point(run, "gate", corner) / "command.log", ["step_at_code_ps"]))
-    left = abs(found["span_error_operation_ps"]) + found["step_at_code_ps"] / 2
-    return left, SPAN_LIMIT_PS - left
+def held_result(runs, corner):
+    """Setting (2 x code + fine) and worst period in use of the `held` bench at a corner, from the first run
+    that holds it there."""
+    for run in runs:
+        try:
+            folder = bench_folder(run, "held")
+        except MissingInput:
+            continue
+        found = [(path, re.fullmatch(rf"{corner}_held_code_(\d+)(?:\.0)?_held_fine_([01])(?:\.0)?", path.name))
+                 for path in sorted(folder.iterdir())]
+        found = [(path, match) for path, match in found if match]
+        if len(found) > 1:
+            raise DatasheetError(f"{shown(folder)}: {len(found)} held settings at {corner}, not one")
+        if found:
+            path, match = found[0]
+            worst = figures(path / "run.log", ["span_error_held_ps"])["span_error_held_ps"]
+            return 2 * int(match[1]) + int(match[2]), worst
+    raise MissingInput(f"No run holds the `held` bench at {corner}")
 
 
-def drift_intervals(run, drift_run):
+def search_margin(runs, corner):
+    """Span error that the search can leave at a corner, in ps, and what remains of the span limit: the worse of
+    the worst periods in use at the searched result (top) and at the other result of the search's nearest
+    decision (held, at the setting that top names)."""
+    found = figures(point(runs[0], "top", corner) / "run.log",
+                    ["code_value", "fine_value", "span_error_operation_ps", "other_value"])
+    other, other_worst = held_result(runs, corner)
+    if other != found["other_value"]:
+        raise MissingInput(f"The `held` bench at {corner} holds setting {other >> 1}, {other & 1}, but `top` names "
+                           f"{int(found['other_value']) >> 1}, {int(found['other_value']) & 1} as the other result")
+    left = max(abs(found["span_error_operation_ps"]), abs(other_worst))
+    return {"searched": (int(found["code_value"]), int(found["fine_value"]), found["span_error_operation_ps"]),
+            "other": (other >> 1, other & 1, other_worst), "left": left, "margin": SPAN_LIMIT_PS - left}
+
+
+def drift_intervals(runs, drift_run):
     """Per corner: drift rates, the span error the search can leave, and the supply and temperature changes that
     use up the rest of the limit."""
     rows, notes = [], []
@@ -548,13 +573,14 @@ def drift_intervals(run, drift_run):
         name = corner["name"]
         try:
             rates = figures(point(drift_run, "drift", name) / "command.log", list(DRIFT))
-            left, margin = search_margin(run, name)
+            left = search_margin(runs, name)
         except MissingInput as missing:
             notes.append(f"{missing}.")
             continue
+        margin = left["margin"]
         supply = max(margin, 0.0) / abs(rates["span_ps_per_mv"]) if rates["span_ps_per_mv"] else math.inf
         temp = max(margin, 0.0) / abs(rates["span_ps_per_k"]) if rates["span_ps_per_k"] else math.inf
-        rows.append({"corner": name, **rates, "left": left, "margin": margin, "supply": supply, "temp": temp})
+        rows.append({"corner": name, **rates, **left, "supply": supply, "temp": temp})
     return rows, notes
 
 
@@ -565,10 +591,13 @@ def drift_table(runs):
             bench_folder(drift_run, "drift")
         except MissingInput:
             continue
-        rows, notes = drift_intervals(runs[0], drift_run)
-        lines = ["| Corner | Span per mV of core supply (ps) | Span per kelvin (ps) | Span error the search can leave (ps) "
-                 "| Supply change to the limit (mV) | Temperature change to the limit (K) |", "|---|---|---|---|---|---|"]
-        lines += [f"| {row['corner']} | {row['span_ps_per_mv']:+.2f} | {row['span_ps_per_k']:+.2f} | {row['left']:.1f} | "
+        rows, notes = drift_intervals(runs, drift_run)
+        lines = ["| Corner | Span per mV of core supply (ps) | Span per kelvin (ps) | Searched result, worst period in use (ps) "
+                 "| Other result, worst period in use (ps) | Supply change to the limit (mV) "
+                 "| Temperature change to the limit (K) |", "|---|---|---|---|---|---|---|"]
+        lines += [f"| {row['corner']} | {row['span_ps_per_mv']:+.2f} | {row['span_ps_per_k']:+.2f} | "
+                  f"{row['searched'][0]}, {row['searched'][1]}: {row['searched'][2]:+.1f} | "
+                  f"{row['other'][0]}, {row['other'][1]}: {row['other'][2]:+.1f} | "
                   f"{row['supply']:.1f} | {row['temp']:.1f} |" for row in rows]
         return ("\n".join(lines) if rows else ""), " ".join(notes), drift_run, rows
     return "", "No run holds the drift bench (`make drift`), so the drift at the frozen code is not listed.", None, []
@@ -861,17 +890,20 @@ def document(runs, rows, curves):
         "next rising edge through its replica of the path ahead of tap 0, and the logic reads `early` 1.5 periods",
         "after the sample. A high `early` means that the line is shorter than a period and clears the trial bit.",
         "After the eighth decision `done` is asserted, which freezes the code, turns on the centring branch of",
-        "three eighths of an LSB and stops the branches that are off. The switches that stop them move the DAC's",
-        "shared gate and cascode lines by a few millivolts, which the input loop takes about 35 ns to restore, so",
-        "the line stays cleared for 16 more periods. Then `op` rises, the detector's clock is gated off and the",
-        "line carries the reference. The gate is in use from the rise of `op`.", "",
+        "three eighths of an LSB and stops the branches that are off. On the same edge `op` rises, the detector's",
+        "clock is gated off and the line carries the reference. Two disturbances then move the stage bias lines",
+        "for some periods. The switches that stop the off branches move the DAC's shared gate and cascode lines",
+        "by a few millivolts, which the input loop takes about 35 ns to restore, and the stages, which start to",
+        "switch, couple charge through the starve devices' gates into `vbp` and `vbn`. The gate is in use from the",
+        "period launched at the 17th rising edge of `ref_clk` after `done` rises, once both have settled. A count",
+        "taken before then must be cleared with `clr`.", "",
         "| Phase | Reference periods | Action |", "|---|---|---|",
         "| Reset | while `rst_n` is low | code 64, `disarm` and `clear` high |",
         "| Settle | 8 | DAC moves to code 64 from a bias already settled since power-up |",
         "| Decisions 1 to 7 | 4 each | code bits 6 to 0 |",
         "| Decision 8 | 4 | `fine` |",
-        "| Recover | 16 | `done` high, line cleared while the DAC bias recovers |",
-        "| Operation | | `op` high, detector clock gated |", "",
+        "| Recover | 16.5 | `done` and `op` high, line carries the reference while the bias lines recover |",
+        "| Operation | | gate in use from the 17th rising edge after `done` |", "",
         "The bias must have settled from power-up before `start` rises, because the DAC's shared gate line",
         "charges from the reference current alone. `start` may rise no earlier than 350 ns after the core supply",
         "and `iref` are within their ranges. From a 5 ns ramp of both, the stage currents of the DAC with the",
@@ -880,8 +912,8 @@ def document(runs, rows, curves):
         "DAC, extracted line).", "",
         "The whole-circuit bench (`top`) calibrates at each corner with the logic in Icarus and then runs the gate.",
         "The span error before calibration is that of the first launch, at code 64. The span error after it is",
-        "read in the fifth period of operation, and the worst span error over every period of operation from the",
-        "first launch after `op` to the end of the run (six periods). The replica error is the",
+        "read in the fifth period of operation, and the worst span error over every period in which the gate is in",
+        "use, from its first launch to the end of the run (six periods). The replica error is the",
         "replica clock's delay from its reference edge less that of tap 0, on the last launch of the search. The",
         "insertion delay runs from the reference edge to the window origin, the SPAD-node opening that OPEN = 0",
         "would give in the same period.", "",
@@ -895,21 +927,21 @@ def document(runs, rows, curves):
         "The span at the frozen code moves with the core supply and the temperature, and the line must be",
         "calibrated again before either has used up the margin of the span error. The `drift` bench launches the",
         "line at the trimmed code at 10 mV and 5 K either side of each corner. The margin is what the span limit",
-        "leaves of the span error that the search can leave, taken as the worst period of operation in `top`",
-        "plus one half-LSB setting (half the step at the calibrated code): a decision that lies near the period",
-        "may end the search one setting either side of this run's result. Where that leaves no margin, the",
-        "interval is zero. The bound takes the worse side. At tt the `cal` bench shows which side it is: the",
-        "launched spans at 15, 1 and 16, 0 lie 27.6 ps above and 5.3 ps below the period, so the other result",
-        "there is 16, 0, whose span error is the searched one less a half step, about -18 ps.", "",
+        "leaves of the span error that the search can leave. A decision that lies near the period can end the",
+        "search on one other setting, the launched one where the line came out short, else the one below it.",
+        "`top` names that other result from the search's nearest decision, and the `held` bench holds the whole",
+        "circuit there from `done` on (`make held`). The span error that the search can leave is the worse of",
+        "the two results' worst periods in use. Where that leaves no margin, the interval is zero.", "",
         *drift_block(runs),
         "## Power", "",
         "The power of the macro and the reference current is read in `top` over one period of operation with",
         "no photons, by block from the macro's supply monitors.", "",
         *table_block(power_table(run)),
         "The calibration logic runs on the core supply too. Its clock gate stops every flop but the five that",
-        "gate reference edges once `op` is set. The post step of `top` runs the logic, mapped by Yosys onto the",
-        "kit's cells, on their transistor netlists at the typical corner, from reset through its search with",
-        "`early` held low to operation, and reads its power over four periods of operation at 312.5 MHz.",
+        "gate reference edges once `done` and `op` are set. The post step of `top` runs the logic, mapped by",
+        "Yosys onto the kit's cells, on their transistor netlists at the typical corner, from reset through its",
+        "search with `early` held low to operation, and reads its power over four periods of operation at",
+        "312.5 MHz.",
         "The core power is the sum, and only the typical corner is bound by the limit of 1000 uW.", "",
         *table_block(logic_power_table(run)),
         "The calibration proof (`cal`) runs the same search on the line, DAC and detector at the typical corner",

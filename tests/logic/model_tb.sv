@@ -101,6 +101,7 @@ module model_calibration_tb;
 
   localparam real PERIOD = 3.2;
   localparam int CYCLE_LIMIT = 100;
+  localparam int USE_EDGES = 17;
 
   logic        ref_clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -124,14 +125,16 @@ module model_calibration_tb;
     #(3.7 * PERIOD) start = 1'b1;
     started = $realtime;
 
-    // the gate is in use from op, which follows done once the bias has recovered
+    // the line carries the reference from done on, and the gate is in use from the 17th rising
+    // edge after done, once the bias lines have recovered
     fork
-      @(posedge op);
+      @(posedge done);
       #(CYCLE_LIMIT * PERIOD);
     join_any
     disable fork;
     if (op !== 1'b1 || done !== 1'b1)
-      $fatal(1, "no op within %0d cycles", CYCLE_LIMIT);
+      $fatal(1, "no done and op within %0d cycles", CYCLE_LIMIT);
+    repeat (USE_EDGES) @(posedge ref_clk);
 
     $display("cycles = %.3f", ($realtime - started) / PERIOD);
     $display("searched_code = %0d", code);

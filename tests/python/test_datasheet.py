@@ -259,30 +259,74 @@ def test_span_budget_table_needs_every_bench(tmp_path):
     assert "| tt | -4.0 | +1.5 | +6.0 | +8.5 | 44.0 | +12.0 |" in table
 
 
+def top_result(run, worst, other, code=15, fine=1):
+    return bench_file(run, "top", "tt", "run.log", f"code_value = {code}\nfine_value = {fine}\n"
+                      f"span_error_operation_ps = {worst}\nother_value = {other}\n")
+
+
+def held_run(run, setting, worst, corner="tt"):
+    return bench_file(run, "held", f"{corner}_held_code_{setting >> 1}_held_fine_{setting & 1}", "run.log",
+                      f"span_error_held_ps = {worst}\n")
+
+
 def test_drift_table_from_the_run_that_holds_it(tmp_path):
-    main, drift = tmp_path / "main", tmp_path / "drift"
-    table, note, run, rows = datasheet.drift_table([main, drift])
+    main, held, drift = tmp_path / "main", tmp_path / "held", tmp_path / "drift"
+    table, note, run, rows = datasheet.drift_table([main, held, drift])
     assert run is None and "make drift" in note
     bench_file(drift, "drift", "tt", "command.log", "span_ps_per_mv = -2.156\nspan_ps_per_k = -3.263\n")
-    bench_file(main, "top", "tt", "run.log", "span_error_operation_ps = -20.0\n")
-    bench_file(main, "gate", "tt", "command.log", "step_at_code_ps = 40.0\n")
-    table, note, run, rows = datasheet.drift_table([main, drift])
-    # 20 ps and a half step of 20 ps leave 10 ps of the limit
-    assert run == drift and "| tt | -2.16 | -3.26 | 40.0 | 4.6 | 3.1 |" in table
-    assert "by 4.6 mV or the temperature by 3.1 K" in " ".join(datasheet.recalibration(rows))
+    top_result(main, "-20.0", 32)
+    held_run(held, 32, "+30.0")
+    table, note, run, rows = datasheet.drift_table([main, held, drift])
+    # the other result's 30 ps leaves 20 ps of the limit
+    assert run == drift and "| tt | -2.16 | -3.26 | 15, 1: -20.0 | 16, 0: +30.0 | 9.3 | 6.1 |" in table
+    assert "by 9.3 mV or the temperature by 6.1 K" in " ".join(datasheet.recalibration(rows))
 
 
-def test_search_margin_takes_either_sign_and_clips_the_interval(tmp_path):
-    bench_file(tmp_path, "gate", "tt", "command.log", "step_at_code_ps = 40.0\n")
-    for error in ("+25.0", "-25.0"):
-        bench_file(tmp_path, "top", "tt", "run.log", f"span_error_operation_ps = {error}\n")
-        assert datasheet.search_margin(tmp_path, "tt") == pytest.approx((45.0, 5.0))
-    bench_file(tmp_path, "top", "tt", "run.log", "span_error_operation_ps = +35.0\n")
+def test_search_margin_takes_the_worse_result_of_either_sign(tmp_path):
+    for searched, other, left in (("+35.0", "-10.0", 35.0), ("-10.0", "+35.0", 35.0), ("-35.0", "+40.0", 40.0),
+                                  ("+40.0", "-35.0", 40.0)):
+        top_result(tmp_path, searched, 30)
+        held_run(tmp_path, 30, other)
+        found = datasheet.search_margin([tmp_path], "tt")
+        assert found["left"] == pytest.approx(left) and found["margin"] == pytest.approx(50.0 - left)
+        assert found["searched"][:2] == (15, 1) and found["other"][:2] == (15, 0)
+
+
+def test_search_margin_clips_the_interval(tmp_path):
+    top_result(tmp_path, "+55.0", 32)
+    held_run(tmp_path, 32, "-20.0")
     drift = tmp_path / "drift"
     bench_file(drift, "drift", "tt", "command.log", "span_ps_per_mv = -2.0\nspan_ps_per_k = -1.0\n")
-    rows, notes = datasheet.drift_intervals(tmp_path, drift)
+    rows, notes = datasheet.drift_intervals([tmp_path], drift)
     assert rows[0]["margin"] == pytest.approx(-5.0) and rows[0]["supply"] == 0.0 and rows[0]["temp"] == 0.0
     assert "no drift margin at tt" in " ".join(datasheet.recalibration(rows))
+
+
+def test_held_result_from_the_first_run_that_holds_it(tmp_path):
+    first, second = tmp_path / "first", tmp_path / "second"
+    held_run(first, 27, "-9.5", corner="ff_cold")
+    held_run(second, 32, "-18.7")
+    assert datasheet.held_result([first, second], "tt") == (32, -18.7)
+    assert datasheet.held_result([first, second], "ff_cold") == (27, -9.5)
+    with pytest.raises(datasheet.MissingInput, match="at ss_hot"):
+        datasheet.held_result([first, second], "ss_hot")
+
+
+def test_held_at_another_setting_than_top_names_is_reported(tmp_path):
+    top_result(tmp_path, "+15.0", 31)
+    held_run(tmp_path, 32, "-18.7")
+    with pytest.raises(datasheet.MissingInput, match="holds setting 16, 0, but `top` names 15, 1"):
+        datasheet.search_margin([tmp_path], "tt")
+
+
+def test_two_held_settings_at_one_corner_or_a_garbled_log_fail(tmp_path):
+    held_run(tmp_path, 32, "x")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.held_result([tmp_path], "tt")
+    held_run(tmp_path, 32, "-18.7")
+    held_run(tmp_path, 31, "+15.0")
+    with pytest.raises(datasheet.DatasheetError, match="2 held settings at tt"):
+        datasheet.held_result([tmp_path], "tt")
 
 
 def test_dnl_steps_and_dac_currents(tmp_path):

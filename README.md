@@ -49,9 +49,10 @@ bit. Each slot launches one pulse a period wide at a rising edge (R0), and the d
 after the sample, since the detector takes up to 1.2 ns from the replica edge to `early` at the slow
 corners, and the bias then settles for 1.5 periods before the next launch. A high `early` (the line
 is shorter than a period) clears the trial bit. After the eighth decision `done` freezes the code and
-turns on the centring branch. The line stays cleared for 16 more periods while the DAC's bias recovers
-from `done` (see below), then `op` rises, the detector's clock is gated off and the line carries the
-reference. The gate is in use from the rise of `op`.
+turns on the centring branch, and on the same edge `op` rises, the detector's clock is gated off and
+the line carries the reference. The gate is in use from the period launched at the 17th rising edge
+of `ref_clk` after `done` rises, once the stage bias lines have recovered (see below). A count taken
+before then must be cleared with `clr`.
 
 The DAC's shared gate line charges from the reference current alone, so the bias must have settled
 from power-up before `start` rises: `start` may rise no earlier than 350 ns after the core supply and
@@ -68,7 +69,7 @@ of 100 reference cycles to recover, and the logic does not wait for them (see th
 | Unit current at 20 uA `iref` | 0.89 uA; Ilsb is 2 units, I0 is 33 units |
 | Decisions | 8, four reference periods each |
 | Reference cycles from `start` to `done` | 44.0 (`top`, every corner) |
-| Reference cycles from `start` to `op` | 60.0 (`top`, every corner) |
+| Reference cycles from `start` to the gate in use | 60.4 (`top`, every corner) |
 
 The unstarved part of a stage is the intrinsic gate delay of the process, so the DAC needs a current
 ratio near 5 and the step at the calibrated code reaches about 77 ps at ff_cold (`gate`). The searched
@@ -80,9 +81,14 @@ quantisation and the typical part of that shift. When `done` rises, every switch
 stopped at its mirror and cascode gates, which leave the shared lines and are grounded, so the off
 branches draw no current in operation. The pass devices that cut them leave their channel charge on
 the shared lines, which fall by 2 to 3 mV at ff_cold and recover through the input loop in about
-35 ns. In that time the span error reached +80 ps at ff_cold (`top` searched to 13, 0 in a scratch
-run before the recovery wait), so the logic keeps the line out of use for 16 periods (51.2 ns) after
-`done`.
+35 ns. The stages, which start to switch on the same edge, couple charge through the starve devices'
+gates into `vbp` and `vbn` (about 2 to 3 mV at ff_cold), which the DAC's output diodes restore in
+about three periods. Both disturbances pass while the line runs and before the gate is in use. Held
+at 13, 1 at ff_cold and read in every period from `done`, the span error peaked at +23 ps in the
+second period and came within 0.6 ps of its settled -9.4 ps ten periods after `done`. At tt, ss_hot
+and ss_cold (searched results) the span departed from its settled value by at most 15, 8 and 16 ps,
+and at ss_cold it still moved by about 1 ps after the 16th period (scratch runs of the `held` bench
+reading from `done`).
 
 ### Phase detector
 
@@ -245,14 +251,24 @@ search. The operation shift is the span in operation less the launched span at t
 | ss_cold | 33, 1 | -12.5 | -14.1 | -7.0 | -1.3 | +1.9 | 25.6 | 108.1, 115.2 | 825 |
 | ff_cold | 13, 0 | +35.0 | +35.4 | -1.3 | -0.3 | +16.5 | 77.2 | 68.4, 77.4 | 1100 |
 
-`top` reads the span in every period of operation, from the first launch after `op` to the end of its
-run (six periods), and the SPAD-node edges in the period of its outside photon, where no `clr` pulse
-falls. A decision that lies near the period may end the search one half-LSB setting either side of
-this run's result, which moves the span by half the step at the calibrated code (34.0 ps at tt, 38.6 ps
-at ff_cold). Taken on the worse side, that bound leaves 0.4 ps of the span limit at tt and none at
-ff_cold for supply and temperature drift after calibration (drift table of the datasheet). At tt the
-`cal` bench's launched spans put the other result on the shorter side, at 16, 0 (about -18 ps); at the
-other corners the side is not known from a run (see the open items).
+`top` reads the span in every period in which the gate is in use, from its first launch to the end of
+its run (six periods), and the SPAD-node edges in the period of its outside photon, where no `clr`
+pulse falls. It also prints each decision of the search, and names the other result of the nearest
+one: its launched setting where tap 32 came out ahead of `rclk`, else the setting below it. A detector
+offset of a few picoseconds can end the search there. The `held` bench holds the whole circuit at
+that setting from `done` on and reads every period in use. It runs at ff_cold in CI and at every
+corner with `make held` (the figures below, outside CI).
+
+| Corner | Searched result, worst period in use (ps) | Nearest decision, tap 32 behind `rclk` (ps) | Other result, worst period in use (ps) |
+|---|---|---|---|
+| tt | 15, 1: +15.6 | 16, 0: -18.5 | 16, 0: -18.7 |
+| ss_hot | 31, 1: -16.6 | 31, 1: +7.5 | 31, 0: -2.2 |
+| ss_cold | 33, 1: -14.8 | 34, 0: -2.7 | 34, 0: -23.0 |
+| ff_cold | 13, 0: +35.5 | 13, 1: -2.9 | 13, 1: -9.5 |
+
+The span error that the search can leave is the worse of the two results, 18.7, 16.6, 23.0 and
+35.5 ps, which leaves 14.5 ps of the span limit at ff_cold for supply and temperature drift after
+calibration (drift table of the datasheet).
 The replica error is within 5 ps at tt and ff_cold but reaches -7 to -7.4 ps at the slow corners,
 where `rclk` and tap 32 still run ahead of tap 0 (see the open items).
 
@@ -339,11 +355,13 @@ failure is on the list of open items in `signoff/pending`, which CI prints.
 PHOTON is counted from the window origin, the SPAD-node opening that OPEN = 0 would give in the same
 period. Other targets: `make corners` and `make mc` (corner and mismatch benches), `make cal` (the
 calibration proof), `make opening` (the opening sweep at every corner, outside CI), `make drift` (the span's
-drift with core supply and temperature at the frozen code, outside CI), `make layout`
+drift with core supply and temperature at the frozen code, outside CI), `make held` (the whole
+circuit held at each corner's other search result, outside CI but for ff_cold), `make layout`
 (the GDS of both drawn cells under `build/layout`), `make extract` (their extracted netlists under
 `build/extracted`), `make rtl` (the Icarus model for `d_cosim`), `make model` (the behavioural model
 fitted at the four corners, and its records), `make flow` (the logic's OpenROAD flow) and `make
-datasheet`.
+datasheet RUNS="build/signoff/ullage_gate build/signoff/drift build/signoff/held"`, whose first run is
+a whole sign-off run and whose later runs add the drift table and the held results.
 
 ## Files
 
