@@ -10,7 +10,7 @@ drawn. R28 to R32 come from the review of the plan of the gate-control logic (``
 which is not built. R33 to R40 come from the review of the plan of the tap interface and bias
 (``doc/tap_interface.rst``), before it was built. R41 comes from the review of the recovery wait
 after ``done``, before it was built. R42 records a fault found after landing, the logic's power in
-operation. R43 comes from the review of the start of operation at ``done``, before it was built. Each row gives the failing case, its severity, the fix and the test or run that covers it. "Pending" means the covering check is listed
+operation. R43 comes from the reviews of the start of operation after ``done``, before it was built. Each row gives the failing case, its severity, the fix and the test or run that covers it. "Pending" means the covering check is listed
 in ``signoff/pending`` and does not yet bind.
 
 .. list-table::
@@ -344,5 +344,5 @@ in ``signoff/pending`` and does not yet bind.
    * - R43
      - Switching from a cleared line kicks ``vbp`` and ``vbn``: first period -64.9 ps at ff_cold, 13, 1.
      - serious
-     - ``op`` rises with ``done``; gate in use from the 17th rising edge.
+     - ``op`` rises 12 periods after ``done``; gate in use from the fifth rising edge after ``op``.
      - ``held`` row ``span_error_held``; ``make held``

@@ -187,10 +187,12 @@ Span short in the first periods after op
    later) read -64.9, -24.6, -11.1, -9.8 and -9.6 ps in the first periods after ``op`` (scratch run
    at ff_cold). Decoupling the bias lines was not taken, since a capacitor shrinks the kick only by
    the ratio of the capacitances and slows the DAC's settling after each code step of the search by
-   the same ratio. The logic now raises ``op`` with ``done``, so both the cut of the off branches and
-   the start of switching pass while the line runs, and the gate is in use from the 17th rising edge
-   after ``done``. Held at 13, 1 the worst period in use then read -9.5 ps at ff_cold, and the other
-   results at tt, ss_hot and ss_cold read -18.7, -2.2 and -23.0 ps (``make held``).
+   the same ratio. Raising ``op`` with ``done`` let both kicks pass while the line ran, and the gate
+   came in use 16 periods later, but the line then ran for 16 more periods in ``top`` and ``held``,
+   and the clean-clone CI took 154.7 CPU minutes against 150. The line now stays cleared for 12
+   periods after ``done`` and carries the reference for four before the gate is in use, from the 17th
+   rising edge after ``done``. Held at the other results, the worst period in use read -9.6, -18.5,
+   -2.5 and -22.7 ps at ff_cold, tt, ss_hot and ss_cold (``make held``).
 
 Bias slow to recover when done falls
    With the off branches stopped at their gates, a fall of ``done`` (a new calibration after a reset)

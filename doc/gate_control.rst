@@ -333,11 +333,12 @@ is idle then (``disarm`` is high until the first launch eight periods later), so
 select change that no tap edge can meet. During SEARCH the launched pulses pass the muxes and make
 stray gates, ``clr`` holds the latch clear and blank keeps every capture not valid.
 
-On the edge that sets ``done`` the line starts to carry the reference, and the stage bias lines
-recover from the cut of the DAC's off branches and from the start of switching. The gate is in use
-from the period launched at the 17th rising edge after ``done``. On the falling edge 16 periods after
-``done``, ahead of that launch, ``clr`` and blank fall and the dwell count starts. The first valid
-capture is the third window end after that, and the first step comes N periods later.
+The line stays cleared for 12 periods after ``done`` while the DAC's bias recovers from the cut of
+its off branches, then ``op`` lets it carry the reference, and its stage bias lines recover from the
+start of switching. The gate is in use from the period launched at the fifth rising edge after
+``op``, the 17th after ``done``. On the falling edge 16 periods after ``done``, ahead of that launch,
+``clr`` and blank fall and the dwell count starts. The first valid capture is the third window end
+after that, and the first step comes N periods later.
 
 Changes to the core and the architecture
 ----------------------------------------

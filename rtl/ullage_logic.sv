@@ -13,7 +13,7 @@ module ullage_logic (
   output logic       clear
 );
 
-  typedef enum logic [1:0] {IDLE, SETTLE, SEARCH, OPERATE} state_t;
+  typedef enum logic [2:0] {IDLE, SETTLE, SEARCH, RECOVER, OPERATE} state_t;
 
   // Every flop is clocked on the falling reference edge, so that the outputs
   // move half a period away from the rising edges that they gate. The kit's
@@ -26,7 +26,7 @@ module ullage_logic (
   logic       reset_n;
   logic [1:0] start_sync;
   state_t     state, state_next;
-  logic [2:0] count, count_next;
+  logic [3:0] count, count_next;
   logic [5:0] controls, controls_next;
   logic [4:0] gates;
   logic       decide;
@@ -62,7 +62,7 @@ module ullage_logic (
       start_sync <= {start_sync[0], start};
 
   // successive approximation register
-  assign decide = state == SEARCH && count == 3'd2;
+  assign decide = state == SEARCH && count == 4'd2;
 
   ullage_sar sar (
     .clock       (clock),
@@ -86,14 +86,14 @@ module ullage_logic (
       IDLE:
         if (start_sync[1]) begin
           state_next = SETTLE;
-          count_next = 3'd0;
+          count_next = 4'd0;
         end
 
       SETTLE: begin
-        count_next = count + 3'd1;
-        if (count == 3'd7) begin
+        count_next = count + 4'd1;
+        if (count == 4'd7) begin
           state_next = SEARCH;
-          count_next = 3'd0;
+          count_next = 4'd0;
           controls_next = {done, 1'b1, 1'b0, op, en, 1'b0};
         end
       end
@@ -104,25 +104,34 @@ module ullage_logic (
       // slow corners, and the bias then settles for one and a half periods before the next
       // launch.
       SEARCH: begin
-        count_next = count == 3'd3 ? 3'd0 : count + 3'd1;
+        count_next = count == 4'd3 ? 4'd0 : count + 4'd1;
         case (count)
-          3'd0:
+          4'd0:
             controls_next = {done, 1'b0, 1'b1, op, 1'b1, clear};
-          3'd1:
+          4'd1:
             controls_next = {done, arm, disarm, op, 1'b0, clear};
-          3'd2:
+          4'd2:
             controls_next = {done, arm, disarm, op, en, 1'b1};
-          // the line carries the reference from done on: the cut of the DAC's off branches and
-          // the start of switching both kick the stage bias lines, which recover while the line
-          // runs, and the gate is in use from the 17th rising edge after done
-          3'd3:
+          4'd3:
             if (finished) begin
-              state_next = OPERATE;
-              controls_next = {1'b1, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0};
+              state_next = RECOVER;
+              controls_next = {1'b1, arm, disarm, op, en, clear};
             end else
               controls_next = {done, 1'b1, 1'b0, op, en, 1'b0};
           default: ;
         endcase
+      end
+
+      // done cuts the DAC's off branches, whose switches kick its shared lines: the line stays
+      // cleared for 12 periods while they recover, then carries the reference. Its start of
+      // switching kicks the stage bias lines in turn, so the gate is in use from the fifth rising
+      // edge after op, the 17th after done
+      RECOVER: begin
+        count_next = count + 4'd1;
+        if (count == 4'd11) begin
+          state_next = OPERATE;
+          controls_next = {done, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0};
+        end
       end
 
       default: ;
@@ -131,7 +140,7 @@ module ullage_logic (
 
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n)
-      count <= 3'd0;
+      count <= 4'd0;
     else
       count <= count_next;
 

@@ -12,11 +12,11 @@ ullage-gate whole circuit held at one setting: done, then operation as the logic
 .param held_code=13 held_fine=1
 
 * the logic's sequence from the end of the search: its outputs move 100 ps after a falling reference
-* edge with 80 ps edges. Two periods into the run done rises and the line carries the reference (arm
-* and op rise, disarm and clear fall on the same edge), and the gate is in use from the first launch
+* edge with 80 ps edges. done rises two periods into the run, op_wait periods later the line carries
+* the reference (arm and op rise, disarm and clear fall), and the gate is in use from the first launch
 * use_wait periods after done
-.param use_wait=16
-.param t_done={1.95n + 2*period} t_use={use_wait*period + t_done}
+.param op_wait=12 use_wait=16
+.param t_done={1.95n + 2*period} t_op={op_wait*period + t_done} t_use={use_wait*period + t_done}
 .param edge=80p
 
 * code and fine bit, static
@@ -40,13 +40,13 @@ rfine fine_s fine 200
 * the sequence
 vdone done_s 0 pwl(0 0 {t_done} 0 {t_done + edge} {vdd})
 rdone done_s done 200
-varm arm_s 0 pwl(0 0 {t_done} 0 {t_done + edge} {vdd})
+varm arm_s 0 pwl(0 0 {t_op} 0 {t_op + edge} {vdd})
 rarm arm_s arm 200
-vop op_s 0 pwl(0 0 {t_done} 0 {t_done + edge} {vdd})
+vop op_s 0 pwl(0 0 {t_op} 0 {t_op + edge} {vdd})
 rop op_s op 200
-vdisarm disarm_s 0 pwl(0 {vdd} {t_done} {vdd} {t_done + edge} 0)
+vdisarm disarm_s 0 pwl(0 {vdd} {t_op} {vdd} {t_op + edge} 0)
 rdisarm disarm_s disarm 200
-vclear clear_s 0 pwl(0 {vdd} {t_done} {vdd} {t_done + edge} 0)
+vclear clear_s 0 pwl(0 {vdd} {t_op} {vdd} {t_op + edge} 0)
 rclear clear_s clear 200
 ven en_s 0 0
 ren en_s en 200

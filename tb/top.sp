@@ -8,9 +8,9 @@ ullage-gate whole circuit: calibration with the logic, then operation with two p
 .param open_tap=10 close_tap=16 photon_time=1.2n
 .param period=3.2n step={period/32} v_bd=20 v_ex=2.5
 
-* schedule: reset, start, then operation from t_run on; done and op come 44 periods after start,
-* near 142.8 ns, whatever the corner, since the logic counts reference cycles, and the gate is in use
-* from the 17th rising edge after done, near 195.45 ns
+* schedule: reset, start, then operation from t_run on; done comes 44 periods after start, near
+* 142.8 ns, op 12 periods later, near 181.2 ns, whatever the corner, since the logic counts reference
+* cycles, and the gate is in use from the 17th rising edge after done, near 195.45 ns
 .param t_start=2n t_run=195.6n
 .param t_inside={t_run + 4*period} t_outside={t_run + 6*period}
 

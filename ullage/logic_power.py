@@ -12,7 +12,7 @@ OUTPUTS = [f"code{bit}" for bit in range(7)] + ["fine", "done", "arm", "disarm",
 # periods from the rise of op to the power window, and the window's length
 WINDOW_DELAY = 4
 WINDOW_PERIODS = 4
-STOP = 180e-9
+STOP = 215e-9
 
 
 class PowerError(ValueError):

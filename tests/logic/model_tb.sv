@@ -125,16 +125,18 @@ module model_calibration_tb;
     #(3.7 * PERIOD) start = 1'b1;
     started = $realtime;
 
-    // the line carries the reference from done on, and the gate is in use from the 17th rising
-    // edge after done, once the bias lines have recovered
+    // the gate is in use from the 17th rising edge after done, the fifth after op, once the bias
+    // lines have recovered
     fork
       @(posedge done);
       #(CYCLE_LIMIT * PERIOD);
     join_any
     disable fork;
-    if (op !== 1'b1 || done !== 1'b1)
-      $fatal(1, "no done and op within %0d cycles", CYCLE_LIMIT);
+    if (done !== 1'b1)
+      $fatal(1, "no done within %0d cycles", CYCLE_LIMIT);
     repeat (USE_EDGES) @(posedge ref_clk);
+    if (op !== 1'b1)
+      $fatal(1, "no op by the %0dth rising edge after done", USE_EDGES);
 
     $display("cycles = %.3f", ($realtime - started) / PERIOD);
     $display("searched_code = %0d", code);

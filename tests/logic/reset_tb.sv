@@ -54,6 +54,7 @@ module reset_tb;
   task automatic calibrate(input logic [7:0] goal);
     realtime started;
     real     cycles;
+    realtime done_at;
 
     target = goal;
     #(2.3 * PERIOD) rst_n = 1'b1;
@@ -77,6 +78,7 @@ module reset_tb;
     join_any
     disable fork;
     cycles = ($realtime - started) / PERIOD;
+    done_at = $realtime;
 
     if (done !== 1'b1)
       fail($sformatf("no done within %0d cycles", CYCLE_LIMIT));
@@ -84,16 +86,29 @@ module reset_tb;
       fail($sformatf("code %0d fine %0d, expected %0d half steps", code, fine, goal));
     $display("target %0d half steps: code %0d fine %0d, done %0.2f cycles after start", goal, code, fine, cycles);
 
-    // the line carries the reference from the edge that sets done, and nothing moves after it
-    #0.01;
-    if ({op, arm, disarm, en, clear, done} !== 6'b110001)
-      fail("line not in operation on the edge that sets done");
-    repeat (40) begin
+    repeat (22) begin
       @(ref_clk);
+      if (op !== 1'b0 || arm !== 1'b0 || disarm !== 1'b1)
+        fail("line in use while the bias recovers");
+    end
+    fork
+      @(posedge op);
+      #(4 * PERIOD);
+    join_any
+    disable fork;
+    if ($realtime - done_at < 11.9 * PERIOD || $realtime - done_at > 12.1 * PERIOD)
+      fail($sformatf("op %0.2f periods after done, expected 12", ($realtime - done_at) / PERIOD));
+    if ($realtime - started > CYCLE_LIMIT * PERIOD)
+      fail($sformatf("op %0.2f cycles after start, over %0d", ($realtime - started) / PERIOD, CYCLE_LIMIT));
+
+    // nothing moves in operation
+    #0.01;
+    repeat (40) begin
       if ({op, arm, disarm, en, clear, done} !== 6'b110001)
-        fail("operation outputs moved after done");
+        fail("operation outputs");
       if ({code, fine} !== goal)
         fail("code moved after done");
+      @(ref_clk);
     end
 
     // asynchronous reset half-way through a phase

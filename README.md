@@ -49,10 +49,11 @@ bit. Each slot launches one pulse a period wide at a rising edge (R0), and the d
 after the sample, since the detector takes up to 1.2 ns from the replica edge to `early` at the slow
 corners, and the bias then settles for 1.5 periods before the next launch. A high `early` (the line
 is shorter than a period) clears the trial bit. After the eighth decision `done` freezes the code and
-turns on the centring branch, and on the same edge `op` rises, the detector's clock is gated off and
-the line carries the reference. The gate is in use from the period launched at the 17th rising edge
-of `ref_clk` after `done` rises, once the stage bias lines have recovered (see below). A count taken
-before then must be cleared with `clr`.
+turns on the centring branch. The line stays cleared for 12 more periods while the DAC's bias
+recovers from `done`, then `op` rises, the detector's clock is gated off and the line carries the
+reference. The gate is in use from the period launched at the fifth rising edge of `ref_clk` after
+`op`, the 17th after `done`, once the stage bias lines have recovered from the start of switching
+(see below). A count taken before then must be cleared with `clr`.
 
 The DAC's shared gate line charges from the reference current alone, so the bias must have settled
 from power-up before `start` rises: `start` may rise no earlier than 350 ns after the core supply and
@@ -81,14 +82,13 @@ quantisation and the typical part of that shift. When `done` rises, every switch
 stopped at its mirror and cascode gates, which leave the shared lines and are grounded, so the off
 branches draw no current in operation. The pass devices that cut them leave their channel charge on
 the shared lines, which fall by 2 to 3 mV at ff_cold and recover through the input loop in about
-35 ns. The stages, which start to switch on the same edge, couple charge through the starve devices'
+35 ns, so the line stays cleared for 12 periods after `done`. When `op` lets the line carry the
+reference, its stages start to switch all at once and couple charge through the starve devices'
 gates into `vbp` and `vbn` (about 2 to 3 mV at ff_cold), which the DAC's output diodes restore in
-about three periods. Both disturbances pass while the line runs and before the gate is in use. Held
-at 13, 1 at ff_cold and read in every period from `done`, the span error peaked at +23 ps in the
-second period and came within 0.6 ps of its settled -9.4 ps ten periods after `done`. At tt, ss_hot
-and ss_cold (searched results) the span departed from its settled value by at most 15, 8 and 16 ps,
-and at ss_cold it still moved by about 1 ps after the 16th period (scratch runs of the `held` bench
-reading from `done`).
+about three periods. The first period after `op` came 55 ps shorter than the settled span at ff_cold
+and 27 ps at tt, and the fifth, the first in use, came within 0.2 ps of it at ff_cold, tt and ss_hot.
+At ss_cold the span still moved by about 1 ps in the periods after, with the slow tail of the cut
+(scratch runs of the `held` bench reading from `op`, at each corner's other search result).
 
 ### Phase detector
 
