@@ -805,7 +805,7 @@ def recalibration(rows):
         supply, temp = min(row["supply"] for row in kept), min(row["temp"] for row in kept)
         lines += [f"{'At the other corners the' if spent else 'The'} line must be calibrated again when the core supply has moved",
                   f"by {supply:.1f} mV or the temperature by {temp:.1f} K since the last calibration, the smallest of these",
-                  "changes over those corners."]
+                  f"changes over {'those' if spent else 'the'} corners."]
     return lines + [
             "The bench's reference current is ideal, so the drift of `iref` itself comes on top. A second",
             "calibration is not supported yet: after a reset from operation, `done` falls and the stopped DAC",

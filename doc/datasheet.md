@@ -118,8 +118,11 @@ after the sample. A high `early` means that the line is shorter than a period an
 After the eighth decision `done` is asserted, which freezes the code, turns on the centring branch of
 three eighths of an LSB and stops the branches that are off. The switches that stop them move the DAC's
 shared gate and cascode lines by a few millivolts, which the input loop takes about 35 ns to restore, so
-the line stays cleared for 16 more periods. Then `op` rises, the detector's clock is gated off and the
-line carries the reference. The gate is in use from the rise of `op`.
+the line stays cleared for 12 more periods. Then `op` rises, the detector's clock is gated off and the
+line carries the reference. Its stages, which start to switch all at once, couple charge through the
+starve devices' gates into `vbp` and `vbn`, which the DAC's output diodes restore in about three periods.
+The gate is in use from the period launched at the fifth rising edge of `ref_clk` after `op`, the 17th
+after `done`. A count taken before then must be cleared with `clr`.
 
 | Phase | Reference periods | Action |
 |---|---|---|
@@ -127,8 +130,9 @@ line carries the reference. The gate is in use from the rise of `op`.
 | Settle | 8 | DAC moves to code 64 from a bias already settled since power-up |
 | Decisions 1 to 7 | 4 each | code bits 6 to 0 |
 | Decision 8 | 4 | `fine` |
-| Recover | 16 | `done` high, line cleared while the DAC bias recovers |
-| Operation | | `op` high, detector clock gated |
+| Recover | 12 | `done` high, line cleared while the DAC bias recovers |
+| Start | 4.5 | `op` high, detector clock gated, line carries the reference while the stage bias recovers |
+| Operation | | gate in use from the fifth rising edge after `op` |
 
 The bias must have settled from power-up before `start` rises, because the DAC's shared gate line
 charges from the reference current alone. `start` may rise no earlier than 350 ns after the core supply
@@ -139,18 +143,18 @@ DAC, extracted line).
 
 The whole-circuit bench (`top`) calibrates at each corner with the logic in Icarus and then runs the gate.
 The span error before calibration is that of the first launch, at code 64. The span error after it is
-read in the fifth period of operation, and the worst span error over every period of operation from the
-first launch after `op` to the end of the run (six periods). The replica error is the
+read in the fifth period of operation, and the worst span error over every period in which the gate is in
+use, from its first launch to the end of the run (six periods). The replica error is the
 replica clock's delay from its reference edge less that of tap 0, on the last launch of the search. The
 insertion delay runs from the reference edge to the window origin, the SPAD-node opening that OPEN = 0
 would give in the same period.
 
-| Corner | Code, fine bit | Cycles from `start` to `done` | Cycles from `start` to `op` | Span error before (ps) | Span error after (ps) | Worst span error in operation (ps) | Replica error (ps) | Insertion delay (ns) | Macro and reference power (uW) |
+| Corner | Code, fine bit | Cycles from `start` to `done` | Cycles from `start` to the gate in use | Span error before (ps) | Span error after (ps) | Worst span error in use (ps) | Replica error (ps) | Insertion delay (ns) | Macro and reference power (uW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 15, 1 | 43.98 | 59.98 | -1219.2 | +14.8 | +15.6 | -2.8 | 1.94 | 913 |
-| ss_hot | 31, 1 | 43.98 | 59.98 | -490.9 | -16.6 | -18.3 | -7.4 | 3.03 | 814 |
-| ss_cold | 33, 1 | 43.98 | 59.98 | -491.3 | -12.5 | -14.1 | -7.0 | 3.00 | 825 |
-| ff_cold | 13, 0 | 43.98 | 59.98 | -1550.7 | +35.0 | +35.4 | -1.3 | 1.34 | 1100 |
+| tt | 15, 1 | 43.98 | 60.44 | -1218.7 | +15.3 | +15.7 | -3.8 | 1.94 | 913 |
+| ss_hot | 31, 1 | 43.98 | 60.44 | -490.7 | -16.5 | -16.5 | -7.5 | 3.03 | 809 |
+| ss_cold | 33, 1 | 43.98 | 60.44 | -491.3 | -13.4 | -14.6 | -7.3 | 3.00 | 822 |
+| ff_cold | 13, 0 | 43.98 | 60.44 | -1550.1 | +35.2 | +35.4 | -1.3 | 1.34 | 1108 |
 
 The span error is kept by part. The search sets tap 32 against the replica clock plus the detector's
 offset, so the replica error and the offset pass into the span. The operation shift is the span in
@@ -160,35 +164,32 @@ centring branch takes three eighths of a step off, and the bias settling before 
 
 | Corner | Replica (ps) | Detector offset (ps) | Operation shift (ps) | Quantisation and settling (ps) | Half step (ps) | Span error (ps) |
 |---|---|---|---|---|---|---|
-| tt | -2.8 | -0.9 | +8.1 | +10.5 | 34.0 | +14.8 |
-| ss_hot | -7.4 | -1.2 | +2.0 | -10.0 | 15.4 | -16.6 |
-| ss_cold | -7.0 | -1.3 | +1.9 | -6.1 | 12.8 | -12.5 |
-| ff_cold | -1.3 | -0.3 | +16.5 | +20.1 | 38.6 | +35.0 |
+| tt | -3.8 | -0.9 | +8.1 | +12.0 | 34.0 | +15.3 |
+| ss_hot | -7.5 | -1.2 | +2.0 | -9.8 | 15.4 | -16.5 |
+| ss_cold | -7.3 | -1.3 | +1.9 | -6.7 | 12.8 | -13.4 |
+| ff_cold | -1.3 | -0.3 | +16.5 | +20.3 | 38.6 | +35.2 |
 
 The span at the frozen code moves with the core supply and the temperature, and the line must be
 calibrated again before either has used up the margin of the span error. The `drift` bench launches the
 line at the trimmed code at 10 mV and 5 K either side of each corner. The margin is what the span limit
-leaves of the span error that the search can leave, taken as the worst period of operation in `top`
-plus one half-LSB setting (half the step at the calibrated code): a decision that lies near the period
-may end the search one setting either side of this run's result. Where that leaves no margin, the
-interval is zero. The bound takes the worse side. At tt the `cal` bench shows which side it is: the
-launched spans at 15, 1 and 16, 0 lie 27.6 ps above and 5.3 ps below the period, so the other result
-there is 16, 0, whose span error is the searched one less a half step, about -18 ps.
+leaves of the span error that the search can leave. A decision that lies near the period can end the
+search on one other setting, the launched one where the line came out short, else the one below it.
+`top` names that other result from the search's nearest decision, and the `held` bench holds the whole
+circuit there from `done` on (`make held`). The span error that the search can leave is the worse of
+the two results' worst periods in use. Where that leaves no margin, the interval is zero.
 
 From `build/signoff/drift`, with the span error of `build/signoff/ullage_gate`:
 
-| Corner | Span per mV of core supply (ps) | Span per kelvin (ps) | Span error the search can leave (ps) | Supply change to the limit (mV) | Temperature change to the limit (K) |
-|---|---|---|---|---|---|
-| tt | -1.74 | -1.79 | 49.6 | 0.3 | 0.3 |
-| ss_hot | -4.49 | -1.03 | 33.7 | 3.6 | 15.8 |
-| ss_cold | -5.11 | -0.26 | 26.9 | 4.5 | 87.3 |
-| ff_cold | +0.02 | -1.87 | 74.0 | 0.0 | 0.0 |
+| Corner | Span per mV of core supply (ps) | Span per kelvin (ps) | Searched result, worst period in use (ps) | Other result, worst period in use (ps) | Supply change to the limit (mV) | Temperature change to the limit (K) |
+|---|---|---|---|---|---|---|
+| tt | -1.74 | -1.79 | 15, 1: +15.7 | 16, 0: -18.5 | 18.1 | 17.6 |
+| ss_hot | -4.49 | -1.03 | 31, 1: -16.5 | 31, 0: -2.5 | 7.5 | 32.5 |
+| ss_cold | -5.11 | -0.26 | 33, 1: -14.6 | 34, 0: -22.7 | 5.3 | 103.0 |
+| ff_cold | +0.02 | -1.87 | 13, 0: +35.4 | 13, 1: -9.6 | 929.9 | 7.8 |
 
-By this bound the span limit leaves no drift margin at ff_cold, so no recalibration
-interval is given there.
-At the other corners the line must be calibrated again when the core supply has moved
-by 0.3 mV or the temperature by 0.3 K since the last calibration, the smallest of these
-changes over those corners.
+The line must be calibrated again when the core supply has moved
+by 5.3 mV or the temperature by 7.8 K since the last calibration, the smallest of these
+changes over the corners.
 The bench's reference current is ideal, so the drift of `iref` itself comes on top. A second
 calibration is not supported yet: after a reset from operation, `done` falls and the stopped DAC
 branches rejoin the shared bias lines, which take on the order of 100 reference cycles to recover,
@@ -201,10 +202,10 @@ no photons, by block from the macro's supply monitors.
 
 | Corner | DAC | Delay line and replica | Phase detector | Gate former | Front end, core side | Reference and logic buffers | Reference current and rest | Macro and reference |
 |---|---|---|---|---|---|---|---|---|
-| tt | 145 | 399 | 0 | 220 | 93 | 31 | 24 | 913 |
-| ss_hot | 192 | 324 | 0 | 178 | 74 | 25 | 22 | 814 |
-| ss_cold | 204 | 325 | -0 | 178 | 72 | 25 | 22 | 825 |
-| ff_cold | 145 | 501 | 0 | 270 | 118 | 39 | 27 | 1100 |
+| tt | 145 | 400 | 0 | 221 | 93 | 31 | 24 | 913 |
+| ss_hot | 192 | 324 | 0 | 177 | 71 | 25 | 22 | 809 |
+| ss_cold | 204 | 324 | -0 | 176 | 71 | 25 | 22 | 822 |
+| ff_cold | 144 | 508 | 0 | 274 | 118 | 38 | 27 | 1108 |
 
 The calibration logic runs on the core supply too. Its clock gate stops every flop but the five that
 gate reference edges once `op` is set. The post step of `top` runs the logic, mapped by Yosys onto the
@@ -214,7 +215,7 @@ The core power is the sum, and only the typical corner is bound by the limit of 
 
 | Corner | Macro and reference (uW) | Calibration logic (uW) | Core power (uW) |
 |---|---|---|---|
-| tt | 913 | 53.7 | 966 |
+| tt | 913 | 53.7 | 967 |
 
 The calibration proof (`cal`) runs the same search on the line, DAC and detector at the typical corner
 and compares its result with the best setting from the launch spans around it.
@@ -259,7 +260,7 @@ two-row cell placed in one row with dummies at both ends.
 
 ## Results
 
-Generated by `make datasheet` (`ullage/datasheet.py`) from `build/signoff/ullage_gate`, `build/signoff/drift`,
+Generated by `make datasheet` (`ullage/datasheet.py`) from `build/signoff/ullage_gate`, `build/signoff/drift`, `build/signoff/held`,
 which ended with verdict PASS in signoff 1.6c. A later run replaces the rows that it measured.
 Every figure comes from ngspice, Icarus or the OpenROAD flow. The source column gives the netlists of
 the bench behind each row, and `model` marks the model's agreement with the transistors. Rows that are
@@ -272,11 +273,11 @@ missed or not measured are listed with their reasons in `signoff/pending`.
 | slowest_line | at most 8 | 6.617 | ns | ss_cold iref_scale=0.9 | 12 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | tap_dnl | at most 0.3 | 0.1664 | step | tt sample 13 | 20 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | tap_dnl_stretch | at most 0.15 | 0.1664 | step | tt sample 13 | 20 | missed (stretch) | extracted and schematic | `build/signoff/ullage_gate` |
-| span_error | at least -50, at most 50 | 35 | ps | ff_cold | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
-| cal_cycles | at most 100 | 43.98 | cycles | tt | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error | at least -50, at most 50 | 35.2 | ps | ff_cold | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
+| cal_cycles | at most 100 | 43.98 | cycles | ff_cold | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | function_typ | at least 1 | 1 |  | tt | 1 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | function | at least 1 | 1 |  | tt | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
-| core_power | at most 1000 | 966.4 | uW | tt | 1 | met | extracted and schematic | `build/signoff/ullage_gate` |
+| core_power | at most 1000 | 967.2 | uW | tt | 1 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | gate_width | at least 0.4, at most 0.8 | 0.5865 | ns | ss_cold | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | photon_outside | at most 0 | 0 |  | tt | 4 | met | schematic | `build/signoff/ullage_gate` |
 | photon_inside | at most 0 | 0 |  | tt | 4 | met | schematic | `build/signoff/ullage_gate` |
@@ -284,13 +285,15 @@ missed or not measured are listed with their reasons in `signoff/pending`.
 | model_tap_delay | at most 5 | 1.475 | % | ff_cold | 4 | met | model | `build/signoff/ullage_gate` |
 | logic_bench | at most 0 | 0 |  | tt | 1 | met | logic | `build/signoff/ullage_gate` |
 | logic_reset | at most 0 | 0 |  | tt | 1 | met | logic | `build/signoff/ullage_gate` |
-| flow_setup_slack | at least 0 | 0.1891 | ns | tt | 1 | met | logic | `build/signoff/ullage_gate` |
-| flow_hold_slack | at least 0 | 0.0727 | ns | tt | 1 | met | logic | `build/signoff/ullage_gate` |
+| flow_setup_slack | at least 0 | 0.1954 | ns | tt | 1 | met | logic | `build/signoff/ullage_gate` |
+| flow_hold_slack | at least 0 | 0.0642 | ns | tt | 1 | met | logic | `build/signoff/ullage_gate` |
 | flow_violations | at most 0 | 0 |  | tt | 1 | met | logic | `build/signoff/ullage_gate` |
 | tap32_jitter | at most 5 | 2.059 | ps | tt | 1 | met (stretch) | extracted and schematic | `build/signoff/ullage_gate` |
 | span_error_operation | at least -50, at most 50 | 35.4 | ps | ff_cold | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | span_periods | at least 6 | 6 |  | tt | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
-| operation_cycles | at most 100 | 59.98 | cycles | ss_cold | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
+| operation_cycles | at most 100 | 60.44 | cycles | ff_cold | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error_held | at least -50, at most 50 | -9.6 | ps | ff_cold held_code=13 held_fine=1 | 1 | met | extracted and schematic | `build/signoff/held` |
+| held_periods | at least 4 | 4 |  | ff_cold held_code=13 held_fine=1 | 1 | met | extracted and schematic | `build/signoff/held` |
 | detector_offset | at least -8, at most 8 | -1.307 | ps | ss_cold | 4 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | cal_half_step | at most 0.5 | 0.5 | LSB | tt iref_scale=0.9 | 3 | met | extracted and schematic | `build/signoff/ullage_gate` |
 | cal_currents_monotonic | at least 1 | 1 |  | tt iref_scale=0.9 | 3 | met | extracted and schematic | `build/signoff/ullage_gate` |
@@ -307,6 +310,7 @@ The netlists of each bench in the run, of the project's own cells (kit standard 
 | `line_dnl` | 20 | `delay_line` | `starve_dac` |
 | `photon` | 4 | none | `spad_frontend` |
 | `top` | 4 | `delay_line`, `phase_detector` | `starve_dac`, `gate_former`, `spad_frontend` |
+| `held` | 1 | `delay_line`, `phase_detector` | `starve_dac`, `gate_former`, `spad_frontend` |
 | `logic` | 1 | none | none |
 | `flow` | 1 | none | none |
 | `gate` | 4 | `delay_line` | `starve_dac`, `gate_former`, `spad_frontend` |
@@ -396,10 +400,10 @@ The netlists of each bench in the run, of the project's own cells (kit standard 
 | tap_dnl_stretch | tt sample 18 | 0.1307 | step | extracted and schematic | `build/signoff/ullage_gate` |
 | tap_dnl_stretch | tt sample 19 | 0.1453 | step | extracted and schematic | `build/signoff/ullage_gate` |
 | tap_dnl_stretch | tt sample 20 | 0.118 | step | extracted and schematic | `build/signoff/ullage_gate` |
-| span_error | tt | 14.8 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| span_error | ss_hot | -16.6 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| span_error | ss_cold | -12.5 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| span_error | ff_cold | 35 | ps | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error | tt | 15.3 | ps | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error | ss_hot | -16.5 | ps | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error | ss_cold | -13.4 | ps | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error | ff_cold | 35.2 | ps | extracted and schematic | `build/signoff/ullage_gate` |
 | cal_cycles | tt | 43.98 | cycles | extracted and schematic | `build/signoff/ullage_gate` |
 | cal_cycles | ss_hot | 43.98 | cycles | extracted and schematic | `build/signoff/ullage_gate` |
 | cal_cycles | ss_cold | 43.98 | cycles | extracted and schematic | `build/signoff/ullage_gate` |
@@ -409,7 +413,7 @@ The netlists of each bench in the run, of the project's own cells (kit standard 
 | function | ss_hot | 1 |  | extracted and schematic | `build/signoff/ullage_gate` |
 | function | ss_cold | 1 |  | extracted and schematic | `build/signoff/ullage_gate` |
 | function | ff_cold | 1 |  | extracted and schematic | `build/signoff/ullage_gate` |
-| core_power | tt | 966.4 | uW | extracted and schematic | `build/signoff/ullage_gate` |
+| core_power | tt | 967.2 | uW | extracted and schematic | `build/signoff/ullage_gate` |
 | gate_width | tt | 0.5989 | ns | extracted and schematic | `build/signoff/ullage_gate` |
 | gate_width | ss_hot | 0.6045 | ns | extracted and schematic | `build/signoff/ullage_gate` |
 | gate_width | ss_cold | 0.5865 | ns | extracted and schematic | `build/signoff/ullage_gate` |
@@ -431,22 +435,24 @@ The netlists of each bench in the run, of the project's own cells (kit standard 
 | model_tap_delay | ff_cold | 1.475 | % | model | `build/signoff/ullage_gate` |
 | logic_bench | tt | 0 |  | logic | `build/signoff/ullage_gate` |
 | logic_reset | tt | 0 |  | logic | `build/signoff/ullage_gate` |
-| flow_setup_slack | tt | 0.1891 | ns | logic | `build/signoff/ullage_gate` |
-| flow_hold_slack | tt | 0.0727 | ns | logic | `build/signoff/ullage_gate` |
+| flow_setup_slack | tt | 0.1954 | ns | logic | `build/signoff/ullage_gate` |
+| flow_hold_slack | tt | 0.0642 | ns | logic | `build/signoff/ullage_gate` |
 | flow_violations | tt | 0 |  | logic | `build/signoff/ullage_gate` |
 | tap32_jitter | tt | 2.059 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| span_error_operation | tt | 15.6 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| span_error_operation | ss_hot | -18.3 | ps | extracted and schematic | `build/signoff/ullage_gate` |
-| span_error_operation | ss_cold | -14.1 | ps | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error_operation | tt | 15.7 | ps | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error_operation | ss_hot | -16.5 | ps | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error_operation | ss_cold | -14.6 | ps | extracted and schematic | `build/signoff/ullage_gate` |
 | span_error_operation | ff_cold | 35.4 | ps | extracted and schematic | `build/signoff/ullage_gate` |
 | span_periods | tt | 6 |  | extracted and schematic | `build/signoff/ullage_gate` |
 | span_periods | ss_hot | 6 |  | extracted and schematic | `build/signoff/ullage_gate` |
 | span_periods | ss_cold | 6 |  | extracted and schematic | `build/signoff/ullage_gate` |
 | span_periods | ff_cold | 6 |  | extracted and schematic | `build/signoff/ullage_gate` |
-| operation_cycles | tt | 59.98 | cycles | extracted and schematic | `build/signoff/ullage_gate` |
-| operation_cycles | ss_hot | 59.98 | cycles | extracted and schematic | `build/signoff/ullage_gate` |
-| operation_cycles | ss_cold | 59.98 | cycles | extracted and schematic | `build/signoff/ullage_gate` |
-| operation_cycles | ff_cold | 59.98 | cycles | extracted and schematic | `build/signoff/ullage_gate` |
+| operation_cycles | tt | 60.44 | cycles | extracted and schematic | `build/signoff/ullage_gate` |
+| operation_cycles | ss_hot | 60.44 | cycles | extracted and schematic | `build/signoff/ullage_gate` |
+| operation_cycles | ss_cold | 60.44 | cycles | extracted and schematic | `build/signoff/ullage_gate` |
+| operation_cycles | ff_cold | 60.44 | cycles | extracted and schematic | `build/signoff/ullage_gate` |
+| span_error_held | ff_cold held_code=13 held_fine=1 | -9.6 | ps | extracted and schematic | `build/signoff/held` |
+| held_periods | ff_cold held_code=13 held_fine=1 | 4 |  | extracted and schematic | `build/signoff/held` |
 | detector_offset | tt | -0.948 | ps | extracted and schematic | `build/signoff/ullage_gate` |
 | detector_offset | ss_hot | -1.183 | ps | extracted and schematic | `build/signoff/ullage_gate` |
 | detector_offset | ss_cold | -1.307 | ps | extracted and schematic | `build/signoff/ullage_gate` |
@@ -467,3 +473,6 @@ The netlists of each bench in the run, of the project's own cells (kit standard 
 | model_fit_drift | ss_hot | 0 | % | model | `build/signoff/ullage_gate` |
 | model_fit_drift | ss_cold | 0 | % | model | `build/signoff/ullage_gate` |
 | model_fit_drift | ff_cold | 0 | % | model | `build/signoff/ullage_gate` |
+| span_error_held_tt | tt held_code=16 held_fine=0 | -18.54 | ps |  | `build/signoff/held` |
+| span_error_held_ss_hot | ss_hot held_code=31 held_fine=0 | -2.47 | ps |  | `build/signoff/held` |
+| span_error_held_ss_cold | ss_cold held_code=34 held_fine=0 | -22.74 | ps |  | `build/signoff/held` |
