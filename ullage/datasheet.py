@@ -573,14 +573,14 @@ def drift_intervals(runs, drift_run):
         name = corner["name"]
         try:
             rates = figures(point(drift_run, "drift", name) / "command.log", list(DRIFT))
-            left = search_margin(runs, name)
+            search = search_margin(runs, name)
         except MissingInput as missing:
             notes.append(f"{missing}.")
             continue
-        margin = left["margin"]
+        margin = search["margin"]
         supply = max(margin, 0.0) / abs(rates["span_ps_per_mv"]) if rates["span_ps_per_mv"] else math.inf
         temp = max(margin, 0.0) / abs(rates["span_ps_per_k"]) if rates["span_ps_per_k"] else math.inf
-        rows.append({"corner": name, **rates, **left, "supply": supply, "temp": temp})
+        rows.append({"corner": name, **rates, **search, "supply": supply, "temp": temp})
     return rows, notes
 
 
